@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+
+import cmath
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# DATA FILES
+
+def read_table(path, columns):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    header = lines[0]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} in header {' '.join(header)}")
+    table = {name: [] for name in header}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        for name, field in zip(header, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {field}") from None
+            if math.isnan(value) or math.isinf(value):
+                raise MeasureError(f"{path}:{number}: {field} in column {name}")
+            table[name].append(value)
+    return table
+
+
+def column(table, name):
+    return table[name]
+
+
+# SPECTRAL LINES
+
+def tone(times, values, frequency, start, stop):
+    """Complex amplitude (peak) of one frequency over [start, stop), uniform samples.
+
+    The window must hold a whole number of periods of every frequency that matters,
+    so that a rectangular window leaks nothing.
+    """
+    samples = [(t, v) for t, v in zip(times, values) if start - 1e-15 <= t < stop - 1e-15]
+    if len(samples) < 16:
+        raise MeasureError(f"only {len(samples)} samples between {start:g} s and {stop:g} s")
+    step = samples[1][0] - samples[0][0]
+    for (t0, _), (t1, _) in zip(samples, samples[1:]):
+        if abs((t1 - t0) - step) > 1e-3 * step:
+            raise MeasureError(f"samples are not uniform near {t0:g} s")
+    span = len(samples) * step
+    if abs(span - (stop - start)) > 1.5 * step:
+        raise MeasureError(f"samples cover {span:g} s of a {stop - start:g} s window")
+    total = 0j
+    for t, v in samples:
+        total += v * cmath.exp(-2j * math.pi * frequency * t)
+    return 2 * total / len(samples)
+
+
+def mean(times, values, start, stop):
+    window = [v for t, v in zip(times, values) if start - 1e-15 <= t < stop - 1e-15]
+    if len(window) < 2:
+        raise MeasureError(f"no samples between {start:g} s and {stop:g} s")
+    return sum(window) / len(window)
+
+
+def db(ratio):
+    if ratio <= 0:
+        raise MeasureError(f"cannot take dB of {ratio:g}")
+    return 20 * math.log10(ratio)
+
+
+# TWO-TONE INTERMODULATION
+
+def im3(times, values, f1, f2, start, stop):
+    """IM3 in dBc: the larger product at 2 f1 - f2 or 2 f2 - f1 over the smaller tone."""
+    low = abs(tone(times, values, f1, start, stop))
+    high = abs(tone(times, values, f2, start, stop))
+    lower_product = abs(tone(times, values, 2 * f1 - f2, start, stop))
+    upper_product = abs(tone(times, values, 2 * f2 - f1, start, stop))
+    smaller_tone = min(low, high)
+    if smaller_tone <= 0:
+        raise MeasureError("no tone at the output")
+    return {
+        "im3_dbc": db(max(lower_product, upper_product, 1e-30) / smaller_tone),
+        "im3_low_dbc": db(max(lower_product, 1e-30) / smaller_tone),
+        "im3_high_dbc": db(max(upper_product, 1e-30) / smaller_tone),
+        "tone_low_mv": 1e3 * low,
+        "tone_high_mv": 1e3 * high,
+    }
+
+
+# SELECTIVITY
+
+def selectivity(times, vin, vout, passband, middle, stopband, start, stop):
+    """Gains at three tones applied together; selectivity is passband over stopband gain."""
+    tones = (("pass", passband), ("middle", middle), ("stop", stopband))
+    source = {name: abs(tone(times, vin, frequency, start, stop)) for name, frequency in tones}
+    gain = {}
+    for name, frequency in tones:
+        if source[name] < 1e-3 * max(source.values()):
+            raise MeasureError(f"no input tone at {frequency:g} Hz")
+        gain[name] = db(abs(tone(times, vout, frequency, start, stop)) / source[name])
+    return {
+        "selectivity_db": gain["pass"] - gain["stop"],
+        "ratio_20m_db": gain["middle"] - gain["pass"],
+        "gain_5m_db": gain["pass"],
+    }
+
+
+# CROSSINGS
+
+def crossing(times, values, level, rising, after=0.0):
+    """First time after `after` at which the signal crosses `level` in the given sense."""
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if t1 <= after:
+            continue
+        if rising and v0 < level <= v1 or not rising and v0 > level >= v1:
+            return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+    sense = "rise" if rising else "fall"
+    raise MeasureError(f"no {sense} through {level:g} after {after:g} s")
+
+
+# SETTLING
+
+def settling(times, values, start, share=0.01):
+    """Time from `start` after which the signal stays within `share` of its last value."""
+    final = values[-1]
+    band = share * abs(final)
+    if band <= 0:
+        raise MeasureError("the signal ends at zero, so there is no band to settle into")
+    last_outside = None
+    for t, v in zip(times, values):
+        if t >= start and abs(v - final) > band:
+            last_outside = t
+    if last_outside is None:
+        return 0.0
+    if last_outside >= times[-1]:
+        raise MeasureError("the signal never settles within the run")
+    return last_outside - start
+
+
+def settle(table, columns, supply, share=0.01):
+    times = table["time"]
+    start = crossing(times, table["enable"], supply / 2, rising=True)
+    spans = {name: settling(times, table[name], start, share) for name in columns}
+    tail = times[-1] - start
+    for name, span in spans.items():
+        if span > 0.8 * tail:
+            raise MeasureError(f"{name} settles too close to the end of the run to be trusted")
+    return spans
+
+
+# WAKE-UP
+
+def wakeup(table, frequency, supply):
+    """Ready time from the release of pd, and CM and gain at ready against the end of the run."""
+    times = table["time"]
+    period = 1 / frequency
+    released = crossing(times, table["pd"], supply / 2, rising=False)
+    ready = crossing(times, table["ready"], supply / 2, rising=True, after=released)
+    differential = [p - n for p, n in zip(table["outp"], table["outn"])]
+    common = [(p + n) / 2 for p, n in zip(table["outp"], table["outn"])]
+    end = times[-1]
+    if end - ready < 2 * period:
+        raise MeasureError("the run ends less than two periods after ready")
+    amplitude_ready = abs(tone(times, differential, frequency, ready, ready + period))
+    amplitude_end = abs(tone(times, differential, frequency, end - period, end))
+    cm_ready = mean(times, common, ready, ready + period)
+    cm_end = mean(times, common, end - period, end)
+    return {
+        "t_ready_us": 1e6 * (ready - released),
+        "cm_error_mv": 1e3 * abs(cm_ready - cm_end),
+        "gain_error_db": abs(db(amplitude_ready / amplitude_end)),
+        "amplitude_end_mv": 1e3 * amplitude_end,
+    }
+
+
+# LOOP GAIN
+
+def phase_margin(frequencies, real, imaginary):
+    """Phase margin in degrees of a return ratio T (positive at low frequency).
+
+    Returns the margin at the first fall of |T| through 1 and that frequency.
+    """
+    loop = [complex(re, im) for re, im in zip(real, imaginary)]
+    if abs(loop[0]) <= 1:
+        raise MeasureError(f"|T| is {abs(loop[0]):.3g} at {frequencies[0]:g} Hz, no gain to cross")
+    if loop[0].real <= 0:
+        raise MeasureError("T is not positive at the lowest frequency, so the loop is not negative feedback")
+    phase = [math.degrees(cmath.phase(loop[0]))]
+    for value in loop[1:]:
+        step = math.degrees(cmath.phase(value)) - phase[-1]
+        step -= 360 * round(step / 360)
+        phase.append(phase[-1] + step)
+    for index in range(1, len(loop)):
+        m0, m1 = abs(loop[index - 1]), abs(loop[index])
+        if m0 >= 1 > m1:
+            share = math.log(m0) / (math.log(m0) - math.log(m1))
+            f0, f1 = frequencies[index - 1], frequencies[index]
+            unity = f0 * (f1 / f0) ** share
+            angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+            return 180 + angle, unity
+    raise MeasureError("|T| never falls through 1")
+
+
+def worst(values, lowest=True):
+    if not values:
+        raise MeasureError("nothing to pick from")
+    return min(values) if lowest else max(values)
+
+
+# DROPOUT
+
+def dropout(supply, output, share=0.01):
+    """Supply less output where the output has fallen by `share` below its value at the highest supply."""
+    pairs = sorted(zip(supply, output), reverse=True)
+    top = pairs[0][1]
+    level = (1 - share) * top
+    for (s0, v0), (s1, v1) in zip(pairs, pairs[1:]):
+        if v0 >= level > v1:
+            at = s0 + (s1 - s0) * (level - v0) / (v1 - v0)
+            return {"dropout_mv": 1e3 * (at - level), "setpoint_v": top}
+    raise MeasureError(f"the output never falls 1% below {top:.4g} V in the sweep")
+
+
+# COMMANDS
+# Data files come from ngspice's wrdata with wr_singlescale and wr_vecnames set.
+# Figures are printed as "name = value". Anything missing, short or garbled ends
+# the run with exit code 1.
+
+def main(arguments):
+    if len(arguments) < 1:
+        raise MeasureError("usage: measure.py im3|wakeup|selectivity|settle|pm|dropout ...")
+    command, rest = arguments[0], arguments[1:]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    figures = {}
+    if command == "im3":
+        path, f1, f2, start, stop = rest[0], *map(float, rest[1:5])
+        table = read_table(os.path.join(folder, path), ["time", "vout"])
+        figures = im3(table["time"], table["vout"], f1, f2, start, stop)
+    elif command == "wakeup":
+        path, frequency, supply = rest[0], float(rest[1]), float(rest[2])
+        table = read_table(os.path.join(folder, path), ["time", "pd", "ready", "outp", "outn"])
+        figures = wakeup(table, frequency, supply)
+    elif command == "selectivity":
+        path, start, stop = rest[0], float(rest[1]), float(rest[2])
+        passband, middle, stopband = map(float, rest[3:6])
+        table = read_table(os.path.join(folder, path), ["time", "vin", "vout"])
+        figures = selectivity(table["time"], table["vin"], table["vout"], passband, middle, stopband, start, stop)
+    elif command == "settle":
+        path, supply, names = rest[0], float(rest[1]), rest[2:]
+        if not names:
+            raise MeasureError("settle needs at least one column")
+        table = read_table(os.path.join(folder, path), ["time", "enable", *names])
+        spans = settle(table, names, supply)
+        for name, span in spans.items():
+            figures[f"{name}_settle_ns"] = 1e9 * span
+        figures["t_settle_ns"] = 1e9 * worst(list(spans.values()), lowest=False)
+    elif command == "pm":
+        # files are named RAIL_LOAD.dat, and each rail's margin is the worst of its loads
+        if not rest:
+            raise MeasureError("pm needs at least one data file")
+        margins = {}
+        for name in rest:
+            tag = os.path.splitext(os.path.basename(name))[0]
+            if "_" not in tag:
+                raise MeasureError(f"{name}: expected a file named RAIL_LOAD.dat")
+            table = read_table(os.path.join(folder, name), ["frequency", "re", "im"])
+            margin, unity = phase_margin(table["frequency"], table["re"], table["im"])
+            figures[f"{tag}_pm_deg"] = margin
+            figures[f"{tag}_unity_mhz"] = unity / 1e6
+            margins.setdefault(tag.split("_")[0], []).append(margin)
+        for rail, values in margins.items():
+            figures[f"{rail}_pm_deg"] = worst(values)
+    elif command == "dropout":
+        path, names = rest[0], rest[1:]
+        if not names:
+            raise MeasureError("dropout needs at least one output column")
+        table = read_table(os.path.join(folder, path), ["vdd", *names])
+        for name in names:
+            result = dropout(table["vdd"], table[name])
+            figures[f"{name}_dropout_mv"] = result["dropout_mv"]
+            figures[f"{name}_setpoint_v"] = result["setpoint_v"]
+    else:
+        raise MeasureError(f"unknown command {command}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (MeasureError, IndexError, ValueError) as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,57 @@
+noise: output noise from 100 kHz to 40 MHz at the trimmed codes
+.include ../ip/alk_gmc_baseband.spice
+.param force_f=-1 force_q=-1 start_offset=0
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vref_src vref_src 0 0.6
+rref vref_src vref 10k
+
+* SEQUENCER OUTPUTS HELD AWAKE
+vbias_en bias_en 0 {vdd}
+vldo_en ldo_en 0 {vdd}
+vclamp clamp 0 0
+
+* TRIM PINS, SET BY THE SEARCH
+vf0 ftrim0 0 0
+vf1 ftrim1 0 0
+vf2 ftrim2 0 0
+vf3 ftrim3 0 0
+vf4 ftrim4 0 0
+vf5 ftrim5 0 0
+vq0 qtrim0 0 0
+vq1 qtrim1 0 0
+vq2 qtrim2 0 0
+vq3 qtrim3 0 0
+vq4 qtrim4 0 0
+vq5 qtrim5 0 0
+vforce_f nforce_f 0 {force_f}
+vforce_q nforce_q 0 {force_q}
+vstart_offset nstart_offset 0 {start_offset}
+
+* INPUT, 200 OHM A SIDE, CM AT VCM
+ecm in_cm 0 vcm 0 1
+vsp in_p in_cm dc 0 ac 0.5
+vsn in_n in_cm dc 0 ac -0.5
+rsp in_p inp 200
+rsn in_n inn 200
+
+* NEXT STAGE
+cload_p outp 0 0.2p
+cload_n outn 0 0.2p
+
+xdut vdd 0 vref inp inn outp outn vcm
++ ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5
++ qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 qtrim5
++ bias_en ldo_en clamp alk_gmc_baseband
+
+.control
+source bench/trim_search.ngs
+echo "ftrim = $trim_f"
+echo "qtrim = $trim_q"
+* the integrated plot is current after the analysis
+noise v(outp,outn) vsp dec 50 1e5 4e7
+let vn_out_uv = onoise_total*1e6
+print vn_out_uv
+.endc
+.end
