@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the
+specification and the plan. They worked concrete cases through it by hand and
+reported faults with a failing case each. R1 to R9 come from the first round.
+R10 and R11 come from a second reading of the plan, taken in with the first
+transistor-level macro. Every fix below is in the design. The runs named in the
+last column are either rows of ``signoff run`` or records in ``doc/records/``,
+made by ``make review-runs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The cross-coupled inverters follow vdd_q alone while a cell's own
+       conductance follows vdd_f, so the residual conductance follows
+       vdd_q - vdd_f. Trimming the cutoff code with the Q code held moved Gm
+       and Q together, and a cutoff, Q, cutoff sequence ended at 24.2 MHz at
+       ss_cold and 17.6 MHz at ff_hot.
+     - high
+     - The search works in ftrim and offset = qtrim - ftrim. It sets w0 by the
+       phase at 20 MHz, then the offset by the 20 MHz ratio, and repeats until
+       neither code changes, at most three rounds.
+     - ``ac`` rows cutoff and passband_gain at every corner and mismatch
+       sample. Record r1_start_offset: the same codes from start offsets of
+       -6, 0 and +6 at tt.
+   * - R2
+     - The 1 MHz gain is 0 dB at zero residual conductance and again where the
+       damping is negative. AC magnitude cannot tell the two apart, and a pair
+       at tt passed both AC rows while oscillating.
+     - high
+     - Q is 0.75 by a width ratio before trim and the trim only adds loss. The
+       offset is bounded to +-6 codes, and the search refuses a pair whose
+       phase at 20 MHz is positive (a right-half-plane pair) or whose offset
+       lies outside the window.
+     - Record r2_refused: a forced pair 10 codes apart is refused. The ``ac``
+       bench kicks node A by 1 mV and prints kick_decay at every corner and
+       mismatch sample.
+   * - R3
+     - The threshold sum at ff_hot is 0.57 V, so even a 1.0 V rail left Gm 16%
+       high and the cutoff at 22.5 to 23.2 MHz.
+     - high
+     - Both ladders span 0.80 to 1.51 V in 64 steps of 11.27 mV, and the
+       typical overdrive sum is about 0.3 V.
+     - Record r3_ff_hot_code0: ``ac`` at ff_hot with both codes at 0. The
+       trimmed codes at each corner are printed by every bench that searches.
+   * - R4
+     - The heaviest regulator load is at ff_hot and code 63 (up to 1.8 mA), and
+       the lightest at ss_cold and code 0 is the ladder alone.
+     - high
+     - The pass device is 240/0.18 um (about 50 mV of dropout at 1.8 mA), a
+       30 uA minimum-load sink holds the light-load pole up, and both loops
+       are checked at code 0 and code 63.
+     - ``ldo`` with the whole macro as load, ``ldo_loop`` at code 0 and code
+       63, and ``pdcurrent``, all at every corner.
+   * - R5
+     - Driving the pass gate from the test source also opens the Miller
+       capacitor's loop, which gave a unity-gain frequency of 90 MHz to 3.4 GHz
+       against the true 2.3 to 2.9 MHz.
+     - medium
+     - ``ldo_loop`` breaks each loop at the amplifier input, closes it at DC
+       through an inductor, and loads the returned side with a replica of the
+       input pfet at its own operating point.
+     - ``ldo_loop`` rows. Record r5_load_step: the ringing of a closed-loop
+       load step on each rail at tt, code 0 and code 63.
+   * - R6
+     - Trimming for 0 dB at 1 MHz left Q to the width ratio and node loads, and
+       the selectivity row had 0 to 0.9 dB of margin.
+     - medium
+     - Q is trimmed by the 20 MHz ratio from the lossy side, and both nodes see
+       the same total capacitance (C_f at B is smaller by the output load).
+     - ``function`` prints ratio_20m_db. Record r6_offset_neighbour: one offset
+       code from the chosen one at tt.
+   * - R7
+     - With pd low at power-up the flops start unknown, and ready can be high
+       with both rails at 0 V.
+     - medium
+     - pd must be high during power-up. Every unused state or count returns to
+       power-down in one cycle, and the outputs are ANDs of a thermometer step
+       register, so ready implies bias_en and ldo_en and not clamp.
+     - ``make test``: 1000 random starts with pd low, the invariant checked on
+       every cycle, legal outputs and ready within a bounded count.
+   * - R8
+     - The CI time was underestimated.
+     - medium
+     - The search probes a few codes with a short AC sweep, the two-tone run
+       starts from the operating point and lasts 1.2 us.
+     - Record r8_times: the wall time of ``signoff run`` and of each bench at
+       ss_cold.
+   * - R9
+     - At ss, 85 C, 1.71 V and cap high, vdd_q had to reach 1.51 to 1.56 V and
+       the best pair gave 18.7 MHz.
+     - medium
+     - Covered by R1 and R3.
+     - Not run yet. It waits for the crossing runs.
+   * - R10
+     - IM3 worsens as overdrive falls, and the lowest overdrive of all corners
+       is fast and cold at the highest supply, which the corners do not reach.
+     - medium
+     - The balanced pair is sized (L = 0.35 um, Wp/Wn = 3) so that its cubic
+       term stays small at every corner, and the case is a row of its own.
+     - Row im3_ff_cold: ``twotone`` at ff, 0 C, 1.89 V, res and cap low, on
+       the schematic. The extracted core is not drawn yet.
+   * - R11
+     - One offset step moves Q by about 6%, so stopping at the first code above
+       -3.01 dB left Q between 0.707 and 0.75 and the cutoff up to 7% high.
+     - medium
+     - After the codes settle, the search keeps the offset and takes the ftrim
+       of three neighbours whose -3 dB point lies nearest 20 MHz.
+     - ``ac`` row cutoff at every corner and mismatch sample.

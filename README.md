@@ -1,0 +1,98 @@
+# alk_gmc_baseband
+
+alk_gmc_baseband is the channel filter of a SKY130 direct-conversion receiver: a fully differential second-order Gm-C low-pass filter with a 20 MHz cutoff, drawn as a hard macro. Every transconductor is a Nauta six-inverter cell, so the signal path has no internal nodes and its transconductance is set by its supply. Two Miller regulators with 6-bit res_high_po trim ladders make those supplies, vdd_f for the cutoff and vdd_q for the Q. A SystemVerilog sequencer at 50 MHz brings the macro out of power-down, so the receiver can duty-cycle between bursts.
+
+```
+                vdd 1.71..1.89 V
+                  |
+ vref 0.6 V --> gmc_ldo f <-- gmc_trim (ftrim5..0) --> vdd_f ----+--> gmc_vcm --> vcm
+            \-> gmc_ldo q <-- gmc_trim (qtrim5..0) --> vdd_q --+ |
+                  ^ ib_f, ib_q                                 | |
+                gmc_bias                                       v v
+                                   +--------- gm_q (1.33) --+
+ inp, inn --> gm_in --> A (a_p, a_n) --> gm_ab --> B (outp, outn) --> next stage
+                        ^                           |
+                        +---------- gm_ba <---------+
+ clk, pd --> gmc_sequencer --> gmc_ctrl --> bias_en, ldo_en, clamp (A and B held at vcm)
+```
+
+The filter is a two-integrator loop. Node A is damped by gm_q, a cell wired as a resistor at 1.33 times the unit, which gives a Q of 0.75 before trim, and the trim only adds loss from there. The balanced and common-mode inverters of every cell run from vdd_f and the cross-coupled inverters from vdd_q, so the residual conductance of a cell follows vdd_q - vdd_f. The trim search works in ftrim and offset = qtrim - ftrim, with the offset held to +-6 codes.
+
+## Results
+
+All figures come from the schematic with junction areas and estimated wire loads (20 fF on each integrator node side, 50 fF on each rail). The core is not drawn yet, so nothing here is from an extracted layout. The run is `signoff run signoff/alk_gmc_baseband.toml` of this revision, whose table is left in `build/signoff/alk_gmc_baseband/spec/table.md`. Mismatch rows are the mean and 3 sigma of 10 fixed-seed samples at tt.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Cutoff at the trimmed codes (MHz) | 19 to 21 | 19.87 | 20.06 | 20.18 | schematic |
+| Cutoff over mismatch, mean +- 3 sigma (MHz) | 19 to 21 | 19.64 to 20.42 | | | schematic |
+| Gain at 1 MHz (dB) | -1 to 1 | -0.22 | -0.33 | -0.16 | schematic |
+| Gain at 1 MHz over mismatch (dB) | -1 to 1 | -0.83 to 0.65 | | | schematic |
+| IM3, 4 and 5 MHz, 200 mVpp differential each (dBc) | -32 or less, -37 stretch | -54.9 | -53.7 | -50.9 | schematic |
+| IM3 over mismatch (dBc) | -32 or less | -59.4 to -51.1 | | | schematic |
+| IM3 at ff, 0 C, 1.89 V, res and cap low (dBc) | -32 or less | | | -50.1 | schematic |
+| Output noise, 100 kHz to 40 MHz, from .noise (uV rms) | 300 or less | 118 | 103 | 146 | schematic |
+| Power-down pin to ready (us) | 2 or less | 1.57 | 1.57 | 1.57 | schematic, sequencer in d_cosim |
+| Output common mode at ready against settled (mV) | 10 or less | 0.004 | 0.004 | 0.003 | schematic, sequencer in d_cosim |
+| 5 MHz gain at ready against settled (dB) | 0.5 or less | 0.00004 | 0.00017 | 0.00001 | schematic, sequencer in d_cosim |
+| Supply current in power-down, clock held (uA) | 2 or less | 0.003 | 0.002 | 0.22 | schematic, sequencer as kit cells |
+| Active power (mW) | 3.2 or less | 1.04 | | | schematic, sequencer as kit cells |
+| Selectivity, 5 MHz over 60 MHz after wake-up (dB) | 18 or more | 19.6 | 19.0 | 19.9 | schematic, sequencer in d_cosim |
+| Cutoff regulator at code 0 (V) | 1.0 or less | 0.801 | 0.800 | 0.804 | schematic |
+| Cutoff regulator at code 63 from 1.71 V (V) | 1.5 or more | 1.509 | 1.510 | 1.508 | schematic |
+| Q regulator at code 0 (V) | 1.0 or less | 0.801 | 0.800 | 0.806 | schematic |
+| Q regulator at code 63 from 1.71 V (V) | 1.5 or more | 1.510 | 1.510 | 1.510 | schematic |
+| Cutoff regulator dropout under the filter's load (mV) | 200 or less | 38.6 | 23.4 | 58.6 | schematic |
+| Q regulator dropout under the filter's load (mV) | 200 or less | 14.7 | 9.0 | 22.5 | schematic |
+| Cutoff regulator phase margin, worst of code 0 and 63 (deg) | 45 or more | 86.6 | 88.5 | 84.9 | schematic |
+| Q regulator phase margin, worst of code 0 and 63 (deg) | 45 or more | 86.5 | 88.5 | 84.8 | schematic |
+| Bias settled from all nodes at 0 V (ns) | 250 or less | 39.3 | 41.2 | 34.3 | schematic |
+| Model cutoff against transistors (%) | 2 or less | not built | | | |
+| Dynamic range of the model (dB) | 50 or more, stretch | not built | | | |
+| Sequencer bench, reset test, slack, violations | 0, 0, 0 ns or more, 0 | not built | | | |
+| Drawn core area (um2) | reported | not drawn | | | |
+
+The corners are tt at 1.8 V and 27 C, ss_cold at 1.71 V and 0 C with res and cap high, and ff_hot at 1.89 V and 85 C with res and cap low. Every row that is not built yet stands in `signoff/pending` with its reason, and CI prints that list.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| `vdd`, `vss` | supply | 1.71 to 1.89 V | the only supply |
+| `vref` | input | 0.6 V | reference for both regulators, gates only |
+| `inp`, `inn` | input | CM at `vcm` | 200 mVpp differential a tone at full swing |
+| `outp`, `outn` | output | CM near vcm | to the next stage, 0.2 pF a side |
+| `vcm` | output | near vdd_f / 2 | CM reference for the driving stage |
+| `ftrim0` to `ftrim5`, `qtrim0` to `qtrim5` | input | static 1.8 V logic | trim codes, bit 5 the MSB |
+| `bias_en`, `ldo_en`, `clamp` | input | 1.8 V logic | from the sequencer |
+
+The sequencer `gmc_sequencer` (`rtl/gmc_sequencer.sv`) has `clk` (50 MHz), `pd` (asynchronous, high in power-down, and high while the supply comes up), `bias_en`, `ldo_en`, `clamp` and `ready`. After `pd` falls it raises `bias_en` at 40 ns, `ldo_en` at 360 ns, drops `clamp` at 1320 ns and raises `ready` at 1560 ns, 20 ns later in the worst phase of `pd` against the clock.
+
+## Trim
+
+Each ladder sets its rail from 0.80 V to 1.51 V in 64 equal steps of 11.27 mV. The search is `bench/trim_search.ngs`, which every bench that needs codes sources itself. It finds ftrim by the phase of -90 degrees at 20 MHz, then steps the offset up from -6 to the first code where the 20 MHz ratio rises through -3.01 dB, and repeats for at most three rounds. It ends by taking, of ftrim - 1, ftrim and ftrim + 1 at the offset or one above it, the pair whose -3 dB point lies nearest 20 MHz. A pair outside the code range or the offset window, or with a right-half-plane pole pair, stops the bench with a message and no code.
+
+## Using it
+
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, Python 3, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. This revision ends in SIGNOFF OPEN, because the rows above that are not built yet stand in `signoff/pending`.
+
+On a fresh machine these two commands do all the set-up:
+
+```
+make typ     # builds the sequencer, then ac, twotone, noise and wakeup at tt
+make test    # random-start test of the sequencer and the tests of the measurement code
+```
+
+CI runs `bash .ci/run`, which builds everything from source, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs `make test`. `make review-runs` writes the design-review records in `doc/records/`, and `make datasheet-plots` redraws the plots in `doc/img/`. `make corners`, `make core`, `make model` and `make sweeps` are not built yet and say so.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `ip/` | one SPICE subcircuit a block, and the analog top `alk_gmc_baseband.spice` |
+| `rtl/` | the sequencer, its d_cosim wrapper and its Yosys script |
+| `bench/` | ngspice decks, the trim search and `measure.py` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/` | the gate-netlist converter, the review runs and the plot script |
+| `tests/` | the random-start test, the tests of `measure.py` and their cases |
+| `doc/` | datasheet, design review, design notes, records and plots |
