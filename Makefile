@@ -24,7 +24,7 @@ test-measure:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 review-runs: logic
-	bash scripts/review_runs.sh
+	bash scripts/review_runs.sh $(RECORDS)
 
 # The plots need matplotlib, which goes into a virtual environment of its own.
 datasheet-plots: logic

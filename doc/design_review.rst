@@ -55,9 +55,9 @@ made by ``make review-runs``.
      - The heaviest regulator load is at ff_hot and code 63 (up to 1.8 mA), and
        the lightest at ss_cold and code 0 is the ladder alone.
      - high
-     - The pass device is 240/0.18 um (about 50 mV of dropout at 1.8 mA), a
-       30 uA minimum-load sink holds the light-load pole up, and both loops
-       are checked at code 0 and code 63.
+     - The pass device is 240/0.18 um, which leaves at most 59 mV of dropout
+       under the filter's load, a 30 uA minimum-load sink holds the
+       light-load pole up, and both loops are checked at code 0 and code 63.
      - ``ldo`` with the whole macro as load, ``ldo_loop`` at code 0 and code
        63, and ``pdcurrent``, all at every corner.
    * - R5
@@ -92,8 +92,9 @@ made by ``make review-runs``.
      - medium
      - The search probes a few codes with a short AC sweep, the two-tone run
        starts from the operating point and lasts 1.2 us.
-     - Record r8_times: the wall time of ``signoff run`` and of each bench at
-       ss_cold.
+     - Record r8_times: the wall time of each bench alone at ss_cold. The
+       whole of ``.ci/run`` took 13 min 48 s on 8 cores (92 CPU minutes) on a
+       clean clone.
    * - R9
      - At ss, 85 C, 1.71 V and cap high, vdd_q had to reach 1.51 to 1.56 V and
        the best pair gave 18.7 MHz.
@@ -112,6 +113,7 @@ made by ``make review-runs``.
      - One offset step moves Q by about 6%, so stopping at the first code above
        -3.01 dB left Q between 0.707 and 0.75 and the cutoff up to 7% high.
      - medium
-     - After the codes settle, the search keeps the offset and takes the ftrim
-       of three neighbours whose -3 dB point lies nearest 20 MHz.
+     - After the codes settle, the search takes, of ftrim - 1, ftrim and
+       ftrim + 1 at the offset or one code above it, the pair whose -3 dB
+       point lies nearest 20 MHz.
      - ``ac`` row cutoff at every corner and mismatch sample.

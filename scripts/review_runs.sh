@@ -24,11 +24,15 @@ sim() {
 
 # The value of a figure in a summary line.
 figure() {
-  tr ',' '\n' <<< "$1" | sed -n "s/^ *$2=\([^ ]*\).*/\1/p" | head -n 1
+  grep -o "\b$2=[^ ,]*" <<< "$1" | head -n 1 | cut -d= -f2
 }
 
+# Records to make: all of them, or those named on the command line (r1 r2 r3 r5 r6 r8).
+selected=" ${*:-r1 r2 r3 r5 r6 r8} "
+want() { [[ $selected == *" $1 "* ]]; }
+
 # R1: the same codes from three start offsets
-{
+want r1 && {
   header "R1: the search from start offsets of -6, 0 and +6 at tt"
   for start in -6 0 6; do
     echo "signoff sim $config ac --corner tt --at start_offset=$start"
@@ -38,9 +42,9 @@ figure() {
 } > "$records/r1_start_offset.txt"
 
 # R2: a pair beyond the offset window is refused; the kick at the chosen codes decays
-line=$(sim r2_tt "$config" ac --corner tt | head -n 1)
-ftrim=$(figure "$line" ftrim)
-{
+want r2 && line=$(sim r2_tt "$config" ac --corner tt | head -n 1)
+want r2 && ftrim=$(figure "$line" ftrim)
+want r2 && {
   header "R2: a forced pair ten codes apart, and the kick on node A at the chosen codes at tt"
   echo "signoff sim $config ac --corner tt"
   echo "$line"
@@ -52,14 +56,14 @@ ftrim=$(figure "$line" ftrim)
 } > "$records/r2_refused.txt"
 
 # R3: both codes at 0 at ff_hot
-{
+want r3 && {
   header "R3: both codes forced to 0 at ff_hot"
   echo "signoff sim $config ac --corner ff_hot --at force_f=0 --at force_q=0"
   sim r3 "$config" ac --corner ff_hot --at force_f=0 --at force_q=0
 } > "$records/r3_ff_hot_code0.txt"
 
 # R5: closed-loop load steps against the loop's phase margin
-{
+want r5 && {
   header "R5: 100 uA load steps on both rails at code 0 and code 63, against ldo_loop"
   for corner in tt ss_cold ff_hot; do
     echo "signoff sim $review ldo_step --corner $corner"
@@ -71,10 +75,9 @@ ftrim=$(figure "$line" ftrim)
 } > "$records/r5_load_step.txt"
 
 # R6: one offset code either side of the chosen pair
-line=$(sim r6_tt "$config" function --corner tt | head -n 1)
-ftrim=$(figure "$line" ftrim)
-qtrim=$(figure "$line" qtrim)
-{
+want r6 && line=$(sim r6_tt "$config" function --corner tt | head -n 1)
+want r6 && ftrim=$(figure "$line" ftrim) && qtrim=$(figure "$line" qtrim)
+want r6 && {
   header "R6: selectivity one offset code either side of the chosen pair at tt"
   echo "signoff sim $config function --corner tt"
   echo "$line"
@@ -87,7 +90,7 @@ qtrim=$(figure "$line" qtrim)
 } > "$records/r6_offset_neighbour.txt"
 
 # R8: each bench alone at ss_cold
-{
+want r8 && {
   header "R8: wall time of each bench alone at ss_cold, one core"
   for bench in ac twotone noise wakeup function pdcurrent ldo ldo_loop bias_startup; do
     begin=$(date +%s)
@@ -98,3 +101,4 @@ qtrim=$(figure "$line" qtrim)
   sim r8_power "$config" power --corner tt > /dev/null
   echo "power (tt only) $(( $(date +%s) - begin )) s"
 } > "$records/r8_times.txt"
+true

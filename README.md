@@ -16,11 +16,11 @@ alk_gmc_baseband is the channel filter of a SKY130 direct-conversion receiver: a
  clk, pd --> gmc_sequencer --> gmc_ctrl --> bias_en, ldo_en, clamp (A and B held at vcm)
 ```
 
-The filter is a two-integrator loop. Node A is damped by gm_q, a cell wired as a resistor at 1.33 times the unit, which gives a Q of 0.75 before trim, and the trim only adds loss from there. The balanced and common-mode inverters of every cell run from vdd_f and the cross-coupled inverters from vdd_q, so the residual conductance of a cell follows vdd_q - vdd_f. The trim search works in ftrim and offset = qtrim - ftrim, with the offset held to +-6 codes.
+The filter is a two-integrator loop. Node A is damped by gm_q, a cell wired as a resistor at 1.33 times the unit, which gives a Q of 0.75 where the cells' residual conductance is zero, and the search reaches 0.707 from the lossy side. The balanced and common-mode inverters of every cell run from vdd_f and the cross-coupled inverters from vdd_q, so the residual conductance of a cell follows vdd_q - vdd_f. The trim search works in ftrim and offset = qtrim - ftrim, with the offset held to +-6 codes.
 
 ## Results
 
-All figures come from the schematic with junction areas and estimated wire loads (20 fF on each integrator node side, 50 fF on each rail). The core is not drawn yet, so nothing here is from an extracted layout. The run is `signoff run signoff/alk_gmc_baseband.toml` of this revision, whose table is left in `build/signoff/alk_gmc_baseband/spec/table.md`. Mismatch rows are the mean and 3 sigma of 10 fixed-seed samples at tt.
+All figures come from the schematic with junction areas and estimated wire loads (20 fF on each integrator node side, 50 fF on each rail). The core is not drawn yet, so nothing here is from an extracted layout. The run is `signoff run signoff/alk_gmc_baseband.toml` of this revision, made by `.ci/run` on a clean clone, and its table is left in `build/signoff/alk_gmc_baseband/spec/table.md`. The whole of `.ci/run` took 13 min 48 s on 8 cores (92 CPU minutes). Mismatch rows are the mean and 3 sigma of 10 fixed-seed samples at tt.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ All figures come from the schematic with junction areas and estimated wire loads
 | IM3 at ff, 0 C, 1.89 V, res and cap low (dBc) | -32 or less | | | -50.1 | schematic |
 | Output noise, 100 kHz to 40 MHz, from .noise (uV rms) | 300 or less | 118 | 103 | 146 | schematic |
 | Power-down pin to ready (us) | 2 or less | 1.57 | 1.57 | 1.57 | schematic, sequencer in d_cosim |
-| Output common mode at ready against settled (mV) | 10 or less | 0.004 | 0.004 | 0.003 | schematic, sequencer in d_cosim |
+| Output common mode at ready against settled (mV) | 10 or less | 0.0007 | 0.0045 | 0.00006 | schematic, sequencer in d_cosim |
 | 5 MHz gain at ready against settled (dB) | 0.5 or less | 0.00004 | 0.00017 | 0.00001 | schematic, sequencer in d_cosim |
 | Supply current in power-down, clock held (uA) | 2 or less | 0.003 | 0.002 | 0.22 | schematic, sequencer as kit cells |
 | Active power (mW) | 3.2 or less | 1.04 | | | schematic, sequencer as kit cells |

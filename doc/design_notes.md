@@ -1,11 +1,16 @@
 # Design notes
 
-Each entry is a failure that we met while designing, with its cause and the fix that went in. Scratch runs named here were made outside CI on the block alone, with the kit's models at the named corner.
+Each entry is a failure that we met while designing, with its cause and the fix that went in. Figures from scratch runs were made outside CI on the block alone, with the kit's models at the named corner. Figures of the whole macro name their signoff command.
 
 ## Filter core
 
-- **Cubic term of the balanced pair.** With Wp/Wn = 1.5 at L = 0.5 um the pair's cubic coefficient was -1.1 /V^2 at tt (expansive, from moderate inversion), about -46 dBc for one cell at full swing. Cause: the nfet and pfet do not cancel each other's curvature at that ratio and length. Fix: L = 0.35 um and Wp/Wn = 3, which puts the coefficient between -0.35 and +0.32 /V^2 over tt, ss_cold, ss_hot, ff_hot and ff_cold at the supply each needs.
-- **Residual output conductance.** With the cross-coupled inverters equal to the diodes, a unit cell left 37 uS of output conductance at tt (about 0.1 Gm), so the Q could not reach 0.75 at offset 0. Cause: the drain conductance of the six inverters. Fix: cross-coupled inverters 1.2 times the diodes, which leaves under 2 uS at vdd_q = vdd_f at tt. One offset step moves it by 6.3 uS a cell.
+- **Cubic term of the balanced pair.** With Wp/Wn = 1.5 at L = 0.5 um the pair's cubic coefficient was -1.1 /V^2 at tt (expansive, from moderate inversion), about -46 dBc for one cell at full swing. Cause: the nfet and pfet do not cancel each other's curvature at that ratio and length. Fix: L = 0.35 um devices and Wp/Wn = 3.
+- **Residual output conductance.** With the cross-coupled inverters equal to the diodes, a unit cell left 37 uS of output conductance at tt (about 0.1 Gm), so the Q could not reach 0.75 at offset 0. Cause: the drain conductance of the six inverters. Fix: cross-coupled inverters larger than the diodes (now 1.1 times), which leaves under 1 uS at vdd_q = vdd_f at tt.
+- **Passband gain over mismatch.** The first core, single devices at L = 0.35 um, gave -2.21 to 1.41 dB for the gain at 1 MHz over the 10 mismatch samples (mean and 3 sigma), against -1 to 1 dB. Scratch runs of 32 samples at fixed supplies split the spread about evenly between the balanced inverters and the diodes with their negative resistors, and a smaller share from the vcm replica. Cause: Vt mismatch of small devices, which moves the ratio of gm_in to gm_ba and the residual conductance at node B, which sets the DC gain through G_A g_B / Gm^2. Attempts, each with the whole macro and its search (`signoff sim ... ac --corner tt --samples 10`):
+  - diodes and negative resistors at twice the length and width gave -1.95 to 0.68 dB. Their switching point moved 60 mV below the short balanced inverters', so gm_in and gm_ba saw different input common modes and the mean fell to -0.6 dB;
+  - every inverter as two series devices at L = 0.35 um and twice the width, which keeps the switching point of the short devices at four times the gate area, gave -0.97 to 0.55 dB;
+  - the same with the whole filter 1.5 times wider, capacitors included, gave -0.83 to 0.65 dB, which is the present design. It costs about 0.2 mW and a larger regulator load.
+- **vcm and the node common mode.** A vcm replica of another length than the balanced inverters put the input common mode up to 54 mV away from node A, which cost 0.6 dB of gain. Fix: the replica is a copy of a balanced inverter, and every inverter of a cell has the same switching point.
 
 ## Regulators and trim ladders
 
@@ -22,7 +27,10 @@ Each entry is a failure that we met while designing, with its cause and the fix 
 ## Trim search
 
 - **Chosen codes not applied.** The first search picked ftrim from the -3 dB points of three neighbouring codes but left the last probed code on the pins, so the bench reported 21.4 MHz at a pair whose probe had given 19.7 MHz. Fix: the search ends with a probe of the chosen pair, which applies it and checks it for a right-half-plane pair.
-- **Q step too coarse for the cutoff.** One offset step moves Q by about 6%, so stopping at the first code above the -3.01 dB ratio left Q anywhere between 0.707 and 0.75 and the -3 dB point up to 5.7% above w0. Fix: once the codes have settled, the search keeps the offset and takes the ftrim of ftrim - 1, ftrim and ftrim + 1 whose -3 dB point is nearest 20 MHz.
+- **Q step too coarse for the cutoff.** One offset step moves Q by about 6%, so stopping at the first code above the -3.01 dB ratio left Q anywhere between 0.707 and 0.75 and the -3 dB point up to 5.7% above w0. Fix: once the codes have settled, the search takes the pair of the neighbouring codes whose -3 dB point is nearest 20 MHz.
+- **Cutoff spread from the ftrim step.** With ftrim - 1, ftrim and ftrim + 1 at a held offset, the cutoff over mismatch was 19.45 to 20.87 MHz, because one ftrim step moves the cutoff about 4.4%. Fix: the same three codes at the offset and at one offset code above, which lands between the ftrim steps (19.64 to 20.42 MHz now).
+- **Rounds that never settle.** At ss_cold, ff_hot and in 4 of 10 mismatch samples the two steps alternated between two pairs, and in one sample moved through three, so the search failed after three rounds. Cause: the offset also moves w0 by about half an ftrim step, since the residual conductance enters w0 and changes with the rail level. Fix: a round that repeats the round before last, or a third round that still moves, goes on to the last step from the pair of those rounds whose -3 dB point is nearest 20 MHz, so the result does not depend on where the search started.
+- **Slow first bracket.** Interpolating from two probes at codes 16 and 44 needed ten more probes at ff_hot, where the code lies near 10. Fix: probe both ends of the range, which also proves that the target lies inside it, and interpolate within the bracket.
 - **Two-point AC sweep.** `ac lin 2 1e6 20e6` returned one point in ngspice 45, so the 20 MHz point was missing. Fix: the probe sweeps 1 to 31 MHz in 0.25 MHz steps.
 
 ## Sequencer
