@@ -27,7 +27,9 @@ made by ``make review-runs``.
      - high
      - The search works in ftrim and offset = qtrim - ftrim. It sets w0 by the
        phase at 20 MHz, then the offset by the 20 MHz ratio, and repeats until
-       neither code changes, at most three rounds.
+       neither code changes, at most three rounds. The offset still moves w0 a
+       little, so a last descent on a cost of the cutoff and w0 errors makes the
+       result independent of the start.
      - ``ac`` rows cutoff and passband_gain at every corner and mismatch
        sample. Record r1_start_offset: the same codes from start offsets of
        -6, 0 and +6 at tt.
@@ -113,7 +115,7 @@ made by ``make review-runs``.
      - One offset step moves Q by about 6%, so stopping at the first code above
        -3.01 dB left Q between 0.707 and 0.75 and the cutoff up to 7% high.
      - medium
-     - After the codes settle, the search takes, of ftrim - 1, ftrim and
-       ftrim + 1 at the offset or one code above it, the pair whose -3 dB
-       point lies nearest 20 MHz.
+     - After the rounds, the search descends over the pair and its eight
+       neighbours on a cost of the cutoff error plus a quarter of the w0 error,
+       both squared, so the cutoff lands between the ftrim steps.
      - ``ac`` row cutoff at every corner and mismatch sample.

@@ -44,11 +44,13 @@ xp node off vcm vdd_f sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=
 .subckt gmc_core inp inn outp outn a_p a_n vcm clamp_on clamp_off vdd_f vdd_q vss
 
 * transconductors
-xgm_in inp inn a_p a_n vdd_f vdd_q vss gmc_nauta scale=1
+* 3% above the unit: at the trimmed Q the residual conductance at B still costs
+* G_A g_B / Gm^2, about 3% of the DC gain, and gm_in makes it up
+xgm_in inp inn a_p a_n vdd_f vdd_q vss gmc_nauta scale=1.03
 xgm_ab a_p a_n outp outn vdd_f vdd_q vss gmc_nauta scale=1
 * inputs crossed for the negative feedback of the loop
 xgm_ba outn outp a_p a_n vdd_f vdd_q vss gmc_nauta scale=1
-* wired as a resistor across A, so Q = 0.75 before trim
+* wired as a resistor across A, so Q = 0.75 at zero residual conductance
 xgm_q a_n a_p a_p a_n vdd_f vdd_q vss gmc_nauta scale=1.3333
 
 * integrating capacitors, two crossed halves each

@@ -70,7 +70,7 @@ The sequencer `gmc_sequencer` (`rtl/gmc_sequencer.sv`) has `clk` (50 MHz), `pd` 
 
 ## Trim
 
-Each ladder sets its rail from 0.80 V to 1.51 V in 64 equal steps of 11.27 mV. The search is `bench/trim_search.ngs`, which every bench that needs codes sources itself. It finds ftrim by the phase of -90 degrees at 20 MHz, then steps the offset up from -6 to the first code where the 20 MHz ratio rises through -3.01 dB, and repeats for at most three rounds. It ends by taking, of ftrim - 1, ftrim and ftrim + 1 at the offset or one above it, the pair whose -3 dB point lies nearest 20 MHz. A pair outside the code range or the offset window, or with a right-half-plane pole pair, stops the bench with a message and no code.
+Each ladder sets its rail from 0.80 V to 1.51 V in 64 equal steps of 11.27 mV. The search is `bench/trim_search.ngs`, which every bench that needs codes sources itself. It finds ftrim by the phase of -90 degrees at 20 MHz, then steps the offset up from -6 to the first code where the 20 MHz ratio rises through -3.01 dB, and repeats for at most three rounds. It ends with a descent over the pair and its eight neighbours on the cost ((fc - 20 MHz)/20 MHz)^2 + 0.25 ((w0 - 20 MHz)/20 MHz)^2, where w0 is taken where the phase crosses -90 degrees, so that every start ends on the same pair. A pair outside the code range or the offset window, or with a right-half-plane pole pair, stops the bench with a message and no code.
 
 ## Using it
 

@@ -28,7 +28,9 @@ Each entry is a failure that we met while designing, with its cause and the fix 
 
 - **Chosen codes not applied.** The first search picked ftrim from the -3 dB points of three neighbouring codes but left the last probed code on the pins, so the bench reported 21.4 MHz at a pair whose probe had given 19.7 MHz. Fix: the search ends with a probe of the chosen pair, which applies it and checks it for a right-half-plane pair.
 - **Q step too coarse for the cutoff.** One offset step moves Q by about 6%, so stopping at the first code above the -3.01 dB ratio left Q anywhere between 0.707 and 0.75 and the -3 dB point up to 5.7% above w0. Fix: once the codes have settled, the search takes the pair of the neighbouring codes whose -3 dB point is nearest 20 MHz.
-- **Cutoff spread from the ftrim step.** With ftrim - 1, ftrim and ftrim + 1 at a held offset, the cutoff over mismatch was 19.45 to 20.87 MHz, because one ftrim step moves the cutoff about 4.4%. Fix: the same three codes at the offset and at one offset code above, which lands between the ftrim steps (19.64 to 20.42 MHz now).
+- **Result depends on the start.** From a start offset of +6 at tt the rounds kept moving and ended at ftrim 33 and offset -4, against ftrim 31 and offset -1 from -6 and 0 (doc/records/r1_start_offset.txt of the revision before). Cause: near the answer the two steps trade w0 against Q, and the pair that each rule leaves depends on the path. Fix: the last step descends over each pair and its eight neighbours on a cost of the cutoff error plus a quarter of the w0 error, both squared, so every start ends on the lowest pair of that cost.
+- **Passband gain offset after the descent.** Aiming w0 at 20 MHz as well lowered the trimmed Q a little, and the gain at 1 MHz over mismatch went to -0.95 to 0.30 dB with a mean of -0.32 dB. Cause: the residual conductance at B that the trimmed Q leaves costs G_A g_B / Gm^2, about 3% of the DC gain. Fix: gm_in is 1.03 times the unit, which gives -0.69 to 0.56 dB.
+- **Cutoff spread from the ftrim step.** With ftrim - 1, ftrim and ftrim + 1 at a held offset, the cutoff over mismatch was 19.45 to 20.87 MHz, because one ftrim step moves the cutoff about 4.4%. Fix: the last step moves the offset as well, which lands between the ftrim steps (19.50 to 20.39 MHz now).
 - **Rounds that never settle.** At ss_cold, ff_hot and in 4 of 10 mismatch samples the two steps alternated between two pairs, and in one sample moved through three, so the search failed after three rounds. Cause: the offset also moves w0 by about half an ftrim step, since the residual conductance enters w0 and changes with the rail level. Fix: a round that repeats the round before last, or a third round that still moves, goes on to the last step from the pair of those rounds whose -3 dB point is nearest 20 MHz, so the result does not depend on where the search started.
 - **Slow first bracket.** Interpolating from two probes at codes 16 and 44 needed ten more probes at ff_hot, where the code lies near 10. Fix: probe both ends of the range, which also proves that the target lies inside it, and interpolate within the bracket.
 - **Two-point AC sweep.** `ac lin 2 1e6 20e6` returned one point in ngspice 45, so the 20 MHz point was missing. Fix: the probe sweeps 1 to 31 MHz in 0.25 MHz steps.
