@@ -95,7 +95,7 @@ made by ``make review-runs``.
      - The search probes a few codes with a short AC sweep, the two-tone run
        starts from the operating point and lasts 1.2 us.
      - Record r8_times: the wall time of each bench alone at ss_cold. The
-       whole of ``.ci/run`` took 13 min 48 s on 8 cores (92 CPU minutes) on a
+       whole of ``.ci/run`` took 14 min 17 s on 8 cores (95 CPU minutes) on a
        clean clone.
    * - R9
      - At ss, 85 C, 1.71 V and cap high, vdd_q had to reach 1.51 to 1.56 V and

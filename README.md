@@ -20,30 +20,30 @@ The filter is a two-integrator loop. Node A is damped by gm_q, a cell wired as a
 
 ## Results
 
-All figures come from the schematic with junction areas and estimated wire loads (20 fF on each integrator node side, 50 fF on each rail). The core is not drawn yet, so nothing here is from an extracted layout. The run is `signoff run signoff/alk_gmc_baseband.toml` of this revision, made by `.ci/run` on a clean clone, and its table is left in `build/signoff/alk_gmc_baseband/spec/table.md`. The whole of `.ci/run` took 13 min 48 s on 8 cores (92 CPU minutes). Mismatch rows are the mean and 3 sigma of 10 fixed-seed samples at tt.
+All figures come from the schematic with junction areas and estimated wire loads (20 fF on each integrator node side, 50 fF on each rail). The core is not drawn yet, so nothing here is from an extracted layout. The run is `signoff run signoff/alk_gmc_baseband.toml` of this revision, made by `.ci/run` on a clean clone, and its table is left in `build/signoff/alk_gmc_baseband/spec/table.md`. The whole of `.ci/run` took 14 min 17 s on 8 cores (95 CPU minutes). Mismatch rows are the mean and 3 sigma of 10 fixed-seed samples at tt.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Cutoff at the trimmed codes (MHz) | 19 to 21 | 19.87 | 20.06 | 20.18 | schematic |
-| Cutoff over mismatch, mean +- 3 sigma (MHz) | 19 to 21 | 19.64 to 20.42 | | | schematic |
-| Gain at 1 MHz (dB) | -1 to 1 | -0.22 | -0.33 | -0.16 | schematic |
-| Gain at 1 MHz over mismatch (dB) | -1 to 1 | -0.83 to 0.65 | | | schematic |
-| IM3, 4 and 5 MHz, 200 mVpp differential each (dBc) | -32 or less, -37 stretch | -54.9 | -53.7 | -50.9 | schematic |
-| IM3 over mismatch (dBc) | -32 or less | -59.4 to -51.1 | | | schematic |
-| IM3 at ff, 0 C, 1.89 V, res and cap low (dBc) | -32 or less | | | -50.1 | schematic |
-| Output noise, 100 kHz to 40 MHz, from .noise (uV rms) | 300 or less | 118 | 103 | 146 | schematic |
+| Cutoff at the trimmed codes (MHz) | 19 to 21 | 20.16 | 20.05 | 19.95 | schematic |
+| Cutoff over mismatch, mean +- 3 sigma (MHz) | 19 to 21 | 19.50 to 20.39 | | | schematic |
+| Gain at 1 MHz (dB) | -1 to 1 | -0.15 | -0.07 | -0.21 | schematic |
+| Gain at 1 MHz over mismatch (dB) | -1 to 1 | -0.69 to 0.56 | | | schematic |
+| IM3, 4 and 5 MHz, 200 mVpp differential each (dBc) | -32 or less, -37 stretch | -56.6 | -54.1 | -49.8 | schematic |
+| IM3 over mismatch (dBc) | -32 or less | -60.9 to -52.0 | | | schematic |
+| IM3 at ff, 0 C, 1.89 V, res and cap low (dBc) | -32 or less | | | -51.0 | schematic |
+| Output noise, 100 kHz to 40 MHz, from .noise (uV rms) | 300 or less | 115 | 103 | 139 | schematic |
 | Power-down pin to ready (us) | 2 or less | 1.57 | 1.57 | 1.57 | schematic, sequencer in d_cosim |
-| Output common mode at ready against settled (mV) | 10 or less | 0.0007 | 0.0045 | 0.00006 | schematic, sequencer in d_cosim |
-| 5 MHz gain at ready against settled (dB) | 0.5 or less | 0.00004 | 0.00017 | 0.00001 | schematic, sequencer in d_cosim |
+| Output common mode at ready against settled (mV) | 10 or less | 0.0007 | 0.0047 | 0.00005 | schematic, sequencer in d_cosim |
+| 5 MHz gain at ready against settled (dB) | 0.5 or less | 0.00002 | 0.00017 | 0.00001 | schematic, sequencer in d_cosim |
 | Supply current in power-down, clock held (uA) | 2 or less | 0.003 | 0.002 | 0.22 | schematic, sequencer as kit cells |
-| Active power (mW) | 3.2 or less | 1.04 | | | schematic, sequencer as kit cells |
-| Selectivity, 5 MHz over 60 MHz after wake-up (dB) | 18 or more | 19.6 | 19.0 | 19.9 | schematic, sequencer in d_cosim |
+| Active power (mW) | 3.2 or less | 1.09 | | | schematic, sequencer as kit cells |
+| Selectivity, 5 MHz over 60 MHz after wake-up (dB) | 18 or more | 18.8 | 19.0 | 19.1 | schematic, sequencer in d_cosim |
 | Cutoff regulator at code 0 (V) | 1.0 or less | 0.801 | 0.800 | 0.804 | schematic |
 | Cutoff regulator at code 63 from 1.71 V (V) | 1.5 or more | 1.509 | 1.510 | 1.508 | schematic |
 | Q regulator at code 0 (V) | 1.0 or less | 0.801 | 0.800 | 0.806 | schematic |
 | Q regulator at code 63 from 1.71 V (V) | 1.5 or more | 1.510 | 1.510 | 1.510 | schematic |
-| Cutoff regulator dropout under the filter's load (mV) | 200 or less | 38.6 | 23.4 | 58.6 | schematic |
-| Q regulator dropout under the filter's load (mV) | 200 or less | 14.7 | 9.0 | 22.5 | schematic |
+| Cutoff regulator dropout under the filter's load (mV) | 200 or less | 38.8 | 23.5 | 59.0 | schematic |
+| Q regulator dropout under the filter's load (mV) | 200 or less | 14.7 | 9.0 | 22.6 | schematic |
 | Cutoff regulator phase margin, worst of code 0 and 63 (deg) | 45 or more | 86.6 | 88.5 | 84.9 | schematic |
 | Q regulator phase margin, worst of code 0 and 63 (deg) | 45 or more | 86.5 | 88.5 | 84.8 | schematic |
 | Bias settled from all nodes at 0 V (ns) | 250 or less | 39.3 | 41.2 | 34.3 | schematic |

@@ -19,25 +19,25 @@ At tt, 1.8 V and 27 C, at the codes that the trim search chooses, from `signoff 
 
 | Parameter | Typical |
 |---|---|
-| -3 dB cutoff | 19.9 MHz |
-| Gain at 1 MHz | -0.22 dB |
-| IM3, two tones at 4 and 5 MHz, 200 mVpp differential each | -54.9 dBc |
-| Output noise, 100 kHz to 40 MHz | 118 uV rms |
+| -3 dB cutoff | 20.2 MHz |
+| Gain at 1 MHz | -0.15 dB |
+| IM3, two tones at 4 and 5 MHz, 200 mVpp differential each | -56.6 dBc |
+| Output noise, 100 kHz to 40 MHz | 115 uV rms |
 | Power-down pin to ready | 1.57 us |
-| Active power | 1.04 mW |
+| Active power | 1.09 mW |
 | Power-down supply current | 3 nA (0.22 uA at ff, 85 C) |
 
 ## Frequency response
 
 ![Gain against frequency at tt, ss_cold and ff_hot, each at its own trimmed codes](img/response.png)
 
-The three corners were each trimmed by their own search (`make datasheet-plots`, which runs the `response` bench of `doc/records/review.toml`). The trimmed responses lie within 0.75 dB of each other up to 100 MHz.
+The three corners were each trimmed by their own search (`make datasheet-plots`, which runs the `response` bench of `doc/records/review.toml`). The trimmed responses lie within 0.35 dB of each other up to 100 MHz.
 
 ## Two-tone spectrum
 
 ![Output spectrum with tones at 4 and 5 MHz at tt](img/twotone.png)
 
-Lines of the `twotone` bench at tt, from the coherent 1 us window after 0.2 us of settling, each taken with a single-bin DFT (`bench/measure.py`) and referred to the smaller tone. The third-order products at 3 and 6 MHz are -61.9 and -54.9 dBc. The products near the third harmonics (13 and 14 MHz) are attenuated by the filter.
+Lines of the `twotone` bench at tt, from the coherent 1 us window after 0.2 us of settling, each taken with a single-bin DFT (`bench/measure.py`) and referred to the smaller tone. The third-order products at 3 and 6 MHz are -64.5 and -56.6 dBc. The products near the third harmonics (13 and 14 MHz) are attenuated by the filter.
 
 ## Power-down and wake-up
 
