@@ -38,10 +38,6 @@ def read_table(path, columns):
     return table
 
 
-def column(table, name):
-    return table[name]
-
-
 # SPECTRAL LINES
 
 def tone(times, values, frequency, start, stop):
