@@ -250,8 +250,9 @@ def band_rms(times, values, low, high):
 # NETLISTS
 
 def width_ratios(path):
-    """Balanced nfet widths of gmc_nauta_in and gmc_nauta_q over gmc_nauta_unit."""
-    widths = {}
+    """Balanced nfet widths of the cells that gm_in and gm_q instantiate in gmc_core,
+    over that of gmc_nauta_unit."""
+    widths, instances = {}, {}
     cell = None
     with open(path) as handle:
         for line in handle:
@@ -267,11 +268,16 @@ def width_ratios(path):
                 if not match:
                     raise MeasureError(f"{path}: no width on xbal_p_n of {cell}")
                 widths[cell] = float(match.group(1))
-    missing = [name for name in ("gmc_nauta_unit", "gmc_nauta_in", "gmc_nauta_q") if name not in widths]
+            elif cell == "gmc_core" and fields[0].lower() in ("xgm_in", "xgm_q"):
+                instances[fields[0].lower()] = fields[-1]
+    for name in ("xgm_in", "xgm_q"):
+        if name not in instances:
+            raise MeasureError(f"{path}: gmc_core has no {name}")
+    missing = sorted({"gmc_nauta_unit", *instances.values()} - set(widths))
     if missing:
         raise MeasureError(f"{path}: no balanced nfet in {', '.join(missing)}")
     unit = widths["gmc_nauta_unit"]
-    return widths["gmc_nauta_in"] / unit, widths["gmc_nauta_q"] / unit
+    return widths[instances["xgm_in"]] / unit, widths[instances["xgm_q"]] / unit
 
 
 def assemble(deck, folder, header, netlist, parameters=None):

@@ -1,8 +1,8 @@
 * NAUTA CELLS
 * Every inverter is one nfet and one pfet at L = 0.7 um with Wp/Wn = 5, the vcm
-* replica included, so all of them share one switching point. The three cells
-* differ only in width (gm_in 1.05 times the unit, gm_q 1.33 times), and every
-* width is a multiple of 0.01 um so that both fingers of a device stay on the grid.
+* replica included, so all of them share one switching point. The two cells
+* differ only in width (gm_q 1.45 times the unit), and every width is a multiple
+* of 0.01 um so that both fingers of a device stay on the grid.
 .subckt gmc_nauta_unit inp inn outp outn vdd_f vdd_q vss
 * balanced pair
 * Wp/Wn = 5 keeps the pair's cubic term within 0.8 /V^2 of zero at every
@@ -29,44 +29,27 @@ xneg_n_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3.54 l=0.7 ad=0.5133 as
 xneg_n_p outn outp vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=17.7 l=0.7 ad=2.5665 as=5.133 pd=18.28 ps=36.56
 .ends gmc_nauta_unit
 
-.subckt gmc_nauta_in inp inn outp outn vdd_f vdd_q vss
-* balanced pair
-xbal_p_n outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.7 ad=0.9135 as=1.827 pd=6.88 ps=13.76
-xbal_p_p outn inp vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=31.5 l=0.7 ad=4.5675 as=9.135 pd=32.08 ps=64.16
-xbal_n_n outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.7 ad=0.9135 as=1.827 pd=6.88 ps=13.76
-xbal_n_p outp inn vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=31.5 l=0.7 ad=4.5675 as=9.135 pd=32.08 ps=64.16
-
-* common-mode diodes
-xcm_p_n outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3.15 l=0.7 ad=0.4567 as=0.9135 pd=3.73 ps=7.46
-xcm_p_p outp outp vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=15.75 l=0.7 ad=2.2837 as=4.5675 pd=16.33 ps=32.66
-xcm_n_n outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3.15 l=0.7 ad=0.4567 as=0.9135 pd=3.73 ps=7.46
-xcm_n_p outn outn vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=15.75 l=0.7 ad=2.2837 as=4.5675 pd=16.33 ps=32.66
-
-* negative resistance on vdd_q
-xneg_p_n outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3.72 l=0.7 ad=0.5394 as=1.0788 pd=4.3 ps=8.6
-xneg_p_p outp outn vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=18.6 l=0.7 ad=2.697 as=5.394 pd=19.18 ps=38.36
-xneg_n_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3.72 l=0.7 ad=0.5394 as=1.0788 pd=4.3 ps=8.6
-xneg_n_p outn outp vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=18.6 l=0.7 ad=2.697 as=5.394 pd=19.18 ps=38.36
-.ends gmc_nauta_in
-
 .subckt gmc_nauta_q inp inn outp outn vdd_f vdd_q vss
+* The tuning loop leaves the cells' residual conductance slightly negative, about
+* -0.015 Gm on average at the threshold code, and A carries 3.45 cells of it. 1.45
+* times the unit gives Q = 0.715 there, where the cutoff equals Gm/C_eff.
 * balanced pair
-xbal_p_n outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.7 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xbal_p_p outn inp vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=40 l=0.7 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xbal_n_n outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.7 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xbal_n_p outp inn vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=40 l=0.7 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xbal_p_n outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.7 ad=1.2615 as=2.523 pd=9.28 ps=18.56
+xbal_p_p outn inp vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=43.5 l=0.7 ad=6.3075 as=12.615 pd=44.08 ps=88.16
+xbal_n_n outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.7 ad=1.2615 as=2.523 pd=9.28 ps=18.56
+xbal_n_p outp inn vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=43.5 l=0.7 ad=6.3075 as=12.615 pd=44.08 ps=88.16
 
 * common-mode diodes
-xcm_p_n outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.7 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xcm_p_p outp outp vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=20 l=0.7 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xcm_n_n outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.7 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xcm_n_p outn outn vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=20 l=0.7 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xcm_p_n outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.35 l=0.7 ad=0.6307 as=1.2615 pd=4.93 ps=9.86
+xcm_p_p outp outp vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=21.75 l=0.7 ad=3.1537 as=6.3075 pd=22.33 ps=44.66
+xcm_n_n outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.35 l=0.7 ad=0.6307 as=1.2615 pd=4.93 ps=9.86
+xcm_n_p outn outn vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=21.75 l=0.7 ad=3.1537 as=6.3075 pd=22.33 ps=44.66
 
 * negative resistance on vdd_q
-xneg_p_n outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.72 l=0.7 ad=0.6844 as=1.3688 pd=5.3 ps=10.6
-xneg_p_p outp outn vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=23.6 l=0.7 ad=3.422 as=6.844 pd=24.18 ps=48.36
-xneg_n_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.72 l=0.7 ad=0.6844 as=1.3688 pd=5.3 ps=10.6
-xneg_n_p outn outp vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=23.6 l=0.7 ad=3.422 as=6.844 pd=24.18 ps=48.36
+xneg_p_n outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=5.13 l=0.7 ad=0.7438 as=1.4877 pd=5.71 ps=11.42
+xneg_p_p outp outn vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=25.65 l=0.7 ad=3.7192 as=7.4385 pd=26.23 ps=52.46
+xneg_n_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=5.13 l=0.7 ad=0.7438 as=1.4877 pd=5.71 ps=11.42
+xneg_n_p outn outp vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=25.65 l=0.7 ad=3.7192 as=7.4385 pd=26.23 ps=52.46
 .ends gmc_nauta_q
 
 * CLAMP SWITCH
@@ -79,23 +62,20 @@ xp node off vcm vdd_f sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=
 .subckt gmc_core inp inn outp outn a_p a_n vcm clamp_on clamp_off vdd_f vdd_q vss
 
 * transconductors
-* gm_in is 5% above the unit to make up the DC gain that the residual conductance
-* at B costs at the trimmed Q (G_A g_B / Gm^2), set on the mismatch samples' mean.
-xgm_in inp inn a_p a_n vdd_f vdd_q vss gmc_nauta_in
+xgm_in inp inn a_p a_n vdd_f vdd_q vss gmc_nauta_unit
 xgm_ab a_p a_n outp outn vdd_f vdd_q vss gmc_nauta_unit
 * inputs crossed for the negative feedback of the loop
 xgm_ba outn outp a_p a_n vdd_f vdd_q vss gmc_nauta_unit
-* wired as a resistor across A, so Q = 0.75 at zero residual conductance
+* wired as a resistor across A
 xgm_q a_n a_p a_p a_n vdd_f vdd_q vss gmc_nauta_q
 
 * integrating capacitors, two crossed halves each
-* A carries the gates of 3.33 cells' diodes and negative resistors, more than B
-* with its 0.2 pF output load, so A is the smaller and both nodes see 4.66 pF
-* at tt. They are 1.1 times the old ones against 1.25 times for the widths,
-* which leaves ftrim about 12 codes below the top at ss_cold for the wiring of
-* the drawn core.
-xcfa1 a_p a_n sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
-xcfa2 a_n a_p sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
+* The drawn core's wiring loads A more than B, so A's halves are sized on the
+* extracted netlist, where both nodes see 4.96 pF at tt with B's 0.2 pF load.
+* The capacitors are 1.1 times the old ones against 1.25 times for the widths,
+* which leaves ftrim about 12 codes below the top at ss_cold.
+xcfa1 a_p a_n sky130_fd_pr__cap_mim_m3_1 w=21.84 l=21.84
+xcfa2 a_n a_p sky130_fd_pr__cap_mim_m3_1 w=21.84 l=21.84
 xcfb1 outp outn sky130_fd_pr__cap_mim_m3_1 w=22.79 l=22.79
 xcfb2 outn outp sky130_fd_pr__cap_mim_m3_1 w=22.79 l=22.79
 

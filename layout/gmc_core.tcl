@@ -5,20 +5,19 @@
 set length 0.7
 array set widths {
     unit {6 30 3 15 3.54 17.7}
-    in   {6.3 31.5 3.15 15.75 3.72 18.6}
-    q    {8 40 4 20 4.72 23.6}
+    q    {8.7 43.5 4.35 21.75 5.13 25.65}
 }
 set clamp_width 1.0
 set clamp_length 0.35
 array set mim {
-    a {22.23 22.23}
+    a {21.84 21.84}
     b {22.79 22.79}
 }
 
 # CELLS AND NETS
 # Each cell: size, then the nets on its inp, inn, outp and outn.
 set cells {
-    gm_in in   {inp inn a_p a_n}
+    gm_in unit {inp inn a_p a_n}
     gm_ab unit {a_p a_n outp outn}
     gm_ba unit {outn outp a_p a_n}
     gm_q  q    {a_n a_p a_p a_n}
@@ -225,7 +224,7 @@ proc draw_mim {name size} {
 }
 
 # DEVICES
-foreach size {unit in q} {
+foreach size [lsort [array names widths]] {
     foreach row $rows {
         lassign $row pair kind
         set index [expr {$column($pair) + ($kind eq "p")}]
@@ -254,7 +253,7 @@ foreach row $rows {
     set rail($slot) $rail_y
     set above 0.0
     set top 0.0
-    foreach size {unit in q} {
+    foreach size [lsort [array names widths]] {
         set g $geometry($size,$pair,$kind)
         set shift [expr {$rail_y - [dict get $g rail]}]
         set row_shift($size,$slot) $shift

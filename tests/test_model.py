@@ -64,16 +64,38 @@ class Fits(unittest.TestCase):
 
     def test_width_ratios(self):
         ratio_in, ratio_q = model.width_ratios(os.path.join(ROOT, "ip", "gmc_core.spice"))
-        self.assertAlmostEqual(ratio_in, 1.05, places=6)
-        self.assertAlmostEqual(ratio_q, 4 / 3, places=6)
+        self.assertAlmostEqual(ratio_in, 1.0, places=6)
+        self.assertAlmostEqual(ratio_q, 1.45, places=6)
+
+    def write_core(self, folder, text):
+        path = os.path.join(folder, "core.spice")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_width_ratios_of_other_cells(self):
+        text = (".subckt gmc_nauta_unit a b\nxbal_p_n a b vss vss nfet w=6 l=0.7\n.ends\n"
+                ".subckt wide_in a b\nxbal_p_n a b vss vss nfet w=9 l=0.7\n.ends\n"
+                ".subckt narrow_q a b\nxbal_p_n a b vss vss nfet w=3 l=0.7\n.ends\n"
+                ".subckt gmc_core a b\nxgm_in a b wide_in\nxgm_q b a narrow_q\n.ends\n")
+        with tempfile.TemporaryDirectory() as folder:
+            ratio_in, ratio_q = model.width_ratios(self.write_core(folder, text))
+        self.assertAlmostEqual(ratio_in, 1.5, places=9)
+        self.assertAlmostEqual(ratio_q, 0.5, places=9)
 
     def test_width_ratios_missing_cell(self):
+        text = (".subckt gmc_nauta_unit a b\nxbal_p_n a b vss vss nfet w=6 l=0.7\n.ends\n"
+                ".subckt gmc_core a b\nxgm_in a b gmc_nauta_unit\nxgm_q b a gmc_nauta_q\n.ends\n")
         with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "core.spice")
-            with open(path, "w") as handle:
-                handle.write(".subckt gmc_nauta_unit a b\nxbal_p_n a b vss vss nfet w=6 l=0.7\n.ends\n")
             with self.assertRaises(measure.MeasureError):
-                model.width_ratios(path)
+                model.width_ratios(self.write_core(folder, text))
+
+    def test_width_ratios_missing_instance(self):
+        text = (".subckt gmc_nauta_unit a b\nxbal_p_n a b vss vss nfet w=6 l=0.7\n.ends\n"
+                ".subckt gmc_core a b\nxgm_in a b gmc_nauta_unit\n.ends\n")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                model.width_ratios(self.write_core(folder, text))
 
 
 class Settling(unittest.TestCase):
