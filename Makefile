@@ -8,6 +8,15 @@ SEQUENCER_COSIM := $(LOGIC)/gmc_sequencer_cosim.so
 SEQUENCER_JSON  := $(LOGIC)/gmc_sequencer_gates.json
 SEQUENCER_GATES := $(LOGIC)/gmc_sequencer_gates.spice
 
+DIGITAL_RTL   := rtl/gmc_sequencer.sv rtl/gmc_tuner.sv rtl/gmc_digital.sv
+DIGITAL_COSIM := $(LOGIC)/gmc_digital_cosim.so
+DIGITAL_JSON  := $(LOGIC)/gmc_digital_gates.json
+DIGITAL_GATES := $(LOGIC)/gmc_digital_gates.spice
+DIGITAL_PORTS := clk pd cal loop_on $(foreach i,0 1 2 3 4 5,ftrim_pin$(i)) \
+  $(foreach i,0 1 2 3 4 5,qtrim_pin$(i)) $(foreach i,0 1 2 3 4,fadj$(i)) $(foreach i,0 1 2 3,qadj$(i)) \
+  mclk_a mclk_b mlevel bias_en ldo_en clamp ready master_en master_leg \
+  $(foreach i,0 1 2 3 4 5,ftrim$(i)) $(foreach i,0 1 2 3 4 5,qtrim$(i)) cal_busy
+
 CONFIG := signoff/alk_gmc_baseband.toml
 
 .PHONY: all logic typ test test-logic test-measure corners core model model-fault sweeps review-runs datasheet-plots clean layout layout-plot
@@ -85,7 +94,7 @@ layout-plot: layout
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py $(CORE_GDS) doc/img/gmc_core.png
 
 # LOGIC
-logic: $(SEQUENCER_COSIM) $(SEQUENCER_GATES)
+logic: $(DIGITAL_COSIM) $(DIGITAL_GATES) $(SEQUENCER_COSIM) $(SEQUENCER_GATES)
 
 test-logic:
 	sh tests/sequencer_random_start.sh $(SEQUENCER_RTL) $(LOGIC)/test
@@ -102,6 +111,22 @@ flow:
 
 # vlnggen builds in its working directory and exits 0 when Verilator fails,
 # so the old library is removed first and the new one checked for.
+$(DIGITAL_COSIM): rtl/gmc_digital_cosim.v $(DIGITAL_RTL)
+	@mkdir -p $(LOGIC)
+	rm -rf $@ $(LOGIC)/gmc_digital_cosim_obj_dir
+	cd $(LOGIC) && ngspice vlnggen $(abspath $^) < /dev/null > gmc_digital_cosim.log 2>&1; \
+	  test -f $(@F) || { tail -n 20 gmc_digital_cosim.log; echo "vlnggen did not build $@"; exit 1; }
+
+$(DIGITAL_JSON): rtl/gmc_digital_synth.tcl $(DIGITAL_RTL)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@mkdir -p $(LOGIC)
+	TMPDIR=/tmp GATES_JSON=$@ yosys -q -l $(LOGIC)/gmc_digital_synth.log -c rtl/gmc_digital_synth.tcl
+
+$(DIGITAL_GATES): $(DIGITAL_JSON) scripts/gates_to_spice.py
+	python3 scripts/gates_to_spice.py $< --cells $(HD_CELLS)/spice/sky130_fd_sc_hd.spice \
+	  --top gmc_digital --subckt gmc_digital_gates \
+	  --ports "$(DIGITAL_PORTS)" --supplies "vdd vss" --output $@
+
 $(SEQUENCER_COSIM): rtl/gmc_sequencer_cosim.v $(SEQUENCER_RTL)
 	@mkdir -p $(LOGIC)
 	rm -rf $@ $(LOGIC)/gmc_sequencer_cosim_obj_dir

@@ -42,14 +42,34 @@ def spice_name(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_").lower()
 
 
+def port_bits(module):
+    """Name every bit of the module's ports, a bus bit as the port's name and its index."""
+    bits = {}
+    for port, entry in module.get("ports", {}).items():
+        wires = entry["bits"]
+        if len(wires) == 1:
+            names = [port]
+        else:
+            # Yosys lists bits from the LSB, which is the highest index of an [0:n] port
+            offset = entry.get("offset", 0)
+            width = len(wires)
+            if entry.get("upto", 0):
+                names = [f"{port}{offset + width - 1 - i}" for i in range(width)]
+            else:
+                names = [f"{port}{offset + i}" for i in range(width)]
+        for name, wire in zip(names, wires):
+            if name in bits:
+                raise NetlistError(f"port bit {name} is named twice")
+            bits[name] = wire
+    return bits
+
+
 def net_names(module, port_names):
     """Give every bit of the module a SPICE node name, ports first."""
     names = {}
+    bits_of = port_bits(module)
     for port in port_names:
-        bits = module["ports"][port]["bits"]
-        if len(bits) != 1:
-            raise NetlistError(f"port {port} is {len(bits)} bits wide, expected 1")
-        bit = bits[0]
+        bit = bits_of[port]
         if isinstance(bit, str):
             raise NetlistError(f"port {port} is tied to constant {bit}")
         if bit in names:
@@ -88,9 +108,11 @@ def convert(design, netlist_path, library_path, top, subckt, ports, supplies):
     module = design.get("modules", {}).get(top)
     if module is None:
         raise NetlistError(f"module {top} not in {netlist_path}")
-    if set(module.get("ports", {})) != set(ports):
+    if len(set(ports)) != len(ports):
+        raise NetlistError("a port is listed twice")
+    if set(port_bits(module)) != set(ports):
         raise NetlistError(
-            f"module ports {sorted(module.get('ports', {}))} differ from {sorted(ports)}")
+            f"module ports {sorted(port_bits(module))} differ from {sorted(ports)}")
     for name in supplies:
         if name in ports:
             raise NetlistError(f"supply {name} is also a signal port")
@@ -160,7 +182,8 @@ def main():
     parser.add_argument("--cells", required=True, help="SPICE library of the standard cells")
     parser.add_argument("--top", required=True, help="module to convert")
     parser.add_argument("--subckt", required=True, help="name of the subcircuit written")
-    parser.add_argument("--ports", required=True, help="signal ports in subcircuit order")
+    parser.add_argument("--ports", required=True,
+                        help="signal ports in subcircuit order, bit 3 of bus ftrim as ftrim3")
     parser.add_argument("--supplies", default="vdd vss", help="power and ground port names")
     parser.add_argument("--output", required=True, help="SPICE file written")
     arguments = parser.parse_args()

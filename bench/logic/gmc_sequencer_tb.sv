@@ -1,4 +1,4 @@
-// Self-checking testbench of the wake-up sequencer with the biquad model as its load.
+// Self-checking testbench of the wake-up sequencer in the digital top, with the biquad model as its load.
 
 `timescale 1ns / 1ps
 
@@ -33,17 +33,33 @@ module gmc_sequencer_tb;
 
   logic clk, pd;
   logic bias_en, ldo_en, clamp, ready;
+  logic master_en, master_leg, cal_busy;
 
   real vdd, vref, inp, inn, outp, outn, vcm;
-  logic [5:0] ftrim, qtrim;
+  logic [5:0] ftrim_pin, qtrim_pin, ftrim, qtrim;
 
-  gmc_sequencer dut (
-    .clk     (clk),
-    .pd      (pd),
-    .bias_en (bias_en),
-    .ldo_en  (ldo_en),
-    .clamp   (clamp),
-    .ready   (ready)
+  // Static codes from the pins, loop off, no master
+  gmc_digital dut (
+    .clk        (clk),
+    .pd         (pd),
+    .cal        (1'b0),
+    .loop_on    (1'b0),
+    .ftrim_pin  (ftrim_pin),
+    .qtrim_pin  (qtrim_pin),
+    .fadj       (5'd0),
+    .qadj       (4'd0),
+    .mclk_a     (1'b0),
+    .mclk_b     (1'b0),
+    .mlevel     (1'b0),
+    .bias_en    (bias_en),
+    .ldo_en     (ldo_en),
+    .clamp      (clamp),
+    .ready      (ready),
+    .master_en  (master_en),
+    .master_leg (master_leg),
+    .ftrim      (ftrim),
+    .qtrim      (qtrim),
+    .cal_busy   (cal_busy)
   );
 
   gmc_biquad load (
@@ -115,20 +131,24 @@ module gmc_sequencer_tb;
   always @(bias_en, ldo_en, clamp, ready) edges++;
 
   // Outputs form a thermometer: ready only with the clamps open, clamps open
-  // only with the regulators on, regulators only with the bias on
+  // only with the regulators on, regulators only with the bias on. With the
+  // loop off the tuner stays idle and passes the pins.
   function automatic bit legal_outputs();
+    if (master_en !== 1'b0 || master_leg !== 1'b0 || cal_busy !== 1'b0) return 1'b0;
+    if (ftrim !== ftrim_pin || qtrim !== qtrim_pin) return 1'b0;
     case ({bias_en, ldo_en, clamp, ready})
       4'b0010, 4'b1010, 4'b1110, 4'b1100, 4'b1101: return 1'b1;
       default:                                     return 1'b0;
     endcase
   endfunction
 
-  always @(bias_en, ldo_en, clamp, ready) begin
+  always @(bias_en, ldo_en, clamp, ready, master_en, master_leg, cal_busy, ftrim, qtrim) begin
     #0.01;
     if ($realtime != legal_checked_at) begin
       legal_checked_at = $realtime;
-      check(OUTPUT_SET, legal_outputs(), $sformatf("illegal outputs %b at %.2f ns",
-                                       {bias_en, ldo_en, clamp, ready}, $realtime));
+      check(OUTPUT_SET, legal_outputs(), $sformatf("illegal outputs %b, tuner %b, codes %0d/%0d at %.2f ns",
+                                       {bias_en, ldo_en, clamp, ready}, {master_en, master_leg, cal_busy},
+                                       ftrim, qtrim, $realtime));
     end
   end
 
@@ -305,9 +325,9 @@ module gmc_sequencer_tb;
     state_seed = seed;
     wait_until(next_rise() + 4.0);
     pd = 1'b0;
-    dut.release_sync = 2'($random(state_seed) >>> 20);
-    dut.step         = 4'($random(state_seed) >>> 20);
-    dut.count        = 6'($random(state_seed) >>> 20);
+    dut.sequencer.release_sync = 2'($random(state_seed) >>> 20);
+    dut.sequencer.step         = 4'($random(state_seed) >>> 20);
+    dut.sequencer.count        = 6'($random(state_seed) >>> 20);
     #0.02;
     check(OUTPUT_SET, legal_outputs(), $sformatf("illegal outputs %b from a random state",
                                      {bias_en, ldo_en, clamp, ready}));
@@ -324,8 +344,8 @@ module gmc_sequencer_tb;
     vdd = 1.8;
     void'($value$plusargs("vdd=%f", vdd));
     vref = VREF;
-    ftrim = 6'(FTRIM);
-    qtrim = 6'(QTRIM);
+    ftrim_pin = 6'(FTRIM);
+    qtrim_pin = 6'(QTRIM);
     pd = 1'b1;
 
     #100;
