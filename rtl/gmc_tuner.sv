@@ -37,17 +37,14 @@ module gmc_tuner (
   localparam int WINDOW_CLOSE = START_CYCLES + WINDOW_CYCLES;
   localparam int RUN_CYCLES   = WINDOW_CLOSE + DRAIN_CYCLES;
 
-  typedef enum logic [2:0] {
-    IDLE             = 3'd0,
-    THRESHOLD_SETTLE = 3'd1,
-    THRESHOLD_WATCH  = 3'd2,
-    FREQUENCY_SETTLE = 3'd3,
-    FREQUENCY_RUN    = 3'd4,
-    FREQUENCY_READ   = 3'd5,
-    RELEASE          = 3'd6
-  } state_t;
-
-  localparam logic [2:0] EXTRA_PROBE = 3'd6;  // bit index of the probe at code 0
+  // States, 3'd7 unused
+  localparam logic [2:0] IDLE             = 3'd0;
+  localparam logic [2:0] THRESHOLD_SETTLE = 3'd1;
+  localparam logic [2:0] THRESHOLD_WATCH  = 3'd2;
+  localparam logic [2:0] FREQUENCY_SETTLE = 3'd3;
+  localparam logic [2:0] FREQUENCY_RUN    = 3'd4;
+  localparam logic [2:0] FREQUENCY_READ   = 3'd5;
+  localparam logic [2:0] RELEASE          = 3'd6;
 
   logic abort;
   assign abort = pd | ~loop_on;
@@ -98,12 +95,15 @@ module gmc_tuner (
                      + (COUNT_BITS + 2)'(count_b_rise) + (COUNT_BITS + 2)'(count_b_fall);
 
   // STATE
-  state_t      state, state_next;
+  // Kept in its own encoding, since a recoded state machine would lose the
+  // return of its unused states to IDLE
+  (* fsm_encoding = "none" *) logic [2:0] state;
+  logic [2:0]  state_next;
   logic [6:0]  timer, timer_next;
   logic        second, second_next;          // second threshold search
   logic signed [4:0] low, low_next, high, high_next;
   logic [5:0]  search_f, search_f_next;
-  logic [2:0]  bit_index, bit_index_next;
+  logic [5:0]  trial;                         // lowest set bit of search_f
   logic [5:0]  best_f, best_f_next;
   logic [6:0]  best_distance, best_distance_next;
   logic [2:0]  leg_timer, leg_timer_next;
@@ -145,11 +145,15 @@ module gmc_tuner (
 
   // COUNT AGAINST TARGET
   logic [6:0] target, distance;
+  logic [7:0] difference;
   logic       over;
 
-  assign target   = 7'(COUNT_TARGET) + 7'(signed'(fadj));
-  assign over     = count_total > target;
-  assign distance = over ? count_total - target : target - count_total;
+  assign target     = 7'(COUNT_TARGET) + 7'(signed'(fadj));
+  assign difference = {1'b0, count_total} - {1'b0, target};
+  assign over       = !difference[7] && difference != '0;
+  assign distance   = difference[7] ? 7'(-difference) : difference[6:0];
+
+  assign trial = search_f & (~search_f + 1'b1);
 
   assign start = cal_sync[1] & ~cal_last & enabled & (state == IDLE);
 
@@ -166,27 +170,27 @@ module gmc_tuner (
     low_next           = low;
     high_next          = high;
     search_f_next      = search_f;
-    bit_index_next     = bit_index;
     best_f_next        = best_f;
     best_distance_next = best_distance;
     low_after          = low;
     high_after         = high;
     kept               = search_f;
 
-    case (state)
-      IDLE:
-        if (start) begin
-          state_next    = THRESHOLD_SETTLE;
-          second_next   = 1'b0;
-          low_next      = 5'(OFFSET_LOW);
-          high_next     = 5'(OFFSET_HIGH);
-          search_f_next = codes_f;
-        end
+    // Search bounds outside the offset window would take the filter past its
+    // stable edge, so they count as an unused state.
+    case (bounds_lost ? IDLE : state)
+      // The search registers hold their start values before busy rises, so the
+      // outputs switch from the codes to the first probe without a glitch.
+      IDLE: begin
+        if (start) state_next = THRESHOLD_SETTLE;
+        second_next   = 1'b0;
+        low_next      = 5'(OFFSET_LOW);
+        high_next     = 5'(OFFSET_HIGH);
+        search_f_next = codes_f;
+      end
 
       THRESHOLD_SETTLE:
-        if (bounds_lost) begin
-          state_next = IDLE;
-        end else if (timer == 7'(SETTLE_CYCLES - 1)) begin
+        if (timer == 7'(SETTLE_CYCLES - 1)) begin
           state_next = THRESHOLD_WATCH;
         end else if (timer < 7'(SETTLE_CYCLES - 1)) begin
           state_next = THRESHOLD_SETTLE;
@@ -194,9 +198,7 @@ module gmc_tuner (
         end
 
       THRESHOLD_WATCH:
-        if (bounds_lost) begin
-          state_next = IDLE;
-        end else if (seen || timer == 7'(WATCH_CYCLES - 1)) begin
+        if (seen || timer == 7'(WATCH_CYCLES - 1)) begin
           if (seen) high_after = middle;
           else      low_after  = middle + 1'b1;
           low_next  = low_after;
@@ -206,9 +208,8 @@ module gmc_tuner (
           end else if (second) begin
             state_next = RELEASE;
           end else begin
-            state_next     = FREQUENCY_SETTLE;
-            search_f_next  = 6'b100000;
-            bit_index_next = 3'd5;
+            state_next    = FREQUENCY_SETTLE;
+            search_f_next = 6'b100000;
           end
         end else if (timer < 7'(WATCH_CYCLES - 1)) begin
           state_next = THRESHOLD_WATCH;
@@ -216,9 +217,7 @@ module gmc_tuner (
         end
 
       FREQUENCY_SETTLE:
-        if (bit_index > EXTRA_PROBE || bounds_lost) begin
-          state_next = IDLE;
-        end else if (timer == 7'(SETTLE_CYCLES - 1)) begin
+        if (timer == 7'(SETTLE_CYCLES - 1)) begin
           state_next = FREQUENCY_RUN;
         end else if (timer < 7'(SETTLE_CYCLES - 1)) begin
           state_next = FREQUENCY_SETTLE;
@@ -233,29 +232,25 @@ module gmc_tuner (
           timer_next = timer + 1'b1;
         end
 
-      // Successive approximation keeps a code bit while the count is at or
-      // below the target. The code nearest the target is kept on the way, and
-      // when every bit is dropped code 0 gets a probe of its own. A tie goes to
-      // the later probe, which gives code 0 or 63 when every count saturates
-      // or stays at zero.
+      // Successive approximation keeps the bit on trial while the count is at
+      // or below the target. The code nearest the target is kept on the way,
+      // and when every bit is dropped code 0 gets a probe of its own. A tie
+      // goes to the later probe, which gives code 0 or 63 when every count
+      // saturates or stays at zero.
       FREQUENCY_READ:
-        if (bit_index > EXTRA_PROBE) begin
-          state_next = IDLE;
-        end else if (timer == 7'(READ_CYCLES - 1)) begin
-          if (bit_index == 3'd5 || distance <= best_distance) begin
+        if (timer == 7'(READ_CYCLES - 1)) begin
+          if (search_f == 6'b100000 || distance <= best_distance) begin
             best_f_next        = search_f;
             best_distance_next = distance;
           end
-          if (bit_index != EXTRA_PROBE && over) kept = search_f & ~(6'b000001 << bit_index);
+          kept = over ? search_f & ~trial : search_f;
 
-          if (bit_index != EXTRA_PROBE && bit_index != 3'd0) begin
-            state_next     = FREQUENCY_SETTLE;
-            search_f_next  = kept | (6'b000001 << (bit_index - 1'b1));
-            bit_index_next = bit_index - 1'b1;
-          end else if (bit_index == 3'd0 && kept == 6'd0) begin
-            state_next     = FREQUENCY_SETTLE;
-            search_f_next  = 6'd0;
-            bit_index_next = EXTRA_PROBE;
+          if (trial > 6'd1) begin
+            state_next    = FREQUENCY_SETTLE;
+            search_f_next = kept | (trial >> 1);
+          end else if (search_f != 6'd0 && kept == 6'd0) begin
+            state_next    = FREQUENCY_SETTLE;
+            search_f_next = 6'd0;
           end else begin
             // the second threshold search spans the first result and its neighbours
             state_next    = THRESHOLD_SETTLE;
@@ -328,13 +323,12 @@ module gmc_tuner (
       leg_timer   <= leg_timer_next;
     end
 
-  // Search registers change only inside a calibration and need no clear
+  // Search registers take their start values while idle and need no clear
   always_ff @(posedge clk) begin
     second        <= second_next;
     low           <= low_next;
     high          <= high_next;
     search_f      <= search_f_next;
-    bit_index     <= bit_index_next;
     best_f        <= best_f_next;
     best_distance <= best_distance_next;
   end

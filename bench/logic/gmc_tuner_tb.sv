@@ -27,7 +27,8 @@ module gmc_tuner_tb;
   // Each of two counts may lie one edge from its ideal value
   localparam real COUNT_SLACK = 2.0;
 
-  localparam int  REPORT_LIMIT = 40;
+  localparam int  RANDOM_STATES = 64;
+  localparam int  REPORT_LIMIT  = 40;
   localparam real TWO_PI = 6.283185307179586;
 
   logic       clk, pd, cal, loop_on;
@@ -57,9 +58,9 @@ module gmc_tuner_tb;
   // CHECKS
   typedef enum int {
     THRESHOLD, FREQUENCY, RESULT, COUNT, COUNT_20MHZ, CLIPPING,
-    CAL_IGNORED, ABORT, POWER_DOWN, CAL_TIME, OUTPUTS
+    CAL_IGNORED, ABORT, POWER_DOWN, CAL_TIME, UNUSED_STATE, OUTPUTS
   } kind_t;
-  localparam int KINDS = 11;
+  localparam int KINDS = 12;
 
   int    checks   = 0;
   int    failures = 0;
@@ -79,6 +80,7 @@ module gmc_tuner_tb;
       ABORT:       return "pd and loop_on during a calibration";
       POWER_DOWN:  return "codes through power-down";
       CAL_TIME:    return "calibration time";
+      UNUSED_STATE: return "random tuner states";
       default:     return "output set";
     endcase
   endfunction
@@ -418,6 +420,67 @@ module gmc_tuner_tb;
     check(CAL_IGNORED, !seen_busy, $sformatf("a calibration started on cal %s", when));
   endtask
 
+  // RANDOM TUNER STATES
+  // The search state is drawn at random between clock edges with pd low and
+  // loop_on high. An unused state must return to IDLE at the next edge, and
+  // a used one must end its calibration within the limit.
+  function automatic int last_count(input logic [2:0] state);
+    case (state)
+      3'd1, 3'd3, 3'd6: return 24;   // settle and release
+      3'd2:             return 99;   // wait for mlevel
+      3'd4:             return 104;  // release, window and drain
+      3'd5:             return 2;    // read
+      default:          return -1;
+    endcase
+  endfunction
+
+  task automatic random_states();
+    int  seed;
+    int  used_count;
+    bit  used;
+    logic [2:0] state;
+    logic [6:0] timer;
+    logic signed [4:0] low, high;
+    real drawn;
+
+    seed = 11;
+    used_count = 0;
+    for (int index = 0; index < RANDOM_STATES; index++) begin
+      context_name = $sformatf("random tuner state %0d", index + 1);
+      @(negedge clk);
+      // upper bits only, since the low bits of successive draws are correlated
+      state = 3'($random(seed) >>> 20);
+      timer = 7'($random(seed) >>> 20);
+      low   = 5'($random(seed) >>> 20);
+      high  = 5'($random(seed) >>> 20);
+      dut.tuner.state    = state;
+      dut.tuner.timer    = timer;
+      dut.tuner.low      = low;
+      dut.tuner.high     = high;
+      dut.tuner.search_f = 6'($random(seed) >>> 20);
+      dut.tuner.second   = 1'($random(seed) >>> 20);
+      used = state != 3'd0 && int'(timer) <= last_count(state)
+             && low <= high && low >= 5'(OFFSET_LOW) && high <= 5'(OFFSET_HIGH);
+      @(posedge clk);
+      #1;
+      if (!used) begin
+        check(UNUSED_STATE, dut.tuner.state == 3'd0 && cal_busy === 1'b0 && master_en === 1'b0,
+              $sformatf("state %0d, timer %0d, bounds %0d..%0d left state %0d, busy %b",
+                        state, timer, low, high, dut.tuner.state, cal_busy));
+      end else begin
+        used_count++;
+        drawn = $realtime;
+        while (cal_busy !== 1'b0 && $realtime - drawn < CAL_LIMIT_US * 1e3) @(posedge clk);
+        #1;
+        check(UNUSED_STATE, cal_busy === 1'b0 && ready === 1'b1,
+              $sformatf("state %0d, timer %0d did not end its calibration", state, timer));
+      end
+      cycles(2);
+    end
+    check(UNUSED_STATE, used_count < RANDOM_STATES, "every random state was a used one");
+    $display("%s: %0d of %0d random tuner states were used ones", CORNER, used_count, RANDOM_STATES);
+  endtask
+
   // RUN
   initial begin
     bit         started;
@@ -611,7 +674,7 @@ module gmc_tuner_tb;
         cycles(delay_cycles);
       end else begin
         // the release starts when ready has 25 cycles to go
-        while (!(dut.tuner.state == 3'd6)) @(posedge clk);
+        while (dut.tuner.state != 3'd6) @(posedge clk);
         cycles(5);
         held_f = ftrim;
         held_q = qtrim;
@@ -651,6 +714,8 @@ module gmc_tuner_tb;
     cycles(20);
     loop_on = 1'b1;
     hold_codes(ABORT, 6'd25, 6'd21, 50, "after loop_on rose again without a calibration");
+
+    random_states();
 
     watching = 1'b0;
     for (int kind = 0; kind < KINDS; kind++) begin

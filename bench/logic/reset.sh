@@ -4,7 +4,7 @@ set -u
 cd "$(dirname "$0")/../.." || exit 1
 root=$(pwd)
 work=${SIGNOFF_DIR:-$root/build/logic/reset}
-log=$work/gmc_sequencer_reset.log
+log=$work/gmc_digital_reset.log
 
 fail() {
   echo "reset: $1" >&2
@@ -13,12 +13,13 @@ fail() {
 
 command -v iverilog > /dev/null 2>&1 || fail "iverilog is not installed"
 mkdir -p "$work" || fail "cannot create $work"
-rm -f "$work/gmc_sequencer_reset.vvp" "$log"
+rm -f "$work/gmc_digital_reset.vvp" "$log"
 
-iverilog -g2012 -Wall -Wno-timescale -o "$work/gmc_sequencer_reset.vvp" -s gmc_sequencer_reset \
-  rtl/gmc_sequencer.sv bench/logic/gmc_sequencer_reset.sv || fail "compile error"
+iverilog -g2012 -Wall -Wno-timescale -o "$work/gmc_digital_reset.vvp" -s gmc_digital_reset \
+  rtl/gmc_sequencer.sv rtl/gmc_tuner.sv rtl/gmc_digital.sv bench/logic/gmc_digital_reset.sv \
+  || fail "compile error"
 
-vvp -n "$work/gmc_sequencer_reset.vvp" > "$log" 2>&1
+vvp -n "$work/gmc_digital_reset.vvp" > "$log" 2>&1
 status=$?
 cat "$log"
 [ $status -eq 0 ] || fail "the simulator stopped with status $status"
