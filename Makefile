@@ -100,8 +100,9 @@ test-logic:
 	sh tests/sequencer_random_start.sh $(SEQUENCER_RTL) $(LOGIC)/test
 	sh bench/logic/reset.sh
 
-# The sequencer's bench with the model at ss_cold and tt, and the stock
-# OpenROAD flow, as the logic and flow benches run them
+# The sequencer's checks with the model at ss_cold and tt and the tuner's
+# checks with the master model, both on the digital top, and the stock
+# OpenROAD flow of the digital top, as the logic and flow benches run them
 .PHONY: logic-bench flow
 logic-bench:
 	sh bench/logic/logic.sh

@@ -1,15 +1,17 @@
-export DESIGN_NAME     = gmc_sequencer
-export DESIGN_NICKNAME = gmc_sequencer
+export DESIGN_NAME     = gmc_digital
+export DESIGN_NICKNAME = gmc_digital
 export PLATFORM        = sky130hd
 
-# One thread. With every core of a busy machine, global placement of these
-# hundred cells took half a minute.
+# One thread. With every core of a busy machine, global placement of the
+# sequencer's hundred cells took half a minute.
 export NUM_CORES = 1
 
 export PROJECT_ROOT ?= $(abspath $(dir $(DESIGN_CONFIG))/..)
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/gmc_sequencer.sv
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/gmc_sequencer.sv \
+                            $(PROJECT_ROOT)/rtl/gmc_tuner.sv \
+                            $(PROJECT_ROOT)/rtl/gmc_digital.sv
 export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 
 # CORNERS
@@ -20,6 +22,11 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
+
+# CLOCK TREE
+# A buffer every 20 um keeps every branch of the clock tree at ten loads or
+# fewer. Left to itself, CTS drove all 16 leaf buffers of clk from the root.
+export CTS_BUF_DISTANCE = 20
 
 # FLOORPLAN
 export CORE_UTILIZATION = 30

@@ -93,7 +93,7 @@ def summary(slow, fast, route, drc_markers):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(description="figures of the sequencer's routed layout")
+    parser = argparse.ArgumentParser(description="figures of the routed digital top")
     parser.add_argument("--slow", required=True, help="timing report at the slow Liberty corner")
     parser.add_argument("--fast", required=True, help="timing report at the fast Liberty corner")
     parser.add_argument("--route-log", required=True, help="log of the detailed routing step")

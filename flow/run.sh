@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.." || exit 1
 root=$(pwd)
 work=${FLOW_WORK:-${SIGNOFF_DIR:-$root/build}/flow}
 case "$work" in /*) ;; *) work=$root/$work ;; esac
-design=gmc_sequencer
+design=gmc_digital
 
 fail() {
   echo "flow: $1" >&2

@@ -50,17 +50,42 @@ module gmc_tuner_tb;
     .ftrim(ftrim), .qtrim(qtrim), .cal_busy(cal_busy)
   );
 
+  // Master clocks and mlevel toggling at 20 MHz with the master off, as a
+  // disturbance that the idle tuner must ignore
+  bit disturb = 1'b0;
+  logic mclk_a_in, mclk_b_in, mlevel_in;
+
+  initial begin
+    mclk_a_in = 1'b0;
+    mclk_b_in = 1'b0;
+    mlevel_in = 1'b0;
+    forever begin
+      #12.53;
+      if (disturb) begin
+        mclk_a_in = ~mclk_a_in;
+        #12.5 if (disturb) mclk_b_in = ~mclk_b_in;
+        mlevel_in = mclk_a_in & mclk_b_in;
+      end
+    end
+  end
+
+  logic model_a, model_b, model_level;
+
   gmc_master_model master (
     .master_en(master_en), .master_leg(master_leg), .ftrim(ftrim), .qtrim(qtrim),
-    .mclk_a(mclk_a), .mclk_b(mclk_b), .mlevel(mlevel)
+    .mclk_a(model_a), .mclk_b(model_b), .mlevel(model_level)
   );
+
+  assign mclk_a = disturb ? mclk_a_in : model_a;
+  assign mclk_b = disturb ? mclk_b_in : model_b;
+  assign mlevel = disturb ? mlevel_in : model_level;
 
   // CHECKS
   typedef enum int {
     THRESHOLD, FREQUENCY, RESULT, COUNT, COUNT_20MHZ, CLIPPING,
-    CAL_IGNORED, ABORT, POWER_DOWN, CAL_TIME, UNUSED_STATE, OUTPUTS
+    CAL_IGNORED, ABORT, POWER_DOWN, CAL_TIME, UNUSED_STATE, STILL, OUTPUTS
   } kind_t;
-  localparam int KINDS = 12;
+  localparam int KINDS = 13;
 
   int    checks   = 0;
   int    failures = 0;
@@ -81,6 +106,7 @@ module gmc_tuner_tb;
       POWER_DOWN:  return "codes through power-down";
       CAL_TIME:    return "calibration time";
       UNUSED_STATE: return "random tuner states";
+      STILL:       return "tuner flops still while idle";
       default:     return "output set";
     endcase
   endfunction
@@ -409,6 +435,28 @@ module gmc_tuner_tb;
     check(kind, !moved, $sformatf("codes moved from %0d/%0d %s", f, q, when));
   endtask
 
+  // Every flop of the tuner must hold while no calibration runs and the
+  // master's clocks toggle, so that it draws no clock-domain power
+  task automatic expect_still(input int clock_cycles, input string when);
+    logic [127:0] flops, first;
+    bit moved;
+    moved = 1'b0;
+    for (int cycle = 0; cycle <= clock_cycles; cycle++) begin
+      @(negedge clk);
+      flops = {dut.tuner.state, dut.tuner.timer, dut.tuner.second, dut.tuner.low, dut.tuner.high,
+               dut.tuner.search_f, dut.tuner.best_f, dut.tuner.best_distance, dut.tuner.leg_timer,
+               dut.tuner.cal_sync, dut.tuner.cal_last, dut.tuner.level_sync, dut.tuner.level_seen,
+               dut.tuner.window, dut.tuner.count_clear, dut.tuner.level_clear, dut.tuner.result_f,
+               dut.tuner.result_q, dut.tuner.calibrated, cal_busy, master_en, master_leg,
+               dut.tuner.count_a_rise, dut.tuner.count_a_fall, dut.tuner.count_b_rise,
+               dut.tuner.count_b_fall, dut.tuner.a_rise.window_sync, dut.tuner.a_fall.window_sync,
+               dut.tuner.b_rise.window_sync, dut.tuner.b_fall.window_sync};
+      if (cycle == 0) first = flops;
+      else if (flops !== first) moved = 1'b1;
+    end
+    check(STILL, !moved, $sformatf("a tuner flop moved %s", when));
+  endtask
+
   // No calibration may start within the given cycles
   task automatic expect_no_calibration(input int clock_cycles, input string when);
     bit seen_busy;
@@ -486,7 +534,8 @@ module gmc_tuner_tb;
     bit         started;
     real        cal_us;
     logic [5:0] held_f, held_q;
-    int         count_102, count_103, start_f;
+    int         start_f;
+    string      counts_read;
 
     pd = 1'b1;
     loop_on = 1'b0;
@@ -563,8 +612,7 @@ module gmc_tuner_tb;
 
     // COUNT OF A 20 MHZ MASTER
     // Code 32 is the first frequency probe. 25.6 periods a window must read 102 or 103.
-    count_102 = 0;
-    count_103 = 0;
+    counts_read = "";
     for (int index = 0; index < 6; index++) begin
       master.f_code = 32.0;
       master.start_ns = 20.0 + 3.7 * index;
@@ -580,13 +628,12 @@ module gmc_tuner_tb;
         if (frequency_count > 0) begin
           check(COUNT_20MHZ, probes[first_count].count == 102 || probes[first_count].count == 103,
                 $sformatf("a 20 MHz master read %0d", probes[first_count].count));
-          if (probes[first_count].count == 102) count_102++;
-          if (probes[first_count].count == 103) count_103++;
+          counts_read = {counts_read, $sformatf(" %0d", probes[first_count].count)};
         end
         check_calibration(32);
       end
     end
-    $display("%s: a 20 MHz master read 102 %0d times and 103 %0d times", CORNER, count_102, count_103);
+    $display("%s: a 20 MHz master read%s", CORNER, counts_read);
     master.restore_laws();
 
     // LAWS PAST THE CODE RANGE
@@ -636,6 +683,13 @@ module gmc_tuner_tb;
     check(CAL_IGNORED, probes.size() <= 14, $sformatf("%0d probes, a second cal restarted the search", probes.size()));
     check_calibration(39);
     cycles(3);
+
+    // STILL WHILE IDLE
+    context_name = "idle after a calibration";
+    disturb = 1'b1;
+    expect_still(200, "in the ready step with the master's inputs toggling");
+    disturb = 1'b0;
+    cycles(2);
 
     // CODES THROUGH POWER-DOWN
     // With the clock stopped, as the receiver may hold it

@@ -72,6 +72,41 @@ Each entry is a failure that we met while designing, with its cause and the fix 
 - **OpenROAD crash in the slack script.** `sta::max_fanout_violation_count` and `check_setup` crashed with signal 11 unless `report_check_types` had run first. Fix: the script runs `report_check_types` first and does without `check_setup`.
 - **Slow placement.** The flow's default NUM_CORES is every core, and on a loaded machine global placement of 92 instances took 32 s. Fix: NUM_CORES = 1, about 1 s.
 
+## Tuner
+
+The tuner (`rtl/gmc_tuner.sv`) sits beside the sequencer in the digital top `gmc_digital`. A rising edge of `cal`, taken through a two-flop synchroniser, starts one calibration when the sequencer is in its ready step, `loop_on` is high and no calibration runs. We chose an edge because a level left high would start a new calibration, with `ready` low for about 35 us, as soon as the last one ended, and a level raised before the ready step would start one later than it was asked for. The first threshold search holds `ftrim` at the start code, which is the last result once the tuner is calibrated and the pin code before that. The last result lies within a few codes of the new answer, so the first threshold is measured close to the `ftrim` where the second search, over three codes only, must find it again.
+
+| Phase | Cycles at 50 MHz | Master | Leg |
+|---|---|---|---|
+| settle, before every probe | 25 | off | off |
+| threshold wait, ends when mlevel is seen | up to 100 | on | off |
+| frequency start, window, drain | 25, 64, 16 | on | held |
+| read | 3 | off | off |
+| release at the new codes | 25 | off | off |
+
+The frequency search is a successive approximation from code 32 that keeps the code whose count lies nearest the target on the way, with a seventh probe at code 0 when every bit was dropped. The longest calibration is 5 threshold probes, 7 frequency probes, 2 threshold probes and the release, 1834 cycles or 36.7 us. The result is stored as the release starts, so `pd` during the release keeps it. The codes on the pins reach the outputs while the calibrated flag is clear, and `loop_on` low clears that flag at once.
+
+| Figure | Value | Run |
+|---|---|---|
+| Longest calibration in the tuner's testbench | 29.94 us | `sh bench/logic/logic.sh` |
+| Counts of a 20 MHz master at six start delays | 102, 102, 103, 102, 102, 103 | same |
+| Cells of the digital top, sky130_fd_sc_hd (sequencer alone) | 659 (58) | `make logic` |
+| MOSFETs of the gate netlist (sequencer alone) | 7216 (631) | same, counted from the cell subcircuits |
+| Flops, of which in the master's clock domains | 108, 29 | same |
+| Worst slack, slow and fast Liberty, 5% derate | 0.569 ns, 0.095 ns (both hold) | `sh flow/run.sh` |
+| Worst setup slack, slow and fast | 2.900 ns, 4.019 ns | same |
+| Routing, DRC, antenna and electrical violations | 0 | same |
+
+- **Counts lost from a slow master.** With a drain of 8 cycles between the window's end and the master's stop, a master at 9.4 MHz read 48 where its streams gave 49 edges in the window. Cause: the end of the window reaches a counter only after two edges of its own stream, 212 ns at that frequency, and the master had stopped before then. Fix: a drain of 16 cycles, so every count is exact above 6.25 MHz. Below that a count can only fall short, and it lies far under the lowest target of 86.
+- **Master too fast at every code.** With laws that put every code above the target, the search ended on code 32 instead of 0. Cause: every count saturated at 124, all distances were equal, and the first probe was kept on the tie. Fix: a tie goes to the later probe, which is code 0 when every count saturates and code 63 when every count stays at zero.
+- **Unknown qtrim at the start of a calibration.** The reset test saw `qtrim` unknown for an instant as `cal_busy` rose. Cause: the search bounds were loaded on the same edge, and their old contents were unknown. Fix: the search registers take their start values on every cycle while the tuner is idle, so only the output select changes as a calibration starts.
+- **State machine recoded.** Yosys extracted the tuner's state machine and recoded it one-hot, which cost 4 flops and left the return of unused codes to IDLE to the tool. Fix: `fsm_encoding = "none"` on the state register, which keeps the 3-bit code and its unused value 7.
+- **Search bounds outside the offset window.** Random bounds past +6 would keep a threshold probe, and the filter that shares its codes, beyond the stable edge. Fix: bounds outside -12 to +6, or a lower bound above the upper one, send every state to IDLE at the next edge. On a copy of the project without that rule, 10 of the 64 random tuner states of the testbench failed.
+- **Clock root fanout.** The first routed digital top had one max fanout violation, the root buffer of `clk` driving all 16 leaf buffers against the limit of 10. Fix: `CTS_BUF_DISTANCE = 20`, which puts buffers on the branches of the tree.
+- **Start code where the master cannot oscillate.** From an `ftrim` pin of 0 with the nominal laws, no threshold probe fires, the first threshold stays at +6, and the second search can only reach +5, so the result is ftrim 39 with an offset of +5 where the laws give -3. On silicon the frequency probes at +4 would also count a master at full swing. Not mended. The pins must therefore hold the part's static codes from the bench search before the first calibration, and the tuner's testbench keeps this case as a run whose expected codes follow from the same laws.
+- **Run time of the flow.** The flow of the digital top took 316 s on one thread, against about 20 s for the sequencer alone. The router's pin access took 78 s in global routing and 79 s again inside the 164 s of detailed routing, and nearly all the rest of detailed routing went to its passes from 309 first violations down to none.
+- **Size of the gate netlist.** The digital top has 659 cells and 7216 MOSFETs against 58 cells and 631 MOSFETs for the sequencer alone, and 45% of them are in the 108 flops. The whole macro's power and power-down benches simulate this netlist in transistors.
+
 ## Bias and control buffers
 
 - **Floating start-up detector.** The first start-up sensed the reference with a pfet copy into a NOR node that had no pull-down while kicking. Coupling at the enable edge charged it to the NOR threshold, which gave 154 ns of settling at tt, and at longer latch lengths the reference never started. Fix: a node that is set in power-down and cleared by an nfet copy of the reference branch against a weak latched pfet, with the kick in series with an enable-gated nfet.
