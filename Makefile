@@ -3,10 +3,7 @@ LOGIC := $(BUILD)/logic
 
 HD_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-SEQUENCER_RTL   := rtl/gmc_sequencer.sv
-SEQUENCER_COSIM := $(LOGIC)/gmc_sequencer_cosim.so
-SEQUENCER_JSON  := $(LOGIC)/gmc_sequencer_gates.json
-SEQUENCER_GATES := $(LOGIC)/gmc_sequencer_gates.spice
+SEQUENCER_RTL := rtl/gmc_sequencer.sv
 
 DIGITAL_RTL   := rtl/gmc_sequencer.sv rtl/gmc_tuner.sv rtl/gmc_digital.sv
 DIGITAL_COSIM := $(LOGIC)/gmc_digital_cosim.so
@@ -94,7 +91,7 @@ layout-plot: layout
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py $(CORE_GDS) doc/img/gmc_core.png
 
 # LOGIC
-logic: $(DIGITAL_COSIM) $(DIGITAL_GATES) $(SEQUENCER_COSIM) $(SEQUENCER_GATES)
+logic: $(DIGITAL_COSIM) $(DIGITAL_GATES)
 
 test-logic:
 	sh tests/sequencer_random_start.sh $(SEQUENCER_RTL) $(LOGIC)/test
@@ -127,19 +124,3 @@ $(DIGITAL_GATES): $(DIGITAL_JSON) scripts/gates_to_spice.py
 	python3 scripts/gates_to_spice.py $< --cells $(HD_CELLS)/spice/sky130_fd_sc_hd.spice \
 	  --top gmc_digital --subckt gmc_digital_gates \
 	  --ports "$(DIGITAL_PORTS)" --supplies "vdd vss" --output $@
-
-$(SEQUENCER_COSIM): rtl/gmc_sequencer_cosim.v $(SEQUENCER_RTL)
-	@mkdir -p $(LOGIC)
-	rm -rf $@ $(LOGIC)/gmc_sequencer_cosim_obj_dir
-	cd $(LOGIC) && ngspice vlnggen $(abspath $^) < /dev/null > gmc_sequencer_cosim.log 2>&1; \
-	  test -f $(@F) || { tail -n 20 gmc_sequencer_cosim.log; echo "vlnggen did not build $@"; exit 1; }
-
-$(SEQUENCER_JSON): rtl/gmc_sequencer_synth.tcl $(SEQUENCER_RTL)
-	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
-	@mkdir -p $(LOGIC)
-	TMPDIR=/tmp GATES_JSON=$@ yosys -q -l $(LOGIC)/gmc_sequencer_synth.log -c rtl/gmc_sequencer_synth.tcl
-
-$(SEQUENCER_GATES): $(SEQUENCER_JSON) scripts/gates_to_spice.py
-	python3 scripts/gates_to_spice.py $< --cells $(HD_CELLS)/spice/sky130_fd_sc_hd.spice \
-	  --top gmc_sequencer --subckt gmc_sequencer_gates \
-	  --ports "clk pd bias_en ldo_en clamp ready" --supplies "vdd vss" --output $@
