@@ -105,7 +105,7 @@ The frequency search is a successive approximation from code 32 that keeps the c
 - **Clock root fanout.** The first routed digital top had one max fanout violation, the root buffer of `clk` driving all 16 leaf buffers against the limit of 10. Fix: `CTS_BUF_DISTANCE = 20`, which puts buffers on the branches of the tree.
 - **Start code where the master cannot oscillate.** From an `ftrim` pin of 0 with the nominal laws, no threshold probe fires, the first threshold stays at +6, and the second search can only reach +5, so the result is ftrim 39 with an offset of +5 where the laws give -3. On silicon the frequency probes at +4 would also count a master at full swing. Not mended. The pins must therefore hold the part's static codes from the bench search before the first calibration, and the tuner's testbench keeps this case as a run whose expected codes follow from the same laws.
 - **Run time of the flow.** The flow of the digital top took 316 s on one thread, against about 20 s for the sequencer alone. The router's pin access took 78 s in global routing and 79 s again inside the 164 s of detailed routing, and nearly all the rest of detailed routing went to its passes from 309 first violations down to none.
-- **Size of the gate netlist.** The digital top has 659 cells and 7216 MOSFETs against 58 cells and 631 MOSFETs for the sequencer alone, and 45% of them are in the 108 flops. The whole macro's power and power-down benches simulate this netlist in transistors, and ngspice loads it far more slowly than its size suggests. Scratch decks with the kit's tt models, one thread, gave 7.9 s to read the sequencer's netlist, 16.3, 32.8 and 178 s to read the first 100, 200 and 400 cells of the digital top's, and no end within 900 s for the whole netlist, nor for its operating point within 1200 s. The reading time grows about as the square of the cell count, so any bench that includes this netlist needs a measured budget before it lands. Not mended. A netlist with every flop cleared by `pd` or `loop_on` (744 cells) gave no operating point within 17 min either, so the unknown flops are not the cause.
+- **Size of the gate netlist.** The digital top has 659 cells and 7216 MOSFETs against 58 cells and 631 MOSFETs for the sequencer alone, and 45% of them are in the 108 flops. The whole macro's power and power-down benches simulate this netlist in transistors, and ngspice loads it far more slowly than its size suggests. Scratch decks with the kit's tt models, one thread, gave 7.9 s to read the sequencer's netlist, 16.3, 32.8 and 178 s to read the first 100, 200 and 400 cells of the digital top's, and no end within 900 s for the whole netlist. A run of the whole netlist to its operating point, reading included, had not ended after 1200 s. The reading time grows faster than the cell count, roughly as its square between 200 and 400 cells, so any bench that includes this netlist needs a measured budget before it lands. Not mended.
 
 ## Bias and control buffers
 
