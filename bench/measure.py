@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import bisect
 import cmath
 import math
 import os
@@ -314,6 +315,214 @@ def im3_slope(levels, im3_dbc, limit=-32.0):
     return figures
 
 
+# MASTER OSCILLATOR
+
+def crossings(times, values, level=0.0):
+    """Times at which the signal passes `level`, interpolated, each with True for a rise."""
+    return [(t, rising) for t, rising, _ in _passes(times, values, level)]
+
+
+def _passes(times, values, level):
+    found = []
+    for index in range(len(values) - 1):
+        v0, v1 = values[index], values[index + 1]
+        if v0 < level <= v1 or v0 > level >= v1:
+            t0, t1 = times[index], times[index + 1]
+            found.append((t0 + (t1 - t0) * (level - v0) / (v1 - v0), v1 > v0, index))
+    return found
+
+
+def count_edges(times, values, level, start, stop):
+    """Rising and falling passes through `level` in [start, stop)."""
+    return sum(1 for t, _ in crossings(times, values, level) if start <= t < stop)
+
+
+def oscillation_frequency(times, values, start, stop):
+    """Frequency from the first and last rising zero crossings in [start, stop)."""
+    rises = [t for t, rising in crossings(times, values) if rising and start <= t < stop]
+    if len(rises) < 3:
+        raise MeasureError(f"only {len(rises)} rising zero crossings between {start:g} s and {stop:g} s")
+    return (len(rises) - 1) / (rises[-1] - rises[0])
+
+
+def half_cycle_peaks(times, values, start, stop):
+    """Largest magnitude of each half cycle between zero crossings, with its time, in [start, stop)."""
+    passes = _passes(times, values, 0.0)
+    peaks = []
+    for (_, _, first), (_, _, last) in zip(passes, passes[1:]):
+        amplitude, at = max((abs(values[k]), times[k]) for k in range(first + 1, last + 1))
+        if start <= at < stop:
+            peaks.append((at, amplitude))
+    return peaks
+
+
+def envelope_rate(times, values, start, stop, low, high):
+    """Growth rate (1/s, negative for a decay) of the half-cycle peaks that lie between low and high."""
+    points = [(t, math.log(a)) for t, a in half_cycle_peaks(times, values, start, stop) if low <= a <= high]
+    if len(points) < 4:
+        raise MeasureError(f"only {len(points)} peaks between {low:g} and {high:g} in the window")
+    t_mean = sum(t for t, _ in points) / len(points)
+    y_mean = sum(y for _, y in points) / len(points)
+    spread = sum((t - t_mean) ** 2 for t, _ in points)
+    return sum((t - t_mean) * (y - y_mean) for t, y in points) / spread
+
+
+def comparator_delays(times, signal, logic, level, start, stop):
+    """Mean delay from each zero crossing of `signal` in [start, stop) to the logic edge of the same sense.
+
+    Returns the rise and fall delays, and each delay with the peak of the half cycle that
+    follows its crossing, so that a delay that depends on the swing shows.
+    """
+    passes = crossings(times, signal)
+    edges = {True: [], False: []}
+    for t, rising in crossings(times, logic, level):
+        edges[rising].append(t)
+    peaks = half_cycle_peaks(times, signal, times[0], times[-1] + 1)
+    delays = {True: [], False: []}
+    pairs = []
+    for number, (at, rising) in enumerate(passes[:-1]):
+        if not start <= at < stop:
+            continue
+        following = edges[rising][bisect.bisect_left(edges[rising], at):]
+        next_pass = passes[number + 1][0]
+        if not following or following[0] > next_pass:
+            sense = "rising" if rising else "falling"
+            raise MeasureError(f"no {sense} logic edge follows the crossing at {at:g} s within its half cycle")
+        delay = following[0] - at
+        delays[rising].append(delay)
+        swing = [a for t, a in peaks if at <= t < next_pass]
+        if swing:
+            pairs.append((swing[0], delay))
+    if not delays[True] or not delays[False]:
+        raise MeasureError(f"no crossings of both senses between {start:g} s and {stop:g} s")
+    return sum(delays[True]) / len(delays[True]), sum(delays[False]) / len(delays[False]), pairs
+
+
+def read_run(path):
+    """Key and value lines written by the master bench; `probe` may repeat."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    known = {"release", "supply", "w0_search", "threshold", "w0_threshold", "probe", "count"}
+    run = {"probe": []}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 or fields[0] not in known:
+                raise MeasureError(f"{path}:{number}: expected one of {', '.join(sorted(known))} and a value")
+            key, value = fields
+            if key in ("probe", "count"):
+                if key == "probe":
+                    run["probe"].append(value)
+                else:
+                    run["count"] = value
+                continue
+            try:
+                run[key] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {value}") from None
+    missing = sorted(known - set(run))
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    if not run["probe"]:
+        raise MeasureError(f"{path}: no probe")
+    return run
+
+
+def master_probes(tables, threshold, release, stop):
+    """g_r/Gm = -rate/(2 pi f) of each probe, keyed by offset, and its change per offset code."""
+    residuals = {}
+    for table in tables:
+        offset = table["offset_column"][0]
+        fired = table["fired_column"][0]
+        if round(offset) != offset or fired not in (0.0, 1.0):
+            raise MeasureError("a probe carries no whole offset or no fired flag")
+        if fired != (offset >= threshold):
+            raise MeasureError(f"the probe at offset {offset:g} disagrees with the threshold {threshold:g}")
+        times, va = table["time"], table["va"]
+        start = release + 0.1e-6
+        rate = envelope_rate(times, va, start, stop, 0.2e-3, 60e-3)
+        frequency = oscillation_frequency(times, va, start, stop)
+        residuals[int(offset)] = -rate / (2 * math.pi * frequency)
+    if int(threshold) not in residuals or int(threshold) - 1 not in residuals:
+        raise MeasureError("the threshold and the code below it must both be probed")
+    offsets = sorted(residuals)
+    mean_offset = sum(offsets) / len(offsets)
+    mean_residual = sum(residuals.values()) / len(offsets)
+    step = (sum((k - mean_offset) * (residuals[k] - mean_residual) for k in offsets)
+            / sum((k - mean_offset) ** 2 for k in offsets))
+    return residuals, step
+
+
+def master_count(table, release, window=1.28e-6, settle=0.5e-6, supply=1.8):
+    """Edge count of both master clocks, frequency, swing, currents and comparator delays."""
+    times = table["time"]
+    start, stop = release + settle, release + settle + window
+    if times[-1] < stop:
+        raise MeasureError(f"the run ends at {times[-1]:g} s, before the window closes at {stop:g} s")
+    level = supply / 2
+    count = count_edges(times, table["mclk_a"], level, start, stop) + count_edges(times, table["mclk_b"], level, start, stop)
+    f_a = oscillation_frequency(times, table["va"], start, stop)
+    f_b = oscillation_frequency(times, table["vb"], start, stop)
+    swing = [a for _, a in half_cycle_peaks(times, table["va"], start, stop)]
+    figures = {
+        "count": count,
+        "f_count_mhz": count / (4 * window) / 1e6,
+        "f_master_mhz": (f_a + f_b) / 2 / 1e6,
+        "f_a_b_ppm": 1e6 * (f_a - f_b) / f_b,
+        "swing_min_mv": 1e3 * min(swing),
+        "swing_max_mv": 1e3 * max(swing),
+    }
+    pairs = []
+    for node, logic in (("a", "mclk_a"), ("b", "mclk_b")):
+        rise, fall, swings = comparator_delays(times, table[f"v{node}"], table[logic], level, start, stop)
+        figures[f"delay_{node}_rise_ns"] = 1e9 * rise
+        figures[f"delay_{node}_fall_ns"] = 1e9 * fall
+        pairs += swings
+    streams = [figures[f"delay_{n}_{e}_ns"] for n in "ab" for e in ("rise", "fall")]
+    figures["delay_spread_ns"] = max(streams) - min(streams)
+    pairs.sort()
+    half = len(pairs) // 2
+    if half < 2:
+        raise MeasureError("too few edges to compare the delay at low and high swing")
+    figures["delay_low_swing_ns"] = 1e9 * sum(d for _, d in pairs[:half]) / half
+    figures["delay_high_swing_ns"] = 1e9 * sum(d for _, d in pairs[-half:]) / half
+    figures["delay_swing_change_ns"] = figures["delay_high_swing_ns"] - figures["delay_low_swing_ns"]
+    for name, column in (("vdd", "ia_vdd"), ("f", "ia_f"), ("q", "ia_q")):
+        figures[f"i_{name}_on_ua"] = 1e6 * mean(times, table[column], start, stop)
+        figures[f"i_{name}_off_na"] = 1e9 * mean(times, table[column], release - 50e-9, release - 5e-9)
+    figures["i_off_na"] = sum(figures[f"i_{name}_off_na"] for name in ("vdd", "f", "q"))
+    figures["drop_f_mv"] = 1e3 * mean(times, table["drop_f"], start, stop)
+    figures["drop_q_mv"] = 1e3 * mean(times, table["drop_q"], start, stop)
+    return figures
+
+
+def master(folder, run_path):
+    """Every figure of the master bench from its run file and the data files that it names."""
+    run = read_run(os.path.join(folder, run_path))
+    count_columns = ["time", "va", "vb", "mclk_a", "mclk_b", "ia_vdd", "ia_f", "ia_q", "drop_f", "drop_q"]
+    count = read_table(os.path.join(folder, run["count"]), count_columns)
+    figures = master_count(count, run["release"], supply=run["supply"])
+    tables = [read_table(os.path.join(folder, name), ["time", "va", "offset_column", "fired_column"])
+              for name in run["probe"]]
+    stop = min(table["time"][-1] for table in tables)
+    residuals, step = master_probes(tables, run["threshold"], run["release"], stop)
+    threshold = int(run["threshold"])
+    for offset, residual in sorted(residuals.items()):
+        shift = offset - threshold
+        label = "" if shift == 0 else f"_{'m' if shift < 0 else 'p'}{abs(shift)}"
+        figures[f"gr_gm_threshold{label}"] = residual
+    figures["gr_gm_step"] = step
+    for name in ("w0_search", "w0_threshold"):
+        if run[name] <= 0:
+            raise MeasureError(f"{name} is {run[name]:g}, so the search found no w0")
+    figures["ratio"] = 1e6 * figures["f_master_mhz"] / run["w0_threshold"]
+    figures["ratio_count"] = 1e6 * figures["f_count_mhz"] / run["w0_threshold"]
+    figures["ratio_search"] = 1e6 * figures["f_master_mhz"] / run["w0_search"]
+    return figures
+
+
 # COMMANDS
 # Data files come from ngspice's wrdata with wr_singlescale and wr_vecnames set.
 # Figures are printed as "name = value". Anything missing, short or garbled ends
@@ -321,7 +530,7 @@ def im3_slope(levels, im3_dbc, limit=-32.0):
 
 def main(arguments):
     if len(arguments) < 1:
-        raise MeasureError("usage: measure.py im3|wakeup|selectivity|settle|pm|dropout|response ...")
+        raise MeasureError("usage: measure.py im3|wakeup|selectivity|settle|pm|dropout|response|master ...")
     command, rest = arguments[0], arguments[1:]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     figures = {}
@@ -375,6 +584,8 @@ def main(arguments):
             result = dropout(table["vdd"], table[name])
             figures[f"{name}_dropout_mv"] = result["dropout_mv"]
             figures[f"{name}_setpoint_v"] = result["setpoint_v"]
+    elif command == "master":
+        figures = master(folder, rest[0])
     else:
         raise MeasureError(f"unknown command {command}")
     for name, value in figures.items():

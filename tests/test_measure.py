@@ -232,6 +232,154 @@ class Dropout(unittest.TestCase):
             measure.dropout(supply, [1.51] * len(supply))
 
 
+def master_waves(frequency=19.92e6, amplitude=30e-3, rate=0.0, rise=8e-9, fall=6e-9, stop=1.9e-6, step=0.1e-9,
+                 release=0.1e-6):
+    """Quadrature node voltages and the logic outputs of ideal comparators with the given delays."""
+    columns = {name: [] for name in ("time", "va", "vb", "mclk_a", "mclk_b", "ia_vdd", "ia_f", "ia_q",
+                                     "drop_f", "drop_q")}
+    omega = 2 * math.pi * frequency
+    for index in range(int(round(stop / step)) + 1):
+        t = index * step
+        envelope = amplitude * math.exp(rate * (t - release))
+        on = t >= release
+        columns["time"].append(t)
+        columns["va"].append(envelope * math.cos(omega * t) if on else 0.0)
+        columns["vb"].append(envelope * math.sin(omega * t) if on else 0.0)
+        for name, phase in (("mclk_a", 0.0), ("mclk_b", -math.pi / 2)):
+            # high from each rising crossing plus the rise delay to the falling crossing plus the fall delay
+            cycle = (omega * t + phase + math.pi / 2) / (2 * math.pi)
+            since_rise = (cycle - math.floor(cycle)) / frequency
+            high = rise <= since_rise < 0.5 / frequency + fall
+            if since_rise < rise and since_rise + 1 / frequency < 0.5 / frequency + fall:
+                high = True
+            columns[name].append(1.8 if on and high else 0.0)
+        columns["ia_vdd"].append(70e-6 if on else 2e-9)
+        columns["ia_f"].append(180e-6 if on else 10e-9)
+        columns["ia_q"].append(45e-6 if on else 1e-9)
+        columns["drop_f"].append(1.5e-3 if on else 0.0)
+        columns["drop_q"].append(1.0e-3 if on else 0.0)
+    return columns
+
+
+class MasterCount(unittest.TestCase):
+    def test_count_and_frequency(self):
+        # 19.92 MHz over 1.28 us is 25.5 periods, 102 edges of the two clocks
+        figures = measure.master_count(master_waves(), 0.1e-6)
+        self.assertIn(figures["count"], (101, 102, 103))
+        self.assertAlmostEqual(figures["f_master_mhz"], 19.92, delta=0.005)
+        self.assertAlmostEqual(figures["f_count_mhz"], figures["count"] * 50 / 256, places=6)
+
+    def test_half_frequency(self):
+        figures = measure.master_count(master_waves(frequency=9.96e6), 0.1e-6)
+        self.assertIn(figures["count"], (50, 51, 52))
+        self.assertAlmostEqual(figures["f_master_mhz"], 9.96, delta=0.005)
+
+    def test_swing_and_supply(self):
+        figures = measure.master_count(master_waves(amplitude=25e-3), 0.1e-6)
+        self.assertAlmostEqual(figures["swing_min_mv"], 25.0, delta=0.1)
+        self.assertAlmostEqual(figures["swing_max_mv"], 25.0, delta=0.1)
+        self.assertAlmostEqual(figures["i_f_on_ua"], 180.0, places=3)
+        self.assertAlmostEqual(figures["i_off_na"], 13.0, places=3)
+        self.assertAlmostEqual(figures["drop_f_mv"], 1.5, places=6)
+
+    def test_delays_in_both_orders(self):
+        for rise, fall in ((8e-9, 5e-9), (5e-9, 8e-9)):
+            figures = measure.master_count(master_waves(rise=rise, fall=fall), 0.1e-6)
+            for node in "ab":
+                self.assertAlmostEqual(figures[f"delay_{node}_rise_ns"], 1e9 * rise, delta=0.15)
+                self.assertAlmostEqual(figures[f"delay_{node}_fall_ns"], 1e9 * fall, delta=0.15)
+            self.assertAlmostEqual(figures["delay_spread_ns"], 3.0, delta=0.3)
+
+    def test_window_beyond_the_run(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.master_count(master_waves(stop=1.5e-6), 0.1e-6)
+
+    def test_no_clock(self):
+        waves = master_waves()
+        waves["mclk_b"] = [0.0] * len(waves["time"])
+        with self.assertRaises(measure.MeasureError):
+            measure.master_count(waves, 0.1e-6)
+
+
+def master_probe(offset, residual, fired, frequency=20e6):
+    """A released master whose envelope follows g_r/Gm = residual, as a threshold probe writes it."""
+    rate = -residual * 2 * math.pi * frequency
+    waves = master_waves(frequency=frequency, amplitude=15e-3, rate=rate, stop=1.2e-6)
+    return {"time": waves["time"], "va": waves["va"],
+            "offset_column": [float(offset)] * len(waves["time"]),
+            "fired_column": [1.0 if fired else 0.0] * len(waves["time"])}
+
+
+class MasterEnvelope(unittest.TestCase):
+    def test_growth_and_decay(self):
+        for rate in (2e6, -3e6):
+            waves = master_waves(amplitude=10e-3, rate=rate, stop=1.2e-6)
+            found = measure.envelope_rate(waves["time"], waves["va"], 0.2e-6, 1.2e-6, 0.2e-3, 60e-3)
+            self.assertAlmostEqual(found / rate, 1.0, delta=0.02)
+
+    def test_residual_per_code(self):
+        tables = [master_probe(-3, 0.03, False), master_probe(-2, 0.01, False), master_probe(-1, -0.01, True)]
+        residuals, step = measure.master_probes(tables, -1, 0.1e-6, 1.2e-6)
+        self.assertAlmostEqual(residuals[-3], 0.03, delta=0.001)
+        self.assertAlmostEqual(residuals[-1], -0.01, delta=0.001)
+        self.assertAlmostEqual(step, -0.02, delta=0.001)
+
+    def test_fired_flag_against_threshold(self):
+        tables = [master_probe(-2, 0.01, True), master_probe(-1, -0.01, True)]
+        with self.assertRaises(measure.MeasureError):
+            measure.master_probes(tables, -1, 0.1e-6, 1.2e-6)
+
+    def test_code_below_threshold_missing(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.master_probes([master_probe(-1, -0.01, True)], -1, 0.1e-6, 1.2e-6)
+
+
+class MasterRun(unittest.TestCase):
+    def write(self, folder, lines):
+        waves = master_waves(frequency=20.2e6)
+        write_table(folder, "count.dat", list(waves), zip(*waves.values()))
+        for name, offset, residual, fired in (("p1.dat", -2, 0.012, False), ("p2.dat", -1, -0.01, True)):
+            table = master_probe(offset, residual, fired)
+            write_table(folder, name, list(table), zip(*table.values()))
+        with open(os.path.join(folder, "run.txt"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+    lines = ["release 1e-07", "supply 1.8", "w0_search 2.0E+07", "probe p1.dat", "probe p2.dat",
+             "threshold -1", "count count.dat", "w0_threshold 2.02E+07"]
+
+    def test_ratio(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, self.lines)
+            result = run_script("master", "run.txt", folder=folder)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+            self.assertAlmostEqual(float(figures["ratio"]), 1.0, delta=0.001)
+            self.assertAlmostEqual(float(figures["ratio_search"]), 1.01, delta=0.001)
+            self.assertAlmostEqual(float(figures["gr_gm_threshold"]), -0.01, delta=0.001)
+            self.assertAlmostEqual(float(figures["gr_gm_threshold_m1"]), 0.012, delta=0.001)
+
+    def test_garbled_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, self.lines[:-1] + ["w0_threshold twenty"])
+            result = run_script("master", "run.txt", folder=folder)
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("not a number", result.stderr)
+
+    def test_missing_key(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, self.lines[:-1])
+            result = run_script("master", "run.txt", folder=folder)
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("no w0_threshold", result.stderr)
+
+    def test_missing_probe_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, self.lines + ["probe absent.dat"])
+            result = run_script("master", "run.txt", folder=folder)
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("no such file", result.stderr)
+
+
 class BadInput(unittest.TestCase):
     def test_missing_file(self):
         with tempfile.TemporaryDirectory() as folder:
