@@ -402,7 +402,7 @@ def read_run(path):
     """Key and value lines written by the master bench; `probe` may repeat."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
-    known = {"release", "supply", "w0_search", "threshold", "w0_threshold", "probe", "count"}
+    known = {"release", "supply", "w0_search", "threshold", "w0_threshold", "fc_threshold", "probe", "count"}
     run = {"probe": []}
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
@@ -514,12 +514,13 @@ def master(folder, run_path):
         label = "" if shift == 0 else f"_{'m' if shift < 0 else 'p'}{abs(shift)}"
         figures[f"gr_gm_threshold{label}"] = residual
     figures["gr_gm_step"] = step
-    for name in ("w0_search", "w0_threshold"):
+    for name in ("w0_search", "w0_threshold", "fc_threshold"):
         if run[name] <= 0:
-            raise MeasureError(f"{name} is {run[name]:g}, so the search found no w0")
+            raise MeasureError(f"{name} is {run[name]:g}, so the search found no value")
     figures["ratio"] = 1e6 * figures["f_master_mhz"] / run["w0_threshold"]
     figures["ratio_count"] = 1e6 * figures["f_count_mhz"] / run["w0_threshold"]
     figures["ratio_search"] = 1e6 * figures["f_master_mhz"] / run["w0_search"]
+    figures["ratio_cutoff"] = 1e6 * figures["f_master_mhz"] / run["fc_threshold"]
     return figures
 
 

@@ -345,7 +345,7 @@ class MasterRun(unittest.TestCase):
             handle.write("\n".join(lines) + "\n")
 
     lines = ["release 1e-07", "supply 1.8", "w0_search 2.0E+07", "probe p1.dat", "probe p2.dat",
-             "threshold -1", "count count.dat", "w0_threshold 2.02E+07"]
+             "threshold -1", "count count.dat", "fc_threshold 1.98E+07", "w0_threshold 2.02E+07"]
 
     def test_ratio(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -355,6 +355,7 @@ class MasterRun(unittest.TestCase):
             figures = dict(line.split(" = ") for line in result.stdout.splitlines())
             self.assertAlmostEqual(float(figures["ratio"]), 1.0, delta=0.001)
             self.assertAlmostEqual(float(figures["ratio_search"]), 1.01, delta=0.001)
+            self.assertAlmostEqual(float(figures["ratio_cutoff"]), 20.2 / 19.8, delta=0.001)
             self.assertAlmostEqual(float(figures["gr_gm_threshold"]), -0.01, delta=0.001)
             self.assertAlmostEqual(float(figures["gr_gm_threshold_m1"]), 0.012, delta=0.001)
 
