@@ -91,7 +91,7 @@ xn_kick_p kick_p kick_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1
 * SUPPLY SWITCHES
 * 1.5 mV across each at ff_hot with the rails of its trimmed codes
 xsw_f cell_f en_b vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.35 ad=145 as=145 pd=1000 ps=1000
-xsw_q cell_q en_b vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=250 l=0.35 ad=36.25 as=36.25 pd=250 ps=250
+xsw_q cell_q en_b vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=350 l=0.35 ad=50.75 as=50.75 pd=350 ps=350
 
 * TWO-INTEGRATOR LOOP
 xgm_ab a_p a_n b_p b_n cell_f cell_q vss gmc_nauta_unit

@@ -89,21 +89,24 @@ else
   echo "no ss_cold codes for the release runs" >> "$work/failed"
 fi
 
+# A figure that a run printed as "name = value", from ngspice or from the post script.
+printed() {
+  local folder=$work/$1.master_ratio.$2/spec/master_ratio/$2 value
+  value=$(cat "$folder/run.log" "$folder/post.log" 2>/dev/null | grep -h "^$3 = " | tail -n 1 | cut -d= -f2 | tr -d ' ' || true)
+  echo "${value:--}"
+}
+
 table() {
-  local tag=$1 corner name
-  declare -A lines
-  for corner in tt ss_cold ff_hot; do
-    lines[$corner]=$(summary "$tag" master_ratio "$corner")
-  done
+  local tag=$1 name
   printf '%-24s %12s %12s %12s\n' figure tt ss_cold ff_hot
   for name in ftrim offset w0_search_mhz threshold w0_threshold_mhz fc_threshold_mhz \
       count f_count_mhz f_master_mhz ratio ratio_count ratio_search ratio_cutoff \
-      swing_min_mv swing_max_mv gr_gm_threshold_m2 gr_gm_threshold_m1 gr_gm_threshold gr_gm_step \
+      swing_min_mv swing_max_mv gr_gm_threshold_m2 gr_gm_threshold_m1 gr_gm_threshold gr_gm_threshold_p1 gr_gm_step \
       delay_a_rise_ns delay_a_fall_ns delay_b_rise_ns delay_b_fall_ns delay_spread_ns \
       delay_low_swing_ns delay_high_swing_ns delay_swing_change_ns \
       drop_f_mv drop_q_mv i_vdd_on_ua i_f_on_ua i_q_on_ua i_vdd_off_na i_f_off_na i_q_off_na i_off_na; do
-    printf '%-24s %12s %12s %12s\n' "$name" "$(figure "${lines[tt]}" "$name")" \
-      "$(figure "${lines[ss_cold]}" "$name")" "$(figure "${lines[ff_hot]}" "$name")"
+    printf '%-24s %12s %12s %12s\n' "$name" "$(printed "$tag" tt "$name")" \
+      "$(printed "$tag" ss_cold "$name")" "$(printed "$tag" ff_hot "$name")"
   done
   printf '%-24s %12s %12s %12s\n' cpu_minutes "$(cpu_minutes "$work/$tag.master_ratio.tt.time")" \
     "$(cpu_minutes "$work/$tag.master_ratio.ss_cold.time")" "$(cpu_minutes "$work/$tag.master_ratio.ff_hot.time")"
