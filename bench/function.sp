@@ -1,4 +1,4 @@
-function: 5, 20 and 60 MHz after a wake-up, sequencer in d_cosim
+function: 5, 20 and 60 MHz after a wake-up, digital top in d_cosim
 .include ../ip/alk_gmc_baseband.spice
 .param force_f=-1 force_q=-1 start_offset=0 tone=0.025
 
@@ -13,11 +13,23 @@ rclk clk_src clk 50
 vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 rpd pd_src pd 50
 
-* SEQUENCER IN D_COSIM
-abridge_in [clk pd] [clk_d pd_d] to_digital
+* DIGITAL TOP IN D_COSIM
+* cal and loop_on are held low, so the tuner stays idle and the codes follow the
+* pins. The pins also drive the ladders straight, because the search probes by AC
+* analysis and a cosimulated block holds no DC point of its own.
+vlow low 0 0
+abridge_in [clk pd mclk_a mclk_b mlevel low
++ ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 qtrim5]
++ [clk_d pd_d mclk_a_d mclk_b_d mlevel_d low_d
++ fpin0_d fpin1_d fpin2_d fpin3_d fpin4_d fpin5_d qpin0_d qpin1_d qpin2_d qpin3_d qpin4_d qpin5_d] to_digital
 .model to_digital adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p
-asequencer [pd_d clk_d] [ready_d clamp_d ldo_en_d bias_en_d] sequencer
-.model sequencer d_cosim simulation="$ROOT/build/logic/gmc_sequencer_cosim.so" delay=400p
+adigital [mlevel_d mclk_b_d mclk_a_d low_d low_d low_d low_d low_d low_d low_d low_d low_d
++ qpin5_d qpin4_d qpin3_d qpin2_d qpin1_d qpin0_d fpin5_d fpin4_d fpin3_d fpin2_d fpin1_d fpin0_d
++ low_d low_d pd_d clk_d]
++ [cal_busy_d code_q5_d code_q4_d code_q3_d code_q2_d code_q1_d code_q0_d
++ code_f5_d code_f4_d code_f3_d code_f2_d code_f1_d code_f0_d
++ master_leg_d master_en_d ready_d clamp_d ldo_en_d bias_en_d] digital
+.model digital d_cosim simulation="$ROOT/build/logic/gmc_digital_cosim.so" delay=400p
 
 * The search runs AC analyses from a DC point at which the sequencer is still in
 * power-down. wake holds the macro awake until it is set low before the transient.
@@ -30,9 +42,13 @@ aand_clamp [clamp_d wake_n] clamp_o and2
 .model or2 d_or rise_delay=10p fall_delay=10p
 .model and2 d_and rise_delay=10p fall_delay=10p
 .model inv1 d_inverter rise_delay=10p fall_delay=10p
-abridge_out [bias_en_o ldo_en_o clamp_o ready_d] [bias_en ldo_en clamp ready] to_analog
+abridge_out [bias_en_o ldo_en_o clamp_o ready_d master_en_d master_leg_d]
++ [bias_en ldo_en clamp ready master_en master_leg] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 cready ready 0 10f
+cmclk_a mclk_a 0 10f
+cmclk_b mclk_b 0 10f
+cmlevel mlevel 0 10f
 
 * TRIM PINS, SET BY THE SEARCH
 vf0 ftrim0 0 0
@@ -69,7 +85,8 @@ cload_n outn 0 0.2p
 xdut vdd 0 vref inp inn outp outn vcm
 + ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5
 + qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 qtrim5
-+ bias_en ldo_en clamp alk_gmc_baseband
++ bias_en ldo_en clamp
++ master_en master_leg mclk_a mclk_b mlevel alk_gmc_baseband
 
 .control
 source bench/trim_search.ngs

@@ -1,4 +1,4 @@
-ldo: regulator outputs at the end codes and dropout, with the whole macro as load
+ldo: regulator outputs at the end codes and dropout, with the whole macro and the running master as load
 .include ../ip/alk_gmc_baseband.spice
 
 * SUPPLY AND REFERENCE
@@ -34,10 +34,18 @@ rsn in_cm inn 200
 cload_p outp 0 0.2p
 cload_n outn 0 0.2p
 
+* MASTER RUNNING WITH ITS LEG ON, THE HEAVIEST LOAD OF EITHER RAIL
+vmaster_en master_en vdd 0
+vmaster_leg master_leg vdd 0
+cmclk_a mclk_a 0 10f
+cmclk_b mclk_b 0 10f
+cmlevel mlevel 0 10f
+
 xdut vdd 0 vref inp inn outp outn vcm
 + ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5
 + qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 qtrim5
-+ bias_en ldo_en clamp alk_gmc_baseband
++ bias_en ldo_en clamp
++ master_en master_leg mclk_a mclk_b mlevel alk_gmc_baseband
 
 .control
 * code 0 on both rails

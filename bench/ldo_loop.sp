@@ -33,6 +33,11 @@ xtrim_q vdd_q tap_q 0 vdd code code code code code code gmc_trim
 xldo_q vdd 0 vref fb_q vdd_q ib_q ldo_on ldo_off gmc_ldo
 xvcm vdd_f 0 vcm gmc_vcm
 xcore inp inn outp outn a_p a_n vcm clamp_on clamp_off vdd_f vdd_q 0 gmc_core
+* the master and its leg run at code 63, the heaviest load, and are off at code 0
+xmaster vdd 0 vdd_f vdd_q vcm code code mclk_a mclk_b mlevel gmc_master
+cmclk_a mclk_a 0 10f
+cmclk_b mclk_b 0 10f
+cmlevel mlevel 0 10f
 cw_f vdd_f 0 50f
 cw_q vdd_q 0 50f
 
@@ -61,7 +66,7 @@ set wr_vecnames
 let code_high = 0
 dowhile code_high < 2
 
-  * code 0 is the lightest load and code 63 the heaviest
+  * code 0 is the lightest load and code 63 with the master running the heaviest
   if code_high = 0
     alter ecode gain = 0
     set load = light

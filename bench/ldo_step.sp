@@ -21,10 +21,18 @@ rsn in_cm inn 200
 cload_p outp 0 0.2p
 cload_n outn 0 0.2p
 
+* MASTER OFF, ITS OUTPUTS INTO THE DIGITAL TOP'S INPUTS
+vmaster_en master_en 0 0
+vmaster_leg master_leg 0 0
+cmclk_a mclk_a 0 10f
+cmclk_b mclk_b 0 10f
+cmlevel mlevel 0 10f
+
 xdut vdd 0 vref inp inn outp outn vcm
 + code code code code code code
 + code code code code code code
-+ bias_en ldo_en clamp alk_gmc_baseband
++ bias_en ldo_en clamp
++ master_en master_leg mclk_a mclk_b mlevel alk_gmc_baseband
 
 * 100 uA load steps on each rail with 20 ns edges
 istep_f xdut.vdd_f 0 pwl(0 0 1u 0 1.02u 100u)

@@ -53,10 +53,18 @@ rsn in_n2 inn 200
 cload_p outp 0 0.2p
 cload_n outn 0 0.2p
 
+* MASTER OFF, ITS OUTPUTS INTO THE DIGITAL TOP'S INPUTS
+vmaster_en master_en 0 0
+vmaster_leg master_leg 0 0
+cmclk_a mclk_a 0 10f
+cmclk_b mclk_b 0 10f
+cmlevel mlevel 0 10f
+
 xdut vdd 0 vref inp inn outp outn vcm
 + ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5
 + qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 qtrim5
-+ bias_en ldo_en clamp alk_gmc_baseband
++ bias_en ldo_en clamp
++ master_en master_leg mclk_a mclk_b mlevel alk_gmc_baseband
 
 .control
 source bench/trim_search.ngs

@@ -1,7 +1,7 @@
-pdcurrent: supply current in power-down with the clock held, sequencer as kit cells in transistors
+pdcurrent: supply current in power-down with the clock held, digital top as kit cells in transistors
 .include ../ip/alk_gmc_baseband.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/build/logic/gmc_sequencer_gates.spice
+.include $ROOT/build/logic/gmc_digital_gates.spice
 
 * SUPPLY UP WITH PD HIGH
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -14,12 +14,18 @@ rref vref_src vref 10k
 vclk clk_src 0 0
 rclk clk_src clk 50
 
-* SEQUENCER
-xseq clk pd bias_en ldo_en clamp ready vdd 0 gmc_sequencer_gates
-
-* TRIM PINS AT CODE 32
-vf_low f_low 0 0
+* PINS
+* The trim pins carry code 32, and cal, loop_on, fadj and qadj are low, so the
+* codes follow the pins.
+vlow low 0 0
 vf_high f_high 0 pwl(0 0 1u {vdd})
+
+* DIGITAL TOP
+xdigital clk pd low low low low low low low f_high low low low low low f_high
++ low low low low low low low low low mclk_a mclk_b mlevel
++ bias_en ldo_en clamp ready master_en master_leg
++ ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 qtrim5 cal_busy
++ vdd 0 gmc_digital_gates
 
 * INPUT AT VCM THROUGH 200 OHM
 ecm in_cm 0 vcm 0 1
@@ -31,17 +37,20 @@ cload_p outp 0 0.2p
 cload_n outn 0 0.2p
 
 xdut vdd 0 vref inp inn outp outn vcm
-+ f_low f_low f_low f_low f_low f_high
-+ f_low f_low f_low f_low f_low f_high
-+ bias_en ldo_en clamp alk_gmc_baseband
++ ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5
++ qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 qtrim5
++ bias_en ldo_en clamp
++ master_en master_leg mclk_a mclk_b mlevel alk_gmc_baseband
 
 .control
-save i(vdd) ready clamp
-tran 2n 10u
+* The circuit is static once the supply is up, so a 20 ns step serves.
+save i(vdd) ready clamp master_en
+tran 20n 10u
 meas tran idd avg i(vdd) from=8u to=10u
 meas tran clamp_end find v(clamp) at=10u
 meas tran ready_end find v(ready) at=10u
+meas tran master_en_end find v(master_en) at=10u
 let idd_ua = -idd*1e6
-print idd_ua clamp_end ready_end
+print idd_ua clamp_end ready_end master_en_end
 .endc
 .end

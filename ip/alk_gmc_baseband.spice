@@ -5,11 +5,13 @@
 .include gmc_ldo.spice
 .include gmc_vcm.spice
 .include gmc_core.spice
+.include gmc_master.spice
 
 .subckt alk_gmc_baseband vdd vss vref inp inn outp outn vcm
 + ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5
 + qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 qtrim5
 + bias_en ldo_en clamp
++ master_en master_leg mclk_a mclk_b mlevel
 
 * control and bias
 xctrl vdd vss bias_en ldo_en clamp bias_on bias_off ldo_on ldo_off clamp_on clamp_off gmc_ctrl
@@ -26,6 +28,9 @@ xldo_q vdd vss vref tap_q vdd_q ib_q ldo_on ldo_off gmc_ldo
 * filter
 xvcm vdd_f vss vcm gmc_vcm
 xcore inp inn outp outn a_p a_n vcm clamp_on clamp_off vdd_f vdd_q vss gmc_core
+
+* master oscillator on the filter's own rails
+xmaster vdd vss vdd_f vdd_q vcm master_en master_leg mclk_a mclk_b mlevel gmc_master
 
 * estimated loads of the rails outside the drawn core
 cw_f vdd_f vss 50f
