@@ -124,3 +124,12 @@ $(DIGITAL_GATES): $(DIGITAL_JSON) scripts/gates_to_spice.py
 	python3 scripts/gates_to_spice.py $< --cells $(HD_CELLS)/spice/sky130_fd_sc_hd.spice \
 	  --top gmc_digital --subckt gmc_digital_gates \
 	  --ports "$(DIGITAL_PORTS)" --supplies "vdd vss" --output $@
+
+# TUNING LOOP RECORDS
+# One calibration on transistors with the digital top in d_cosim at tt, at the
+# other corners too when tt takes under 40 CPU minutes, and the per-part trims
+# over TUNE_SAMPLES mismatch samples, two simulations at a time, outside CI.
+TUNE_SAMPLES ?= 10
+.PHONY: tune
+tune: logic layout
+	TUNE_SAMPLES=$(TUNE_SAMPLES) bash scripts/tune.sh

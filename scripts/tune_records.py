@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+
+import os
+import re
+import sys
+
+CUTOFF = (19.0, 21.0)
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+class RecordError(Exception):
+    pass
+
+
+def figures_of(text):
+    """Lines "name = number", the last of each name."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def read(path):
+    if not os.path.isfile(path):
+        return ""
+    with open(path) as handle:
+        return handle.read()
+
+
+def run_figures(folder):
+    """Figures of one run folder of signoff sim: a command's figures.txt, or a deck's logs."""
+    return figures_of(read(os.path.join(folder, "figures.txt")) or
+                      read(os.path.join(folder, "run.log")) + "\n" + read(os.path.join(folder, "post.log")))
+
+
+def failure(folder):
+    """The last line that a failed run left, for the record."""
+    for name in ("command.log", "post.log", "run.log"):
+        lines = [line.strip() for line in read(os.path.join(folder, name)).splitlines() if line.strip()]
+        reasons = [line for line in lines if line.startswith("tune.py:")]
+        if reasons:
+            return reasons[-1]
+    return "no figures and no message"
+
+
+def cpu_minutes(path):
+    fields = read(path).split()
+    if len(fields) != 3:
+        return None
+    return (float(fields[0]) + float(fields[1])) / 60
+
+
+def number(value, form="{:.2f}"):
+    return "" if value is None else form.format(value)
+
+
+# CALIBRATION ON TRANSISTORS
+
+def calibration_rows(work):
+    rows = ["| Corner | Codes, cosim (offset) | Cutoff (MHz) | Gain at 1 MHz (dB) | Calibration (us) | Probes | "
+            "CPU (min) | Codes, bench | Bench cutoff (MHz) | Bench gain (dB) | Bench calibration (us) | Bench CPU (min) |",
+            "|---" * 12 + "|"]
+    notes = []
+    for corner in CORNERS:
+        cosim_folder = os.path.join(work, f"cosim_{corner}", "spec", "tune_cosim", corner)
+        if not os.path.isdir(cosim_folder):
+            continue
+        cosim = run_figures(cosim_folder)
+        ac = run_figures(os.path.join(work, f"ac_{corner}", "spec", "tune_ac", corner))
+        bench_folder = os.path.join(work, f"bench_{corner}", "spec", "tune", corner)
+        bench = run_figures(bench_folder)
+        cells = [corner]
+        if "ftrim" in cosim:
+            cells += [f"{cosim['ftrim']:.0f}/{cosim['qtrim']:.0f} ({cosim['offset']:+.0f})", number(ac.get("fc_mhz")),
+                      number(ac.get("gain_1m_db")), number(cosim.get("cal_us")), number(cosim.get("probes"), "{:.0f}")]
+        else:
+            cells += ["", "", "", "", ""]
+            notes.append(f"The calibration on transistors at {corner} gave no codes: {failure(cosim_folder)}")
+        cells.append(number(cpu_minutes(os.path.join(work, f"cosim_{corner}.time")), "{:.1f}"))
+        if "ftrim" in bench:
+            cells += [f"{bench['ftrim']:.0f}/{bench['qtrim']:.0f}", number(bench["fc_mhz"]),
+                      number(bench["gain_1m_db"]), number(bench["cal_us"]),
+                      number(bench["cpu_total_s"] / 60, "{:.1f}")]
+        else:
+            cells += ["", "", "", "", ""]
+            notes.append(f"The tune bench at {corner} gave no figures: {failure(bench_folder)}")
+        rows.append("| " + " | ".join(cells) + " |")
+    return rows, notes
+
+
+def probe_lines(work, corner):
+    text = read(os.path.join(work, f"cosim_{corner}", "spec", "tune_cosim", corner, "post.log"))
+    text += read(os.path.join(work, f"cosim_{corner}", "spec", "tune_cosim", corner, "run.log"))
+    probes = re.findall(r"^probe (\d+) ftrim (\d+) qtrim (\d+) leg (\d)$", text, re.M)
+    seen, lines = set(), []
+    for number_, ftrim, qtrim, leg in probes:
+        if number_ in seen:
+            continue
+        seen.add(number_)
+        lines.append(f"{ftrim}/{qtrim}{' held' if leg == '1' else ''}")
+    return lines
+
+
+# MISMATCH
+
+PART_COLUMNS = (
+    ("Search codes (offset)", lambda f: f"{f['search_ftrim']:.0f}/{f['search_qtrim']:.0f} ({f['search_offset']:+.0f})"),
+    ("Search cutoff, same pair in the loop's AC deck (MHz)",
+     lambda f: f"{f['search_fc_mhz']:.3f}, {f['same_pair_fc_mhz']:.3f}"),
+    ("Loop at 27 C: ftrim, threshold", lambda f: f"{f['trim_ftrim']:.0f}, {f['trim_threshold']:+.0f}"),
+    ("fadj, qadj", lambda f: f"{f['fadj']:+.0f}, {f['qadj']:+.0f}"),
+    ("0 C: codes, cutoff (MHz), gain (dB)",
+     lambda f: f"{f['ftrim_0']:.0f}/{f['qtrim_0']:.0f}, {f['fc_mhz_0']:.2f}, {f['gain_1m_db_0']:+.2f}"),
+    ("85 C: codes, cutoff (MHz), gain (dB)",
+     lambda f: f"{f['ftrim_85']:.0f}/{f['qtrim_85']:.0f}, {f['fc_mhz_85']:.2f}, {f['gain_1m_db_85']:+.2f}"),
+)
+
+
+def part_rows(work, samples):
+    rows = ["| Sample | " + " | ".join(label for label, _ in PART_COLUMNS) + " |", "|---" * (len(PART_COLUMNS) + 1) + "|"]
+    misses, failed, decks = [], [], []
+    for sample in range(1, samples + 1):
+        folder = os.path.join(work, "part_tt", "spec", "tune_part", f"tt_sample_{sample}")
+        figures = figures_of(read(os.path.join(folder, "figures.txt")))
+        try:
+            cells = [column(figures) for _, column in PART_COLUMNS]
+        except KeyError:
+            failed.append(f"- sample {sample}: {failure(folder)}")
+            rows.append(f"| {sample} |" + " |" * len(PART_COLUMNS))
+            continue
+        rows.append(f"| {sample} | " + " | ".join(cells) + " |")
+        for temperature in (0, 85):
+            fc = figures[f"fc_mhz_{temperature}"]
+            if not CUTOFF[0] <= fc <= CUTOFF[1]:
+                misses.append(f"- sample {sample} at {temperature} C: {fc:.2f} MHz")
+        decks.append(abs(figures["search_fc_mhz"] - figures["same_pair_fc_mhz"]))
+    return rows, misses, failed, decks
+
+
+def write(work, record, samples):
+    calibration, notes = calibration_rows(work)
+    parts, misses, failed, decks = part_rows(work, samples)
+    tt_minutes = cpu_minutes(os.path.join(work, "cosim_tt.time"))
+    short = cpu_minutes(os.path.join(work, "cosim_tt_3us.time"))
+    text = [
+        "# Generated by make tune (scripts/tune.sh, scripts/tune_records.py) from signoff sim",
+        f"# doc/records/tune.toml tune, tune_cosim, tune_ac and tune_part in {work}.",
+        "",
+        "## Calibration on transistors",
+        "",
+        "The whole macro with the extracted core, the digital top in d_cosim, pd falling at 0.1 us, cal at",
+        "1.8 us, pins 40/38, fadj and qadj 0. The cutoff and gain come from one AC of the whole macro at the",
+        "codes that the calibration left. The bench columns are the tune bench at the same corner.",
+        "",
+        *calibration,
+        "",
+    ]
+    if short is not None:
+        text.append(f"The first 3 us of the calibration at tt took {short:.1f} CPU minutes (cosim_tt_3us).")
+    for corner in CORNERS:
+        lines = probe_lines(work, corner)
+        if lines:
+            text.append(f"Probes at {corner}, in order: {', '.join(lines)}.")
+    if tt_minutes is None or tt_minutes >= 40:
+        shown = "did not finish" if tt_minutes is None else f"took {tt_minutes:.0f} CPU minutes"
+        text.append(f"ss_cold and ff_hot were not run, because the calibration at tt {shown}, against 40.")
+    text += [*notes, "", f"## Per-part trims over {samples} mismatch samples at tt", "",
+             "On each sample the bench search at 27 C gives the static codes. The loop at 27 C with no trims gives",
+             "its threshold and count law, from which qadj is the search's offset less the threshold and fadj the",
+             "law's count at the search's ftrim less 102, rounded. The loop then runs at 0 C and at 85 C with those",
+             "trims. Every deck of a sample carries the sample's own header, in which only the .temp line is",
+             "changed, so its seed and every mismatch draw stay the same.", "", *parts, ""]
+    if decks:
+        text.append(f"The search's pair in the loop's AC deck gives the search's own cutoff to within "
+                    f"{max(decks) * 1e3:.3g} kHz on every sample.")
+    text.append(f"Samples outside {CUTOFF[0]:g} to {CUTOFF[1]:g} MHz:" if misses else
+                f"Every sample lies inside {CUTOFF[0]:g} to {CUTOFF[1]:g} MHz at 0 and 85 C.")
+    text += misses
+    if failed:
+        text += ["", "Samples without figures:", *failed]
+    with open(record, "w") as handle:
+        handle.write("\n".join(text) + "\n")
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        raise RecordError("usage: tune_records.py WORK RECORD SAMPLES")
+    write(arguments[0], arguments[1], int(arguments[2]))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (RecordError, ValueError, OSError) as error:
+        print(f"tune_records.py: {error}", file=sys.stderr)
+        sys.exit(1)
