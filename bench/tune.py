@@ -729,17 +729,19 @@ def header_at(header, temperature, path):
 
 
 def printed(text, names):
-    """Figures that a deck prints as "name = value"."""
+    """Figures that a deck prints as "name = value", each once or with one value."""
     found = {}
     for line in text.splitlines():
         match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
         if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise MeasureError(f"{match.group(1)} printed twice")
             try:
-                found[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
                 raise MeasureError(f"not a number: {line.strip()}") from None
+            # a measure and a print of it give the same value twice
+            if found.get(match.group(1), value) != value:
+                raise MeasureError(f"{match.group(1)} printed twice with different values")
+            found[match.group(1)] = value
     missing = [name for name in names if name not in found]
     if missing:
         raise MeasureError(f"the run printed no {', '.join(missing)}")

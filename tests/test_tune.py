@@ -252,6 +252,39 @@ class RtlResult(unittest.TestCase):
                 tune.rtl_result(text)
 
 
+class Printed(unittest.TestCase):
+    def test_figures(self):
+        text = "gain_1m_db          =  4.192516e-01\nftrim = 52\nfc_mhz = 1.996517e+01\ngain_1m_db = 4.192516e-01\n"
+        found = tune.printed(text, ["ftrim", "fc_mhz", "gain_1m_db"])
+        self.assertEqual(found, {"ftrim": 52.0, "fc_mhz": 19.96517, "gain_1m_db": 0.4192516})
+
+    def test_garbled_and_missing(self):
+        for text in ("ftrim = 52\nftrim = 53\n", "ftrim = fifty\n", "qtrim = 52\n"):
+            with self.assertRaises(measure.MeasureError, msg=text):
+                tune.printed(text, ["ftrim"])
+
+    def test_header_temperature(self):
+        with tempfile.TemporaryDirectory() as folder:
+            source = os.path.join(folder, "header.spice")
+            with open(source, "w") as handle:
+                handle.write("* tt sample 3\n.option seed=3\n.temp 27\n.param vdd=1.8\n")
+            with open(tune.header_at(source, 85, os.path.join(folder, "hot.spice"))) as handle:
+                self.assertEqual(handle.read(), "* tt sample 3\n.option seed=3\n.temp 85\n.param vdd=1.8\n")
+            with open(source, "a") as handle:
+                handle.write(".temp 0\n")
+            with self.assertRaises(measure.MeasureError):
+                tune.header_at(source, 85, os.path.join(folder, "hot.spice"))
+
+    def test_part_trims(self):
+        tuner = {"WINDOW_CYCLES": 64, "COUNT_TARGET": 102}
+        # 20.5 MHz at the search's code is 104.96 counts, so fadj 3
+        loop = {"law_f_mhz": 20.0, "law_f_slope": 0.025, "law_f_curve": 0.0, "law_f_code": 40, "threshold": -2}
+        self.assertEqual(tune.part_trims(loop, {"ftrim": 41, "offset": -4}, tuner), (3, -2))
+        self.assertEqual(tune.part_trims(dict(loop, law_f_slope=-0.025), {"ftrim": 41, "offset": 1}, tuner), (-2, 3))
+        with self.assertRaises(measure.MeasureError):
+            tune.part_trims(loop, {"ftrim": 41, "offset": -12}, tuner)
+
+
 class Parameters(unittest.TestCase):
     def test_tuner_parameters(self):
         found = tune.tuner_parameters()
