@@ -140,3 +140,47 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 
 - **Run time of the long transients.** With the extracted core the sign-off took 24 min of the 30 on 8 cores, and the `wakeup` and `function` transients, which start last, ran 336 to 554 s each. Cause: their 0.1 ns print step also caps the time step, about 2000 points a period of 5 MHz. Fix: 0.2 ns. At tt `function` gave 19.215 dB of selectivity against 19.210, and at ss_cold `wakeup` gave 0.00911 mV and 0.00143 dB against 0.00912 mV and 0.00143 dB, in 212 s and 225 s against 400 s and 470 s in the CI run (`signoff sim` of each bench with the deck's step changed, one run alone).
 - **Regulator sweep.** The supply sweep of `ldo` took half of that bench's time. Fix: 10 mV steps, since the dropout point is interpolated between steps. At tt the dropout moved from 34.763 to 34.778 mV and the bench from 342 s to 191 s for both of its runs.
+
+## Tuning loop
+
+The `tune` bench (`bench/tune.py`) checks the loop at one corner in three parts, all through the sign-off netlist. Releases of the master on the macro's own rails (`bench/tune_master.sp`: the whole analog top, the codes on its pins, a bench-side copy of the tuner's leg rule in `bench/master_rule.sp`) give the laws of the behavioural master, which are written to `gmc_master_laws.svh` in the run folder. `gmc_digital` then calibrates once in Verilator against `gmc_master_model` with those laws (`bench/tune_tb.sv`), from `pd` falling through `cal` to `ready`, with `fadj` and `qadj` at 0. Last, the loop's codes go back to transistors: the master at the loop's threshold must reach the level within the tuner's wait and one code below must not, one count at the loop's `ftrim` and count offset is compared with the model's count at the same codes, and an AC of the whole macro at the loop's codes (`bench/tune_ac.sp`, the measurement of the `ac` bench) gives the cutoff and the gain at 1 MHz. A poor fit, an RTL run that does not end and a check that disagrees each stop the bench with a message and no figure.
+
+The pins hold 40/38 before the calibration at every corner. A chip carries the static codes of its trim at 27 C, and 40/38 is what the bench search finds on the nominal part at tt (`signoff sim signoff/alk_gmc_baseband.toml ac --corner tt`, 19.82 MHz). The tuner's timing and target are read from the localparams of `rtl/gmc_tuner.sv`.
+
+The releases are chosen by the bench as it goes:
+
+- Threshold at the start code. Leg off, one release at the pins' offset and more at neighbouring offsets until the residual changes sign. The residual is g_r/Gm = -rate/(2 pi f), from the half-cycle peaks of node A between 0.2 and 0.5 us after the release.
+- Frequency. Leg held, at the first threshold that the tuner will find at the start code less 2, which is the offset of every count. One release at the start code, one 8 codes towards the target, one at the secant of both, then the code nearest the target on the law of those three, and its neighbour where that code was probed already. The frequency comes from the zero crossings of both nodes from 0.35 us over at least five periods, and a quadratic in `ftrim` is fitted to the four codes.
+- Threshold at the answer, as at the start code.
+- Leg, kick, start and level from the same releases. The leg is the growth while it is on less the residual of the law, the kick and start come from the envelope's line at the release, and the level lies between the last positive peak before `mlevel` rises and the first that makes it rise.
+
+The code below the loop's threshold gets a 0.5 us release first, since its envelope nearly always decays and a decaying master cannot reach the level later. A release of the laws at the loop's codes stands in for a level check where it settles the answer. Otherwise the check runs up to the level or for the whole wait (1.96 us, the wait less the two-flop synchroniser).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Loop's codes ftrim / qtrim (threshold) | 37 / 35 (-2) | 53 / 51 (-2) | 19 / 17 (-2) |
+| Cutoff, limit 19 to 21 (MHz) | 17.39 | 17.42 | 18.90 |
+| Gain at 1 MHz (dB) | -0.07 | +0.03 | -0.14 |
+| Calibration, cal to ready (us) | 25.9 | 26.6 | 27.6 |
+| First threshold at the start code | -2 | -1 | -3 |
+| Level at the threshold on transistors (us) | 0.64 | 0.62 | 0.71 |
+| Count, transistors and model | 100, 100 | 104, 104 | 103, 104 |
+| Frequency law at F_CODE (MHz), F_CODE | 20.28, 38 | 20.24, 53 | 20.26, 19 |
+| F_SLOPE, F_CURVE | 0.0399, 1.0e-4 | 0.0430, 3.1e-4 | 0.0349, -2.4e-5 |
+| Worst frequency point off the law (%) | 0.003 | 0.048 | 0.00005 |
+| THRESHOLD, THRESHOLD_SLOPE, RESIDUAL_STEP | -2.57, -0.059, 0.0218 | -2.41, -0.051, 0.0241 | -2.78, -0.041, 0.0177 |
+| LEG, KICK (mV), START_NS, LEVEL (mV) | 0.057, 15.4, 8.2, 38.3 | 0.051, 15.9, 9.5, 36.4 | 0.064, 14.6, 7.8, 46.5 |
+| Releases | 11 | 10 | 12 |
+| CPU: laws, RTL, checks, AC, total (s) | 189, 11, 122, 10, 332 | 186, 10, 133, 14, 343 | 226, 10, 123, 10, 369 |
+
+The tt column comes from `signoff sim doc/records/tune.toml tune --corner tt --samples 0 -j 1`, run by `make tune`, and the other two from `signoff sim signoff/alk_gmc_baseband.toml tune --corner C --samples 0 -j 1`, each alone beside one other simulation. The CPU time is the bench's own count of its children and itself, and it moves by about 10 % from run to run with the load of the machine.
+
+- **Core left out of the releases.** Without the filter core on the rails, a release at ss_cold and 55/52 dipped vdd_f from 1.42 V to 0.34 V for about 2 ns and left it 53 mV low at 40 ns, against 0.97 V and 13 mV with the core (scratch releases of both). The residual over the first 0.3 us came out 0.0044 against 0.0091, and the settled frequency 0.13 % apart. Cause: the master's 1000 um supply switch charges the cells' supply node from the rail at every release, and the core's capacitance holds the rail. Fix: the releases keep the whole analog top, which costs about a fifth more time a release than the rails alone.
+- **Rails recovering after a release.** At ss_cold and 55/50 the frequency read 21.86 MHz between 0.1 and 0.4 us after the release, 21.967 MHz between 0.3 and 0.6 us and 21.984 MHz in the count's window, and the residual rose by a fifth over the first 0.3 us (scratch). Cause: the dip above, which recovers with the regulator's loop. Fix: the envelope is fitted from 0.2 us and the frequency taken from 0.35 us, which leaves the residual within 0.7 % and the frequency within 0.05 % of later windows. The residual of the model is therefore the settled one, and its kick is the settled envelope's line taken back to the release.
+- **Slow master at the start code.** At ss_cold the master runs at 10 MHz at `ftrim` 40, and the first bench had three peaks in its envelope window and two rising crossings in its frequency window. Fix: the frequency window holds five periods at the frequency of the nearest code below, and the envelope fit keeps peaks up to 1.5 times the level, where the master is still linear.
+- **Level against frequency.** The level comparator fired at 31 mV of differential swing at ss_cold near 10 MHz, at 36 to 38 mV near 20 MHz at tt and ss_cold, and at 50 to 59 mV at ff_hot near 35 MHz. Cause: the comparator's delay, over which the swing keeps growing. Fix: the model's level comes from the releases at the code where the law is centred, and the first threshold at the start code is predicted from the releases there.
+- **Residual step against ftrim.** The step a code was 0.033 at `ftrim` 40 and 0.024 at 53 at ss_cold, and 0.012 at 40 and 0.018 at 19 at ff_hot. The model has one step, and a least-squares fit over both codes left 0.15 codes of scatter at ff_hot. Fix: the law takes the step and threshold at the answer and draws the threshold through the start code's, and the bench stops if the full law moves the first threshold from the one that its own step at the start code gives. The scatter row only judges a code with three releases, so the level checks on transistors carry most of the check on this law.
+- **Short leg stretches at ss_cold.** At the count offset the swing stays near the level, and the leg came back on for 40 ns at a time, too short for three peaks. Fix: the leg's rate takes every stretch from 0.1 us with two peaks or more under one common slope. The leg is known to about a fifth, which is enough to hold the model's swing above the comparators' hysteresis.
+- **Run time.** The first complete bench took 478 CPU s at tt, against 480. Changes, each checked against the run before: KLU, and no clock edges in releases with the leg off, which spares 15 %; reltol 3e-3, which spares a quarter of the time points and moves the frequency by 1e-5 and the residual by 3e-4 of their values; envelope releases of 0.5 us instead of 0.62 us (residual within 0.7 %, 0.003 codes); a frequency window from 0.35 us; and the level checks taken from releases of the laws where they settle the answer. At ss_cold the bench went from 410 to 315 CPU s with the same codes, counts and cutoff. The two trim ladders, 530 small MOSFETs that never move in a release, take about three quarters of each release's time (0.6 us at tt took 27.7 s, and 7.3 s with resistor dividers in their place, scratch).
+- **Ties in the count.** At tt one run ended on `ftrim` 38 and the next on 37, because the counts 104 and 99 became 104 and 100 when the frequency window moved, and 100 and 104 lie equally far from 102. The tuner gives a tie to the later probe. Both lie one half step from the target, so this is the resolution of the code, not of the bench.
+- **Master fast against the filter.** The loop ends 1 to 2 `ftrim` codes below the bench search, and the cutoff misses the row at every corner (17.4 to 18.9 MHz). At tt the master counts 21.91 MHz at `ftrim` 40 and offset -4, where the search puts the filter's cutoff at 19.82 MHz. The counts and thresholds of the model agree with the transistors, so the loop does what its master tells it. Not mended: the master's capacitance or its unit cell must bring its frequency to the filter's w0 at the same codes.
