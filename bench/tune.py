@@ -33,7 +33,7 @@ FREQUENCY_PERIODS = 5        # least periods in the window of a held release
 PEAK_LOW = 0.2e-3            # V, half-cycle peaks kept in an envelope fit
 PEAK_HIGH = 1.5              # times the level; the cells' cubic terms cancel well beyond it
 FIRST_STEP = 8               # ftrim codes from the start code to the second frequency probe
-MAX_THRESHOLD_PROBES = 4     # envelope runs a code to bracket the threshold
+MAX_THRESHOLD_PROBES = 5     # envelope runs a code to bracket the threshold
 
 # Fit limits
 ENVELOPE_SCATTER = 0.02      # rms of ln(peak) about the fitted line
@@ -68,13 +68,22 @@ def clip_code(code):
 
 # ENVELOPE AND LEVEL
 
-def envelope_fit(times, values, start, stop, low, high):
-    """Least-squares line through ln of the half-cycle peaks between low and high in [start, stop).
+def paired(peaks):
+    """Mean of each two neighbouring half-cycle peaks, at their mean time.
+
+    A differential offset on the node adds to one half cycle what it takes from the
+    next, so the pairs follow the envelope where the single peaks alternate.
+    """
+    return [((t0 + t1) / 2, (a0 + a1) / 2) for (t0, a0), (t1, a1) in zip(peaks, peaks[1:])]
+
+
+def envelope_fit(times, values, start, stop, low, high, least=4):
+    """Least-squares line through ln of the paired half-cycle peaks between low and high in [start, stop).
 
     Returns the rate (1/s), ln of the envelope at `start` and the rms scatter of ln(peak).
     """
-    points = [(t, math.log(a)) for t, a in half_cycle_peaks(times, values, start, stop) if low <= a <= high]
-    if len(points) < 4:
+    points = [(t, math.log(a)) for t, a in paired(half_cycle_peaks(times, values, start, stop)) if low <= a <= high]
+    if len(points) < least:
         raise MeasureError(f"only {len(points)} peaks between {low:g} and {high:g} V from {start:g} to {stop:g} s")
     t_mean = sum(t for t, _ in points) / len(points)
     y_mean = sum(y for _, y in points) / len(points)
@@ -195,6 +204,59 @@ def threshold_line(points):
     return step, threshold, scatter
 
 
+def near_threshold(points):
+    """The (offset, g) points of one code from one offset below the sign change to one above.
+
+    Residuals far from the threshold bend away from the line, so they stay out.
+    """
+    lossy = [o for o, g in points if g > 0]
+    growing = [o for o, g in points if g <= 0]
+    if not lossy or not growing:
+        raise MeasureError("the residual holds one sign at every offset")
+    below = max(lossy)
+    if below > min(growing):
+        raise MeasureError(f"a lossy release at offset {below} lies above a growing one at {min(growing)}")
+    if below + 1 not in growing:
+        raise MeasureError(f"no growing release at offset {below + 1}, next to the highest lossy one")
+    return sorted((o, g) for o, g in points if below - 1 <= o <= below + 2)
+
+
+def next_offset(points, low, high, reach=3):
+    """Offset of the next release in the search for the threshold of one code, or None once
+    two neighbouring offsets hold residuals of both signs.
+
+    From one side alone the next offset lies where the line through the last two
+    releases crosses zero, at most `reach` codes on, and one code on while there is
+    one release. Between a lossy and a growing release it lies nearest the crossing.
+    """
+    if not points:
+        raise MeasureError("no release to start from")
+    known = dict(points)
+    lossy = sorted(o for o, g in known.items() if g > 0)
+    growing = sorted(o for o, g in known.items() if g <= 0)
+    if lossy and growing:
+        a, b = lossy[-1], growing[0]
+        if b == a + 1:
+            return None
+        if b < a:
+            raise MeasureError(f"a lossy release at offset {a} lies above a growing one at {b}")
+        crossing = a + known[a] / (known[a] - known[b]) * (b - a)
+        return min(b - 1, max(a + 1, round(crossing)))
+    side = lossy if lossy else growing
+    up = bool(lossy)
+    edge = side[-1] if up else side[0]
+    move = 1
+    if len(side) >= 2:
+        other = side[-2] if up else side[1]
+        step = (known[other] - known[edge]) / (edge - other)
+        if step > 0:
+            move = min(reach, max(1, math.ceil(abs(known[edge]) / step)))
+    candidate = edge + move if up else edge - move
+    if not low <= candidate <= high:
+        raise MeasureError(f"the threshold lies beyond the offset window at {'+' if up else ''}{candidate}")
+    return candidate
+
+
 def threshold_law(points, reference, start):
     """Threshold law of the model from the envelope points (ftrim, offset, g).
 
@@ -208,7 +270,7 @@ def threshold_law(points, reference, start):
     """
     lines = {}
     for code in {reference, start}:
-        lines[code] = threshold_line([(o, g) for c, o, g in points if c == code])
+        lines[code] = threshold_line(near_threshold([(o, g) for c, o, g in points if c == code]))
     step, threshold, _ = lines[reference]
     slope = 0.0 if start == reference else (lines[start][1] - threshold) / (start - reference)
     return step, threshold, slope, max(line[2] for line in lines.values())
@@ -410,20 +472,36 @@ def level_rises(table, supply, after):
 
 
 def envelope_run(table, supply):
-    """Residual, frequency, kick and level of a release with the leg off."""
+    """Residual, frequency, kick and level of a release with the leg off.
+
+    A master far above its threshold leaves the linear range before the rails have
+    settled. Its residual then comes from the time that the kick takes to reach the
+    level, marked early, which serves to find the threshold and enters no law.
+    """
     times = table["time"]
     released = released_at(table, supply)
     start, stop = released + SETTLED, min(released + ENVELOPE_STOP, times[-1])
     rises = level_rises(table, supply, released)
     level = level_estimate(times, table["va"], rises[0]) if rises else None
     frequency = oscillation_frequency(times, table["va"], released + 0.1e-6, times[-1])
+    delay = kick_start(times, table["va"], released)
     high = PEAK_HIGH * level if level else max(abs(v) for v in table["va"])
-    rate, at_start, scatter = envelope_fit(times, table["va"], start, stop, PEAK_LOW, high)
+    try:
+        rate, at_start, scatter = envelope_fit(times, table["va"], start, stop, PEAK_LOW, high)
+    except MeasureError:
+        if not rises or rises[0] > start:
+            raise
+        # from the first peak above a quarter of the level, past the clamps' ripple
+        first = [t for t, a in half_cycle_peaks(times, table["va"], released, rises[0]) if a >= level / 4]
+        if not first:
+            raise
+        rate, _, _ = envelope_fit(times, table["va"], first[0], rises[0], PEAK_LOW, high, least=2)
+        return {"g": residual(rate, frequency), "rate": rate, "frequency": frequency, "early": True,
+                "start_s": delay, "level": level, "fired_s": rises[0] - released}
     if scatter > ENVELOPE_SCATTER:
         raise MeasureError(f"the envelope scatters by {scatter:.3f} about its line, more than {ENVELOPE_SCATTER}")
-    delay = kick_start(times, table["va"], released)
     return {
-        "g": residual(rate, frequency), "rate": rate, "frequency": frequency, "scatter": scatter,
+        "g": residual(rate, frequency), "rate": rate, "frequency": frequency, "scatter": scatter, "early": False,
         "start_s": delay, "ln_kick": at_start + rate * (released + delay - start), "level": level,
         "fired_s": rises[0] - released if rises else None,
     }
@@ -455,8 +533,8 @@ def frequency_run(table, supply, span=FREQUENCY_WINDOW[1] - FREQUENCY_WINDOW[0])
         stretches.append((on_from, times[-1]))
     peaks = half_cycle_peaks(times, table["va"], released + SETTLED / 2, times[-1])
     half_period = 0.5 / f_a
-    intervals = [[(t, a) for t, a in peaks if begin + half_period <= t < end and a >= PEAK_LOW]
-                 for begin, end in stretches]
+    intervals = [[(t, a) for t, a in paired([(t, a) for t, a in peaks if begin + half_period <= t < end])
+                  if a >= PEAK_LOW] for begin, end in stretches]
     return {
         "frequency": (f_a + f_b) / 2, "leg_rate": common_rate(intervals),
         "level": level_estimate(times, table["va"], rises[0]) if rises else None,
@@ -495,15 +573,14 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
         return envelopes[ftrim, offset]["g"]
 
     def bracket(ftrim, offset):
-        """Envelope runs at neighbouring offsets until the residual changes sign between two."""
-        lossy = envelope(ftrim, offset) > 0
+        """Envelope runs until two neighbouring offsets hold residuals of both signs."""
+        envelope(ftrim, offset)
         for _ in range(MAX_THRESHOLD_PROBES - 1):
-            offset += 1 if lossy else -1
-            if not low <= offset <= high:
-                break
-            if (envelope(ftrim, offset) > 0) != lossy:
+            offset = next_offset([(o, e["g"]) for (c, o), e in envelopes.items() if c == ftrim], low, high)
+            if offset is None:
                 return
-        raise MeasureError(f"no residual of both signs at ftrim {ftrim} within {MAX_THRESHOLD_PROBES} offsets")
+            envelope(ftrim, offset)
+        raise MeasureError(f"no neighbouring residuals of both signs at ftrim {ftrim} in {MAX_THRESHOLD_PROBES} releases")
 
     def hold(ftrim, offset):
         if ftrim not in holds:
@@ -521,7 +598,7 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
     def swing_laws(code):
         # The level comparator fires later at a higher frequency, so the level comes
         # from the releases at the code where the law is centred, where there are any.
-        runs = list(envelopes.values())
+        runs = [r for r in envelopes.values() if not r["early"]]
         found = [(c, r["level"]) for (c, _), r in envelopes.items() if r["level"]]
         found += [(c, r["level"]) for c, r in holds.items() if r["level"]]
         levels = [level for c, level in found if c == code] or [level for _, level in found]
@@ -536,8 +613,9 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
     # OFFSET_BELOW is the offset of every count. The lowest growing offset stands in
     # for it until the first held release has given the level.
     bracket(START_FTRIM, START_QTRIM - START_FTRIM)
-    step, start_threshold, _ = threshold_line([(o, e["g"]) for (f, o), e in envelopes.items()])
-    first_threshold = min(o for (f, o), e in envelopes.items() if e["g"] < 0)
+    settled = [(o, e["g"]) for (f, o), e in envelopes.items() if not e["early"]]
+    step, start_threshold, _ = threshold_line(near_threshold(settled))
+    first_threshold = min(o for o, g in settled if g <= 0)
     for _ in range(2):
         count_offset = first_threshold - tuner["OFFSET_BELOW"]
         hold(START_FTRIM, count_offset)
@@ -579,7 +657,7 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
     if answer != START_FTRIM:
         bracket(answer, math.floor(start_threshold))
     step, threshold, threshold_slope, t_scatter = threshold_law(
-        [(f, o, e["g"]) for (f, o), e in envelopes.items()], answer, START_FTRIM)
+        [(f, o, e["g"]) for (f, o), e in envelopes.items() if not e["early"]], answer, START_FTRIM)
     if t_scatter > THRESHOLD_SCATTER:
         raise MeasureError(f"the residual lies {t_scatter:.2f} codes off its line, more than {THRESHOLD_SCATTER}")
 
@@ -739,7 +817,7 @@ def printed(text, names):
             except ValueError:
                 raise MeasureError(f"not a number: {line.strip()}") from None
             # a measure and a print of it give the same value twice
-            if found.get(match.group(1), value) != value:
+            if abs(found.get(match.group(1), value) - value) > 1e-5 * abs(value):
                 raise MeasureError(f"{match.group(1)} printed twice with different values")
             found[match.group(1)] = value
     missing = [name for name in names if name not in found]

@@ -27,9 +27,11 @@ printed() {
 }
 
 # THE BENCH AT TT AND THE FIRST MICROSECONDS ON TRANSISTORS
-# The short run sizes the whole calibration before it starts.
+# The short run sizes the whole calibration before it starts. Its post finds no end
+# of the calibration in 3 us and fails, so only its time is kept.
 run bench_tt tune --corner tt --samples 0 -j 1 &
-run cosim_tt_3us tune_cosim --corner tt --samples 0 -j 1 --at stop=3e-6 &
+/usr/bin/time -f "%U %S %e" -o "$work/cosim_tt_3us.time" signoff sim "$config" tune_cosim --corner tt --samples 0 \
+  -j 1 --at stop=3e-6 --out "$work/cosim_tt_3us" > "$work/cosim_tt_3us.log" 2>&1 &
 wait
 
 # WHOLE CALIBRATION AT TT, BESIDE THE MISMATCH SAMPLES

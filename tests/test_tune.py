@@ -16,7 +16,7 @@ SUPPLY = 1.8
 
 
 def release(frequency=20e6, kick=15e-3, rate=0.0, delay=12e-9, released=25e-9, stop=0.8e-6, step=0.2e-9,
-            level=None, leg=None):
+            level=None, leg=None, offset=0.0, limit=None):
     """A released master as the block runs write it: quadrature nodes whose envelope grows at
     `rate` from `kick` at released + delay, mlevel rising where va passes `level`, and the leg
     given as a function of time."""
@@ -28,7 +28,9 @@ def release(frequency=20e6, kick=15e-3, rate=0.0, delay=12e-9, released=25e-9, s
         t = index * step
         since = t - released - delay
         envelope = kick * math.exp(rate * since) if since >= 0 else 0.0
-        va = envelope * math.cos(omega * since) if since >= 0 else 0.0
+        if limit:
+            envelope = min(envelope, limit)
+        va = offset + envelope * math.cos(omega * since) if since >= 0 else 0.0
         vb = envelope * math.sin(omega * since) if since >= 0 else 0.0
         high = high or (level is not None and va > level)
         table["time"].append(t)
@@ -60,6 +62,17 @@ class Envelope(unittest.TestCase):
         self.assertAlmostEqual(tune.residual(-2 * math.pi * 10e6 * 0.02, 10e6), 0.02, places=12)
         with self.assertRaises(measure.MeasureError):
             tune.residual(1e6, 0.0)
+
+    def test_offset_on_the_node(self):
+        # 0.6 mV of offset alternates the single peaks by 8 % at the end of the decay
+        table = release(rate=-2.5e6, offset=0.6e-3)
+        rate, _, scatter = tune.envelope_fit(table["time"], table["va"], 0.3e-6, 0.6e-6, 0.2e-3, 0.1)
+        self.assertAlmostEqual(rate / -2.5e6, 1.0, delta=0.02)
+        self.assertLess(scatter, 0.005)
+
+    def test_pairs(self):
+        self.assertEqual(tune.paired([(0.0, 11.0), (1.0, 9.0), (2.0, 10.0)]), [(0.5, 10.0), (1.5, 9.5)])
+        self.assertEqual(tune.paired([(0.0, 11.0)]), [])
 
     def test_too_few_peaks(self):
         table = release(rate=-2e6)
@@ -95,6 +108,16 @@ class Releases(unittest.TestCase):
         self.assertAlmostEqual(found["frequency"], 18e6, delta=2e3)
         self.assertAlmostEqual(math.exp(found["ln_kick"]), 15e-3, delta=0.3e-3)
         self.assertIsNone(found["level"])
+
+    def test_early_run(self):
+        # far above threshold the swing passes the level within 0.15 us and limits at 0.6 V
+        rate = 2 * math.pi * 20e6 * 0.1
+        table = release(rate=rate, level=40e-3, limit=0.6)
+        found = tune.envelope_run(table, SUPPLY)
+        self.assertTrue(found["early"])
+        self.assertAlmostEqual(found["g"], -0.1, delta=0.015)
+        table = release(rate=-2 * math.pi * 20e6 * 0.01)
+        self.assertFalse(tune.envelope_run(table, SUPPLY)["early"])
 
     def test_held_run(self):
         # leg on from the release, off from 0.4 to 0.5 us, on again
@@ -185,6 +208,35 @@ class Laws(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             tune.threshold_law([(40, -4, 0.01), (40, -3, -0.01)], 44, 40)
 
+    def test_next_offset(self):
+        # one lossy release: one code up; one growing release: one code down
+        self.assertEqual(tune.next_offset([(-2, 0.01)], -12, 6), -1)
+        self.assertEqual(tune.next_offset([(-2, -0.01)], -12, 6), -3)
+        # two from one side: where their line crosses zero, at most three codes on
+        self.assertEqual(tune.next_offset([(-2, -0.05), (-3, -0.03)], -12, 6), -5)
+        self.assertEqual(tune.next_offset([(-3, -0.03), (-2, -0.05)], -12, 6), -5)
+        self.assertEqual(tune.next_offset([(-2, -0.2), (-3, -0.15)], -12, 6), -6)
+        self.assertEqual(tune.next_offset([(1, 0.03), (0, 0.05)], -12, 6), 3)
+        # a gap between both signs: the code nearest the crossing
+        self.assertEqual(tune.next_offset([(-6, 0.03), (-3, -0.03)], -12, 6), -4)
+        self.assertEqual(tune.next_offset([(-6, 0.01), (-3, -0.05)], -12, 6), -5)
+        # neighbours of both signs end the search
+        self.assertIsNone(tune.next_offset([(-4, 0.01), (-3, -0.01), (-6, 0.05)], -12, 6))
+        with self.assertRaises(measure.MeasureError):
+            tune.next_offset([(6, 0.01)], -12, 6)
+        with self.assertRaises(measure.MeasureError):
+            tune.next_offset([(-3, 0.01), (-4, -0.01)], -12, 6)
+        with self.assertRaises(measure.MeasureError):
+            tune.next_offset([], -12, 6)
+
+    def test_near_threshold(self):
+        points = [(-7, 0.09), (-5, 0.04), (-4, 0.02), (-3, -0.003), (-2, -0.03), (-1, -0.06)]
+        self.assertEqual(tune.near_threshold(points[::-1]), [(-5, 0.04), (-4, 0.02), (-3, -0.003), (-2, -0.03)])
+        with self.assertRaises(measure.MeasureError):
+            tune.near_threshold([(-5, 0.04), (-3, -0.003)])
+        with self.assertRaises(measure.MeasureError):
+            tune.near_threshold([(-5, 0.04), (-4, 0.02)])
+
     def test_threshold_code(self):
         law = nominal_law()
         # offset -3 leaves -0.0088 Gm, which crosses 40 mV within 2 us; -4 is lossy
@@ -259,6 +311,7 @@ class Printed(unittest.TestCase):
         self.assertEqual(found, {"ftrim": 52.0, "fc_mhz": 19.96517, "gain_1m_db": 0.4192516})
 
     def test_garbled_and_missing(self):
+        self.assertEqual(tune.printed("gain = -8.398983e-02\ngain = -8.39898e-02\n", ["gain"]), {"gain": -0.0839898})
         for text in ("ftrim = 52\nftrim = 53\n", "ftrim = fifty\n", "qtrim = 52\n"):
             with self.assertRaises(measure.MeasureError, msg=text):
                 tune.printed(text, ["ftrim"])
