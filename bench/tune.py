@@ -611,68 +611,75 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
     # THRESHOLD AT THE START CODE
     # The tuner's first search runs at the start code, and its result less
     # OFFSET_BELOW is the offset of every count. The lowest growing offset stands in
-    # for it until the first held release has given the level.
+    # for it until a release has reached the level. Where the whole law then moves
+    # the first threshold, the held releases run again at the new offset.
     bracket(START_FTRIM, START_QTRIM - START_FTRIM)
     settled = [(o, e["g"]) for (f, o), e in envelopes.items() if not e["early"]]
     step, start_threshold, _ = threshold_line(near_threshold(settled))
     first_threshold = min(o for o, g in settled if g <= 0)
-    for _ in range(2):
+    for _ in range(3):
         count_offset = first_threshold - tuner["OFFSET_BELOW"]
         hold(START_FTRIM, count_offset)
         law = {"f_hz": holds[START_FTRIM]["frequency"], "f_code": START_FTRIM, "f_slope": 0.0, "f_curve": 0.0,
                "threshold": start_threshold, "threshold_slope": 0.0, "residual_step": step}
-        law.update(swing_laws(START_FTRIM))
+        try:
+            law.update(swing_laws(START_FTRIM))
+            predicted = threshold_code(law, START_FTRIM, low, high, deadline)
+        except MeasureError:
+            predicted = first_threshold
+        if predicted != first_threshold:
+            first_threshold = predicted
+            holds.clear()
+            continue
+
+        # FREQUENCY AT THE COUNT OFFSET
+        # From the start code, a second code FIRST_STEP towards the target, the
+        # secant through both, then the code nearest the target on the law of those
+        # three, and its neighbour across the target where that code was probed already.
+        toward = 1 if holds[START_FTRIM]["frequency"] < target else -1
+        second = clip_code(START_FTRIM + toward * FIRST_STEP)
+        hold(second, count_offset)
+        guess = secant_code([(START_FTRIM, holds[START_FTRIM]["frequency"]), (second, holds[second]["frequency"])],
+                            target)
+        hold(guess, count_offset)
+        f_hz, f_slope, f_curve, _ = fit_frequency_law(sorted((c, h["frequency"]) for c, h in holds.items()), guess)
+        answer = nearest_code({c: law_frequency(f_hz, f_slope, f_curve, guess, c) for c in range(64)}, target)
+        if answer not in holds:
+            hold(answer, count_offset)
+        if len(holds) < 4:
+            across = clip_code(answer + (1 if holds[answer]["frequency"] < target else -1))
+            hold(across if across not in holds else clip_code(2 * answer - across), count_offset)
+        f_hz, f_slope, f_curve, f_worst = fit_frequency_law(sorted((c, h["frequency"]) for c, h in holds.items()),
+                                                            answer)
+        if f_worst > FREQUENCY_SCATTER:
+            raise MeasureError(f"a frequency point lies {100 * f_worst:.2f} % off the law, more than "
+                               f"{100 * FREQUENCY_SCATTER:.2f} %")
+
+        # THRESHOLD AT THE ANSWER
+        if answer != START_FTRIM:
+            bracket(answer, math.floor(start_threshold))
+        step, threshold, threshold_slope, t_scatter = threshold_law(
+            [(f, o, e["g"]) for (f, o), e in envelopes.items() if not e["early"]], answer, START_FTRIM)
+        if t_scatter > THRESHOLD_SCATTER:
+            raise MeasureError(f"the residual lies {t_scatter:.2f} codes off its line, more than {THRESHOLD_SCATTER}")
+
+        # LEG
+        # While the leg is on the swing grows at 2 pi f (leg - g), with g from the threshold law.
+        legs = []
+        for code, h in holds.items():
+            g = step * (threshold + threshold_slope * (code - answer) - (clip_code(code + count_offset) - code))
+            legs.append(residual(-h["leg_rate"], h["frequency"]) + g)
+        law = {"f_hz": f_hz, "f_code": answer, "f_slope": f_slope, "f_curve": f_curve,
+               "threshold": threshold, "threshold_slope": threshold_slope, "residual_step": step,
+               "leg": sum(legs) / len(legs), "swing_max": min(h["rail_f"] for h in holds.values())}
+        law.update(swing_laws(answer))
         predicted = threshold_code(law, START_FTRIM, low, high, deadline)
         if predicted == first_threshold:
             break
         first_threshold = predicted
         holds.clear()
     else:
-        raise MeasureError("the first threshold moves with each held release")
-
-    # FREQUENCY AT THE COUNT OFFSET
-    # From the start code, a second code FIRST_STEP towards the target, the secant
-    # through both, then the code nearest the target on the law of those three, and
-    # its neighbour across the target where that code was probed already.
-    toward = 1 if holds[START_FTRIM]["frequency"] < target else -1
-    second = clip_code(START_FTRIM + toward * FIRST_STEP)
-    hold(second, count_offset)
-    guess = secant_code([(START_FTRIM, holds[START_FTRIM]["frequency"]), (second, holds[second]["frequency"])],
-                        target)
-    hold(guess, count_offset)
-    f_hz, f_slope, f_curve, _ = fit_frequency_law(sorted((c, h["frequency"]) for c, h in holds.items()), guess)
-    answer = nearest_code({c: law_frequency(f_hz, f_slope, f_curve, guess, c) for c in range(64)}, target)
-    if answer not in holds:
-        hold(answer, count_offset)
-    if len(holds) < 4:
-        across = clip_code(answer + (1 if holds[answer]["frequency"] < target else -1))
-        hold(across if across not in holds else clip_code(2 * answer - across), count_offset)
-    f_hz, f_slope, f_curve, f_worst = fit_frequency_law(sorted((c, h["frequency"]) for c, h in holds.items()),
-                                                        answer)
-    if f_worst > FREQUENCY_SCATTER:
-        raise MeasureError(f"a frequency point lies {100 * f_worst:.2f} % off the law, more than "
-                           f"{100 * FREQUENCY_SCATTER:.2f} %")
-
-    # THRESHOLD AT THE ANSWER
-    if answer != START_FTRIM:
-        bracket(answer, math.floor(start_threshold))
-    step, threshold, threshold_slope, t_scatter = threshold_law(
-        [(f, o, e["g"]) for (f, o), e in envelopes.items() if not e["early"]], answer, START_FTRIM)
-    if t_scatter > THRESHOLD_SCATTER:
-        raise MeasureError(f"the residual lies {t_scatter:.2f} codes off its line, more than {THRESHOLD_SCATTER}")
-
-    # LEG
-    # While the leg is on the swing grows at 2 pi f (leg - g), with g from the threshold law.
-    legs = []
-    for code, h in holds.items():
-        g = step * (threshold + threshold_slope * (code - answer) - (clip_code(code + count_offset) - code))
-        legs.append(residual(-h["leg_rate"], h["frequency"]) + g)
-    law = {"f_hz": f_hz, "f_code": answer, "f_slope": f_slope, "f_curve": f_curve,
-           "threshold": threshold, "threshold_slope": threshold_slope, "residual_step": step,
-           "leg": sum(legs) / len(legs), "swing_max": min(h["rail_f"] for h in holds.values())}
-    law.update(swing_laws(answer))
-    if threshold_code(law, START_FTRIM, low, high, deadline) != first_threshold:
-        raise MeasureError("the full laws move the first threshold off the offset of the held releases")
+        raise MeasureError("the first threshold moves with each set of held releases")
     laws_path = os.path.join(folder, "gmc_master_laws.svh")
     with open(laws_path, "w") as handle:
         handle.write(law_file(corner, law))
