@@ -556,6 +556,7 @@ def window_count(table, supply, released, start, window):
 def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
     """Laws from block runs, one calibration of the RTL against them, and the checks on
     transistors at its codes, with the per-part trims fadj and qadj."""
+    began = resource.getrusage(resource.RUSAGE_SELF)
     prepare(folder)
     run = Runner(folder, header, netlist)
     tuner = tuner_parameters()
@@ -701,7 +702,7 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
         text = handle.read()
     if status != 0:
         raise MeasureError(f"the RTL run stopped with status {status}, see tune_tb.log")
-    probes, counts, result = rtl_result(text)
+    _, counts, result = rtl_result(text)
     ftrim, qtrim = int(result["ftrim"]), int(result["qtrim"])
     loop_threshold = int(result["threshold"])
     if int(result["first_threshold"]) != first_threshold:
@@ -783,7 +784,8 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
     for name, seconds in run.cpu.items():
         figures[f"cpu_{name}_s"] = seconds
     own = resource.getrusage(resource.RUSAGE_SELF)
-    figures["cpu_total_s"] = sum(run.cpu.values()) + own.ru_utime + own.ru_stime
+    figures["cpu_total_s"] = (sum(run.cpu.values()) + own.ru_utime - began.ru_utime
+                              + own.ru_stime - began.ru_stime)
     return figures
 
 
