@@ -45,6 +45,16 @@ def failure(folder):
     return "no figures and no message"
 
 
+def run_folder(work, tag, bench, corner):
+    """The folder of the one run of a signoff sim, whose name carries the corner and any --at."""
+    spec = os.path.join(work, tag, "spec", bench)
+    found = sorted(name for name in os.listdir(spec) if name == corner or name.startswith(corner + "_")) \
+        if os.path.isdir(spec) else []
+    if len(found) > 1:
+        raise RecordError(f"{spec} holds {len(found)} runs at {corner}")
+    return os.path.join(spec, found[0] if found else corner)
+
+
 def cpu_minutes(path):
     fields = read(path).split()
     if len(fields) != 3:
@@ -64,12 +74,12 @@ def calibration_rows(work):
             "|---" * 12 + "|"]
     notes = []
     for corner in CORNERS:
-        cosim_folder = os.path.join(work, f"cosim_{corner}", "spec", "tune_cosim", corner)
+        cosim_folder = run_folder(work, f"cosim_{corner}", "tune_cosim", corner)
         if not os.path.isdir(cosim_folder):
             continue
         cosim = run_figures(cosim_folder)
-        ac = run_figures(os.path.join(work, f"ac_{corner}", "spec", "tune_ac", corner))
-        bench_folder = os.path.join(work, f"bench_{corner}", "spec", "tune", corner)
+        ac = run_figures(run_folder(work, f"ac_{corner}", "tune_ac", corner))
+        bench_folder = run_folder(work, f"bench_{corner}", "tune", corner)
         bench = run_figures(bench_folder)
         cells = [corner]
         if "ftrim" in cosim:
@@ -91,8 +101,8 @@ def calibration_rows(work):
 
 
 def probe_lines(work, corner):
-    text = read(os.path.join(work, f"cosim_{corner}", "spec", "tune_cosim", corner, "post.log"))
-    text += read(os.path.join(work, f"cosim_{corner}", "spec", "tune_cosim", corner, "run.log"))
+    folder = run_folder(work, f"cosim_{corner}", "tune_cosim", corner)
+    text = read(os.path.join(folder, "post.log")) + read(os.path.join(folder, "run.log"))
     probes = re.findall(r"^probe (\d+) ftrim (\d+) qtrim (\d+) leg (\d)$", text, re.M)
     seen, lines = set(), []
     for number_, ftrim, qtrim, leg in probes:
@@ -175,9 +185,12 @@ def write(work, record, samples):
     if decks:
         text.append(f"The search's pair in the loop's AC deck gives the search's own cutoff to within "
                     f"{max(decks) * 1e3:.3g} kHz on every sample.")
-    text.append(f"Samples outside {CUTOFF[0]:g} to {CUTOFF[1]:g} MHz:" if misses else
-                f"Every sample lies inside {CUTOFF[0]:g} to {CUTOFF[1]:g} MHz at 0 and 85 C.")
-    text += misses
+    if misses:
+        text += [f"Samples outside {CUTOFF[0]:g} to {CUTOFF[1]:g} MHz:", *misses]
+    elif failed:
+        text.append(f"No sample with figures lies outside {CUTOFF[0]:g} to {CUTOFF[1]:g} MHz at 0 and 85 C.")
+    else:
+        text.append(f"Every sample lies inside {CUTOFF[0]:g} to {CUTOFF[1]:g} MHz at 0 and 85 C.")
     if failed:
         text += ["", "Samples without figures:", *failed]
     with open(record, "w") as handle:
