@@ -596,15 +596,16 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
             holds[ftrim] = frequency_run(table, supply, span)
         return holds[ftrim]["frequency"]
 
-    def swing_laws(code):
-        # The level comparator fires later at a higher frequency, so the level comes
-        # from the releases at the code where the law is centred, where there are any.
+    def swing_laws():
+        # The level comparator fires later at a higher frequency, and the tuner's
+        # first search makes most of its probes at the start code, so the model's
+        # level is the one seen there.
         runs = [r for r in envelopes.values() if not r["early"]]
-        found = [(c, r["level"]) for (c, _), r in envelopes.items() if r["level"]]
-        found += [(c, r["level"]) for c, r in holds.items() if r["level"]]
-        levels = [level for c, level in found if c == code] or [level for _, level in found]
+        levels = [r["level"] for (c, _), r in envelopes.items() if c == START_FTRIM and r["level"]]
+        levels += [r["level"] for c, r in holds.items() if c == START_FTRIM and r["level"]]
+        levels += starts
         if not levels:
-            raise MeasureError("no release reached the level comparator")
+            raise MeasureError("no release at the start code reached the level comparator")
         return {"kick": math.exp(sum(r["ln_kick"] for r in runs) / len(runs)),
                 "start_ns": 1e9 * sum(r["start_s"] for r in runs) / len(runs),
                 "level": sum(levels) / len(levels)}
@@ -612,26 +613,41 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
     # THRESHOLD AT THE START CODE
     # The tuner's first search runs at the start code, and its result less
     # OFFSET_BELOW is the offset of every count. The lowest growing offset stands in
-    # for it until a release has reached the level. Where the whole law then moves
-    # the first threshold, the held releases run again at the new offset.
+    # for it until the level is known, and the start code's own step gives the first
+    # prediction. The model's one step then gives the last word, since the RTL counts
+    # where the model puts the threshold, and where it moves the first threshold the
+    # held releases run again at the new offset.
     bracket(START_FTRIM, START_QTRIM - START_FTRIM)
     settled = [(o, e["g"]) for (f, o), e in envelopes.items() if not e["early"]]
     step, start_threshold, _ = threshold_line(near_threshold(settled))
     first_threshold = min(o for o, g in settled if g <= 0)
-    for _ in range(3):
+    starts = []
+    for attempt in range(3):
         count_offset = first_threshold - tuner["OFFSET_BELOW"]
         hold(START_FTRIM, count_offset)
-        law = {"f_hz": holds[START_FTRIM]["frequency"], "f_code": START_FTRIM, "f_slope": 0.0, "f_curve": 0.0,
-               "threshold": start_threshold, "threshold_slope": 0.0, "residual_step": step}
-        try:
-            law.update(swing_laws(START_FTRIM))
+        if attempt == 0:
+            # Where no release at the start code has reached the level, the lowest
+            # growing offset runs up to the level or through the wait, and the next
+            # one up if it does not reach it.
+            for offset in (first_threshold, first_threshold + 1):
+                try:
+                    swing_laws()
+                    break
+                except MeasureError:
+                    table = run.release("laws", f"tune_level_start_{offset}", START_FTRIM,
+                                        clip_code(START_FTRIM + offset), False, deadline + 2 * CLOCK, until_level=True)
+                    released = released_at(table, supply)
+                    rises = level_rises(table, supply, released)
+                    if rises:
+                        starts.append(level_estimate(table["time"], table["va"], rises[0]))
+            law = {"f_hz": holds[START_FTRIM]["frequency"], "f_code": START_FTRIM, "f_slope": 0.0,
+                   "f_curve": 0.0, "threshold": start_threshold, "threshold_slope": 0.0, "residual_step": step}
+            law.update(swing_laws())
             predicted = threshold_code(law, START_FTRIM, low, high, deadline)
-        except MeasureError:
-            predicted = first_threshold
-        if predicted != first_threshold:
-            first_threshold = predicted
-            holds.clear()
-            continue
+            if predicted != first_threshold:
+                first_threshold = predicted
+                holds.clear()
+                continue
 
         # FREQUENCY AT THE COUNT OFFSET
         # From the start code, a second code FIRST_STEP towards the target, the
@@ -642,6 +658,8 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
         hold(second, count_offset)
         guess = secant_code([(START_FTRIM, holds[START_FTRIM]["frequency"]), (second, holds[second]["frequency"])],
                             target)
+        while guess in holds:
+            guess = clip_code(guess + (1 if holds[guess]["frequency"] < target else -1))
         hold(guess, count_offset)
         f_hz, f_slope, f_curve, _ = fit_frequency_law(sorted((c, h["frequency"]) for c, h in holds.items()), guess)
         answer = nearest_code({c: law_frequency(f_hz, f_slope, f_curve, guess, c) for c in range(64)}, target)
@@ -673,7 +691,7 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
         law = {"f_hz": f_hz, "f_code": answer, "f_slope": f_slope, "f_curve": f_curve,
                "threshold": threshold, "threshold_slope": threshold_slope, "residual_step": step,
                "leg": sum(legs) / len(legs), "swing_max": min(h["rail_f"] for h in holds.values())}
-        law.update(swing_laws(answer))
+        law.update(swing_laws())
         predicted = threshold_code(law, START_FTRIM, low, high, deadline)
         if predicted == first_threshold:
             break
