@@ -152,7 +152,7 @@ The releases are chosen by the bench as it goes:
 - Threshold at the start code. Leg off, one release at the pins' offset and more at neighbouring offsets until the residual changes sign. The residual is g_r/Gm = -rate/(2 pi f), from the half-cycle peaks of node A between 0.2 and 0.5 us after the release.
 - Frequency. Leg held, at the first threshold that the tuner will find at the start code less 2, which is the offset of every count. One release at the start code, one 8 codes towards the target, one at the secant of both, then the code nearest the target on the law of those three, and its neighbour where that code was probed already. The frequency comes from the zero crossings of both nodes from 0.35 us over at least five periods, and a quadratic in `ftrim` is fitted to the four codes.
 - Threshold at the answer, as at the start code.
-- Leg, kick, start and level from the same releases. The leg is the growth while it is on less the residual of the law, the kick and start come from the envelope's line at the release, and the level lies between the last positive peak before `mlevel` rises and the first that makes it rise.
+- Leg, kick, start and level from the same releases. The leg is the growth while it is on less the residual of the law, the kick and start come from the envelope's line at the release, and the level lies between the last positive peak before `mlevel` rises and the first that makes it rise, at the start code.
 
 The code below the loop's threshold gets a 0.5 us release first, since its envelope nearly always decays and a decaying master cannot reach the level later. A release of the laws at the loop's codes stands in for a level check where it settles the answer. Otherwise the check runs up to the level or for the whole wait (1.96 us, the wait less the two-flop synchroniser).
 
@@ -178,9 +178,12 @@ The tt column comes from `signoff sim doc/records/tune.toml tune --corner tt --s
 - **Core left out of the releases.** Without the filter core on the rails, a release at ss_cold and 55/52 dipped vdd_f from 1.42 V to 0.34 V for about 2 ns and left it 53 mV low at 40 ns, against 0.97 V and 13 mV with the core (scratch releases of both). The residual over the first 0.3 us came out 0.0044 against 0.0091, and the settled frequency 0.13 % apart. Cause: the master's 1000 um supply switch charges the cells' supply node from the rail at every release, and the core's capacitance holds the rail. Fix: the releases keep the whole analog top, which costs about a fifth more time a release than the rails alone.
 - **Rails recovering after a release.** At ss_cold and 55/50 the frequency read 21.86 MHz between 0.1 and 0.4 us after the release, 21.967 MHz between 0.3 and 0.6 us and 21.984 MHz in the count's window, and the residual rose by a fifth over the first 0.3 us (scratch). Cause: the dip above, which recovers with the regulator's loop. Fix: the envelope is fitted from 0.2 us and the frequency taken from 0.35 us, which leaves the residual within 0.7 % and the frequency within 0.05 % of later windows. The residual of the model is therefore the settled one, and its kick is the settled envelope's line taken back to the release.
 - **Slow master at the start code.** At ss_cold the master runs at 10 MHz at `ftrim` 40, and the first bench had three peaks in its envelope window and two rising crossings in its frequency window. Fix: the frequency window holds five periods at the frequency of the nearest code below, and the envelope fit keeps peaks up to 1.5 times the level, where the master is still linear.
-- **Level against frequency.** The level comparator fired at 31 mV of differential swing at ss_cold near 10 MHz, at 36 to 38 mV near 20 MHz at tt and ss_cold, and at 50 to 59 mV at ff_hot near 35 MHz. Cause: the comparator's delay, over which the swing keeps growing. Fix: the model's level comes from the releases at the code where the law is centred, and the first threshold at the start code is predicted from the releases there.
+- **Level against frequency.** The level comparator fired at 27 to 31 mV of differential swing at ss_cold near 10 MHz, at 36 to 38 mV near 20 MHz at tt and ss_cold, and at 50 to 59 mV at ff_hot near 35 MHz. Cause: the comparator's delay, over which the swing keeps growing. The model has one level. Fix: it takes the level seen at the start code, where the first search makes most of the probes, and the level checks on transistors judge the last search at the answer. Where no release at the start code reached the level (two mismatch samples at 0 C, the first held release still growing at 0.6 us), the lowest growing offset there runs up to the level or through the wait.
 - **Residual step against ftrim.** The step a code was 0.033 at `ftrim` 40 and 0.024 at 53 at ss_cold, and 0.012 at 40 and 0.018 at 19 at ff_hot. The model has one step, and a least-squares fit over both codes left 0.15 codes of scatter at ff_hot. Fix: the law takes the step and threshold at the answer and draws the threshold through the start code's, and the bench stops if the full law moves the first threshold from the one that its own step at the start code gives. The scatter row only judges a code with three releases, so the level checks on transistors carry most of the check on this law.
 - **Short leg stretches at ss_cold.** At the count offset the swing stays near the level, and the leg came back on for 40 ns at a time, too short for three peaks. Fix: the leg's rate takes every stretch from 0.1 us with two peaks or more under one common slope. The leg is known to about a fifth, which is enough to hold the model's swing above the comparators' hysteresis.
 - **Run time.** The first complete bench took 478 CPU s at tt, against 480. Changes, each checked against the run before: KLU, and no clock edges in releases with the leg off, which spares 15 %; reltol 3e-3, which spares a quarter of the time points and moves the frequency by 1e-5 and the residual by 3e-4 of their values; envelope releases of 0.5 us instead of 0.62 us (residual within 0.7 %, 0.003 codes); a frequency window from 0.35 us; and the level checks taken from releases of the laws where they settle the answer. At ss_cold the bench went from 410 to 315 CPU s with the same codes, counts and cutoff. The two trim ladders, 530 small MOSFETs that never move in a release, take about three quarters of each release's time (0.6 us at tt took 27.7 s, and 7.3 s with resistor dividers in their place, scratch).
+- **Offsets over mismatch.** On mismatch samples the half-cycle peaks of a node alternated by up to 8 % (1.3 mV of differential offset on node A), and the envelope scattered by 0.04 to 0.2 about its line. Fix: the envelope follows the mean of each two neighbouring half cycles, in which an offset cancels.
+- **Threshold far from the pins' offset.** On one sample the master at 40/38 left its linear range within 0.15 us, so its settled envelope held no peaks, and the threshold lay three codes or more below the pins' offset. Fix: such a release gives a residual from the time its kick takes to reach the level, which serves only to find the threshold, and from releases on one side the next offset lies where the line through the last two crosses zero, at most three codes on. The threshold line takes the offsets next to the sign change only, since residuals far from it bend away from the line.
+- **Comparator offset over mismatch.** Sample 1 of the mismatch record counted 89 on transistors against 102 in the model at 36/34, and the bench stopped there. Cause: `mclk_b` lost its edges while the held swing sat between 21 and 26 mV, and its edges lay about 18 mV lower on node B than those of `mclk_a` on node A, so comparator B carries an offset of that order on this sample. The model has no comparator offset. Not mended: the comparators of the master need less offset, or the held swing more room above it.
 - **Ties in the count.** At tt one run ended on `ftrim` 38 and the next on 37, because the counts 104 and 99 became 104 and 100 when the frequency window moved, and 100 and 104 lie equally far from 102. The tuner gives a tie to the later probe. Both lie one half step from the target, so this is the resolution of the code, not of the bench.
 - **Master fast against the filter.** The loop ends 1 to 2 `ftrim` codes below the bench search, and the cutoff misses the row at every corner (17.4 to 18.9 MHz). At tt the master counts 21.91 MHz at `ftrim` 40 and offset -4, where the search puts the filter's cutoff at 19.82 MHz. The counts and thresholds of the model agree with the transistors, so the loop does what its master tells it. Not mended: the master's capacitance or its unit cell must bring its frequency to the filter's w0 at the same codes.
