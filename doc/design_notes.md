@@ -34,6 +34,8 @@ Each entry is a failure that we met while designing, with its cause and the fix 
   | Active power at tt (mW) | 1.09 | 1.11 |
 
   The selectivity follows the w0 that the descent leaves, 20.2 to 20.5 MHz at the three corners, since a w0 3% high costs about 0.5 dB at 60 MHz.
+- **Q left high by the loop's residual conductance.** The tuning loop sets the offset at the threshold where the master starts to oscillate, which leaves the cells' residual conductance slightly negative instead of trimming Q from the lossy side. With gm_q at 1.33 times the unit (Q = 0.75 at zero residual) and gm_in at 1.05 times, Q would sit near 0.78 and the 5% of gm_in would become pure gain error. Fix: gm_q at 1.45 times the unit, which gives Q = 0.715 at a mean residual of -0.015 Gm (A carries 3.45 cells of it), where the cutoff equals Gm/C_eff, and gm_in is the unit cell. The static search still works with the resized cells: at tt it chose ftrim 40 and offset -2 (was 39 and -3), 19.82 MHz and 0.00 dB at 1 MHz (`signoff sim signoff/alk_gmc_baseband.toml ac --corner tt`), and `make model` chose offsets of -1 at ss_cold and ff_hot (was -3 and -4).
+- **Unequal node capacitance of the drawn core.** The extracted core had 5.08 pF at A against 4.96 pF at B at tt (`make model` before the resize), 2.4% apart, because the wiring of the drawn core loads A more than B. Equal schematic capacitances therefore leave Q 1.2% high and w0 below the Gm/C_eff that the master oscillates at. Fix: A's halves are sized on the extracted netlist, from 22.23 to 21.84 um, which gives 4.955 pF at A against 4.961 pF at B (scratch AC admittance of each node with the other held, on `signoff extract signoff/gmc_core.toml gmc_core`).
 
 ## Regulators and trim ladders
 
@@ -140,3 +142,5 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 
 - **Run time of the long transients.** With the extracted core the sign-off took 24 min of the 30 on 8 cores, and the `wakeup` and `function` transients, which start last, ran 336 to 554 s each. Cause: their 0.1 ns print step also caps the time step, about 2000 points a period of 5 MHz. Fix: 0.2 ns. At tt `function` gave 19.215 dB of selectivity against 19.210, and at ss_cold `wakeup` gave 0.00911 mV and 0.00143 dB against 0.00912 mV and 0.00143 dB, in 212 s and 225 s against 400 s and 470 s in the CI run (`signoff sim` of each bench with the deck's step changed, one run alone).
 - **Regulator sweep.** The supply sweep of `ldo` took half of that bench's time. Fix: 10 mV steps, since the dropout point is interpolated between steps. At tt the dropout moved from 34.763 to 34.778 mV and the bench from 342 s to 191 s for both of its runs.
+- **Kit cells in transistors.** The digital top's gate netlist (659 cells, 7216 MOSFETs) alone took 9.5 CPU minutes for 0.6 us with the clock running, and 6.3 min for 3 us in power-down at a 2 ns step (scratch decks with the kit's tt models, one thread). Each transistor of the kit's cells expands the whole set of binned model cards of its device, so a run that holds the netlist takes about 45 s to read it and 4.5 to 5 GB of memory. With the search's AC probes on the same netlist the `power` bench had not finished after 21 minutes and held 9.1 GB. Fix: `power` became a command bench with two decks, the analog top woken up to its ready step with the digital top in d_cosim, and the digital top's kit cells alone in transistors over ten clock periods while the sequencer counts its first steps, which switches more flops than the ready step. The sum is the row's figure: 1.41 mW at tt, 1.34 mW analog and 0.071 mW digital, in 5 min 22 s and 4.5 GB (`signoff sim signoff/alk_gmc_baseband.toml power --corner tt`).
+- **Power-down transient.** The 2 ns step of `pdcurrent` gave 5000 points of a circuit that is static once the supply is up. Fix: 20 ns. On the sequencer's netlist it gave 0.22172 uA at ff_hot in both runs and 0.0015494 against 0.0015507 uA at ss_cold (`signoff sim signoff/alk_gmc_baseband.toml pdcurrent --corner ff_hot,ss_cold`, step changed on a copy). With the digital top's netlist the bench takes 3 min 54 s at ff_hot and gives 0.308 uA.
