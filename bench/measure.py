@@ -431,8 +431,9 @@ def read_run(path):
 
 
 def master_probes(tables, threshold, release, stop):
-    """g_r/Gm = -rate/(2 pi f) of each probe, keyed by offset, and its change per offset code."""
+    """Envelope rate and g_r/Gm = -rate/(2 pi f) of each probe, keyed by offset, and the change of g_r/Gm per code."""
     residuals = {}
+    rates = {}
     for table in tables:
         offset = table["offset_column"][0]
         fired = table["fired_column"][0]
@@ -445,6 +446,7 @@ def master_probes(tables, threshold, release, stop):
         rate = envelope_rate(times, va, start, stop, 0.2e-3, 60e-3)
         frequency = oscillation_frequency(times, va, start, stop)
         residuals[int(offset)] = -rate / (2 * math.pi * frequency)
+        rates[int(offset)] = rate
     if int(threshold) not in residuals or int(threshold) - 1 not in residuals:
         raise MeasureError("the threshold and the code below it must both be probed")
     offsets = sorted(residuals)
@@ -452,7 +454,7 @@ def master_probes(tables, threshold, release, stop):
     mean_residual = sum(residuals.values()) / len(offsets)
     step = (sum((k - mean_offset) * (residuals[k] - mean_residual) for k in offsets)
             / sum((k - mean_offset) ** 2 for k in offsets))
-    return residuals, step
+    return residuals, rates, step
 
 
 def master_count(table, release, window=1.28e-6, settle=0.5e-6, supply=1.8):
@@ -507,11 +509,12 @@ def master(folder, run_path):
     tables = [read_table(os.path.join(folder, name), ["time", "va", "offset_column", "fired_column"])
               for name in run["probe"]]
     stop = min(table["time"][-1] for table in tables)
-    residuals, step = master_probes(tables, run["threshold"], run["release"], stop)
+    residuals, rates, step = master_probes(tables, run["threshold"], run["release"], stop)
     threshold = int(run["threshold"])
     for offset, residual in sorted(residuals.items()):
         shift = offset - threshold
         label = "" if shift == 0 else f"_{'m' if shift < 0 else 'p'}{abs(shift)}"
+        figures[f"rate_threshold{label}_per_us"] = rates[offset] / 1e6
         figures[f"gr_gm_threshold{label}"] = residual
     figures["gr_gm_step"] = step
     for name in ("w0_search", "w0_threshold", "fc_threshold"):

@@ -89,7 +89,7 @@ xp_kick_p kick_p kick_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0
 xn_kick_p kick_p kick_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SUPPLY SWITCHES
-* 1.5 mV across each at ff_hot with the rails of its trimmed codes
+* At most 1.6 mV across each at ff_hot at the trimmed codes, against 2 mV
 xsw_f cell_f en_b vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.35 ad=145 as=145 pd=1000 ps=1000
 xsw_q cell_q en_b vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=350 l=0.35 ad=50.75 as=50.75 pd=350 ps=350
 
@@ -119,7 +119,7 @@ xcl_ap a_p vcm settle settle_b vdd_f vss gmc_clamp
 xcl_an a_n vcm settle settle_b vdd_f vss gmc_clamp
 xcl_bp b_p vcm settle settle_b vdd_f vss gmc_clamp
 xcl_bn b_n vcm settle settle_b vdd_f vss gmc_clamp
-* about 15 mV across A when both kick lines have switched
+* about 14 mV across A at tt when both kick lines have switched
 xck_p kick_p a_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 xck_n kick_n a_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 

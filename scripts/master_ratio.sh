@@ -101,7 +101,8 @@ table() {
   printf '%-24s %12s %12s %12s\n' figure tt ss_cold ff_hot
   for name in ftrim offset w0_search_mhz threshold w0_threshold_mhz fc_threshold_mhz \
       count f_count_mhz f_master_mhz ratio ratio_count ratio_search ratio_cutoff \
-      swing_min_mv swing_max_mv gr_gm_threshold_m2 gr_gm_threshold_m1 gr_gm_threshold gr_gm_threshold_p1 gr_gm_step \
+      swing_min_mv swing_max_mv rate_threshold_m2_per_us rate_threshold_m1_per_us rate_threshold_per_us \
+      rate_threshold_p1_per_us gr_gm_threshold_m2 gr_gm_threshold_m1 gr_gm_threshold gr_gm_threshold_p1 gr_gm_step \
       delay_a_rise_ns delay_a_fall_ns delay_b_rise_ns delay_b_fall_ns delay_spread_ns \
       delay_low_swing_ns delay_high_swing_ns delay_swing_change_ns \
       drop_f_mv drop_q_mv i_vdd_on_ua i_f_on_ua i_q_on_ua i_vdd_off_na i_f_off_na i_q_off_na i_off_na; do

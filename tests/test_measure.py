@@ -319,8 +319,9 @@ class MasterEnvelope(unittest.TestCase):
 
     def test_residual_per_code(self):
         tables = [master_probe(-3, 0.03, False), master_probe(-2, 0.01, False), master_probe(-1, -0.01, True)]
-        residuals, step = measure.master_probes(tables, -1, 0.1e-6, 1.2e-6)
+        residuals, rates, step = measure.master_probes(tables, -1, 0.1e-6, 1.2e-6)
         self.assertAlmostEqual(residuals[-3], 0.03, delta=0.001)
+        self.assertAlmostEqual(rates[-3] / (-0.03 * 2 * math.pi * 20e6), 1.0, delta=0.02)
         self.assertAlmostEqual(residuals[-1], -0.01, delta=0.001)
         self.assertAlmostEqual(step, -0.02, delta=0.001)
 
@@ -358,6 +359,8 @@ class MasterRun(unittest.TestCase):
             self.assertAlmostEqual(float(figures["ratio_cutoff"]), 20.2 / 19.8, delta=0.001)
             self.assertAlmostEqual(float(figures["gr_gm_threshold"]), -0.01, delta=0.001)
             self.assertAlmostEqual(float(figures["gr_gm_threshold_m1"]), 0.012, delta=0.001)
+            expected = 0.01 * 2 * math.pi * 20e6 / 1e6
+            self.assertAlmostEqual(float(figures["rate_threshold_per_us"]), expected, delta=0.02 * expected)
 
     def test_garbled_line(self):
         with tempfile.TemporaryDirectory() as folder:
