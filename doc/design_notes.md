@@ -105,3 +105,18 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 
 - **Run time of the long transients.** With the extracted core the sign-off took 24 min of the 30 on 8 cores, and the `wakeup` and `function` transients, which start last, ran 336 to 554 s each. Cause: their 0.1 ns print step also caps the time step, about 2000 points a period of 5 MHz. Fix: 0.2 ns. At tt `function` gave 19.215 dB of selectivity against 19.210, and at ss_cold `wakeup` gave 0.00911 mV and 0.00143 dB against 0.00912 mV and 0.00143 dB, in 212 s and 225 s against 400 s and 470 s in the CI run (`signoff sim` of each bench with the deck's step changed, one run alone).
 - **Regulator sweep.** The supply sweep of `ldo` took half of that bench's time. Fix: 10 mV steps, since the dropout point is interpolated between steps. At tt the dropout moved from 34.763 to 34.778 mV and the bench from 342 s to 191 s for both of its runs.
+
+## Master oscillator
+
+`gmc_master` is the two-integrator loop of two `gmc_nauta_unit` cells with no damping cell, on pfet switches from `vdd_f` and `vdd_q`. A small cross-coupled leg on each node adds about -0.065 Gm when `master_leg` is high, three comparators with pfet input pairs give `mclk_a`, `mclk_b` and `mlevel`, and a res_high_po reference biases them while `master_en` is high. Its capacitor halves (24.0 um at A, 24.07 um at B) give both nodes the filter's 4.966 pF at node B at the tt rails, read from the AC admittance of each node with the others held (`master_cap`). Figures below come from scratch runs of the comparator or the master alone on ideal rails, unless they name a bench.
+
+- **Nodes held at vcm while off.** With the cells cut off their rails and both nodes clamped to vcm, the macro's vcm fell from 0.645 to 0.571 V at tt, and the trimmed codes of the filter moved. Cause: the unpowered cells' nfets still conduct from nodes at vcm to vss, so the clamps fed them from vcm. Fix: nfets ground all four node sides while `master_en` is low, and the vcm clamps close only for the few ns between the rails coming on and the release. The nodes then settle to the cells' own common mode, and the kick follows the clamps. The kick is 13.6 mV at tt.
+- **Latch loads in the comparator.** The first comparator had diode loads with cross-coupled devices at 1.2 times their width and a current-mirror output. It switched at +7.7 and -7.5 mV on a slow ramp at tt, and at +23 and +15 mV with the nodes at 0.40 V at ff_hot. Cause: the latch sets the hysteresis, and the output inverter switches far below the mirror's balance point (1.57 V at ff_hot), so a small imbalance does not move it. A second try with a mirror-loaded first stage and a common-source second stage gave edges 10 to 17 ns late and none below 40 mV of swing at 20 MHz, because the first stage's output swung to 0.88 V and slewed back through the gate of the second stage at a fraction of a uA. Fix: two linear stages with diode loads and cross-coupled devices at 0.75 of their width, then the mirror output, with the hysteresis from a 2 % copy of the diode current that the output switches in.
+- **Input pair in triode at ff_hot.** With the input pfets' wells at their sources and the nodes at 0.40 V, the tail sat at 0.63 V against loads at 0.49 V, and at 20 mV of swing the rising edges came 12.8 ns and the falling edges 7.4 ns after the crossings. Fix: the input pfets' wells are at vdd. Their body effect lifts the tail by about 0.2 V at low input and fades near 0.75 V, where the tail needs the headroom. At 20 and 40 mV of swing the delays now lie within 0.9 ns of each other at tt, ss_cold and ff_hot (nodes at 0.40 V there), and the rising and falling edges within 0.7 ns.
+- **Level of mlevel.** A first pair of 1.5 to 1 fired at 20 to 30 mV of a 20 MHz swing, 1.75 to 1 at 35 to 45 mV and 2 to 1 at 45 to 55 mV, over tt, ss_cold and ff_hot (two nodes at 0.40 V at ff_hot). The level is set by the pair's moderate inversion as much as by its ratio, so it moves fast with it. Fix: 1.8 to 1.
+- **Leakage while off.** lvt pfets with the gate at the source and 1.89 V across them leak 400, 64, 5.7 and 1.1 nA/um at L = 0.35, 0.5, 1 and 2 um at ff_hot. Every pfet that is off while the master is off either has its gate above its source (the supply switches, whose gates go to vdd while their sources sit at `vdd_f` or `vdd_q`) or has L = 1 or 2 um, and each comparator's foot cuts its paths to vss.
+- **Switch on vdd_q.** At 250 um the vdd_q switch dropped 2.06 mV at ff_hot with the leg on (59 uA), against 2 mV (`master_ratio` on the copy with fingered cells, below). Fix: 350 um, 1.47 mV. The vdd_f switch (1000 um) drops 1.51 mV there.
+- **Master against the drawn filter.** With the unit cell as the core netlist writes it, the master counted 113, 113 and 107 at tt, ss_cold and ff_hot, and its frequency came out 7.6, 9.6 and 5.3 % above the filter's w0 at the threshold code (master ratio record). The capacitances agree within 0.1 %, but the master's cells give 683.7 uS at the tt rails against 642.2 uS for the filter's (`master_cap`). Cause: the layout draws each device as four fingers of W/4, and the kit's binned models give four nfet fingers of 1.5 um 13 % less transconductance than one nfet of 6 um, while the pfet fingers stay in the bin of the full width. The extracted filter has the fingers and the master's schematic has the single devices. Fix, outside this block: nf=4 on every device of `gmc_nauta_unit` in the core netlist, which makes ngspice bin by finger as the extraction does. On a copy of the project with that change the master's cells give 639.2 uS, 0.5 % below the filter's (the switch drop), and the master counts 104, 103 and 103. Until then the master can only be judged on that copy, or once it is drawn like the core.
+- **Residual at the threshold code.** On the copy with fingered cells the ratio to the filter's w0 at the threshold code is 1.018, 1.017 and 1.019 at tt, ss_cold and ff_hot, against 1 %. Against the filter's cutoff at the same codes it is 0.993, 1.004 and 0.992, and against the search's w0 at tt, whose code leaves -0.001 Gm, it is 1.002. Cause: the threshold code leaves g_r at -0.022, -0.025 and -0.014 Gm, and the filter's w0 falls with it by the factor sqrt(1 + (G_q + g_A) g_B / Gm^2), 1.5 % at tt. The master's frequency stays at Gm/C, because both of its nodes carry the same conductance. The capacitors are left equal to the filter's, since the residual moves with every code step and the cutoff, which the loop serves, lies within 1 %.
+- **Held swing.** The swing in the count window runs from 30 to 53, 29 to 47 and 36 to 63 mV at tt, ss_cold and ff_hot, above the 20 to 40 mV aimed at. mlevel fires near 40 mV, and the leg at about -0.065 Gm keeps the swing growing for the two to three cycles that the tuner's synchroniser takes. The frequency at that swing lies within 0.3 % of the leg-off threshold probes at 8 to 17 mV, which step at 1 ns against 0.5 ns for the count. The code below the threshold leaves -0.0013 and -0.0018 Gm at tt and ss_cold, so the count must stay at threshold - 2, where the swing decays with the leg off.
+- **Cost of a release.** One release of 2.5 us at the ss_cold count codes, with the leg rule in XSPICE and a 0.5 ns step, takes 2.2 CPU minutes on the regulators and ladders alone and 3.2 with the filter core (`master_release` and `master_release_core`). The master alone on ideal rails ran 0.6 us in 3.7 s against 49 s on its regulators and ladders, so those blocks set the cost, and the XSPICE rule adds about 30 %. The whole ratio bench takes 7 to 11 CPU minutes a corner, most of it in two or three 2 us threshold probes.
