@@ -44,10 +44,15 @@ rsn in_n inn 200
 cload_p outp 0 0.2p
 cload_n outn 0 0.2p
 
+* The macro's own master stays off, and the copy below runs on its rails, so its
+* supply currents can be sensed apart.
+vtop_master_off top_master_off 0 0
+
 xdut vdd 0 vref inp inn outp outn vcm
 + ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5
 + qtrim0 qtrim1 qtrim2 qtrim3 qtrim4 qtrim5
-+ bias_en ldo_en clamp alk_gmc_baseband
++ bias_en ldo_en clamp
++ top_master_off top_master_off top_mclk_a top_mclk_b top_mlevel alk_gmc_baseband
 
 * MASTER ON THE MACRO'S RAILS
 * The sense sources carry the master's own supply currents.

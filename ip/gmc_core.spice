@@ -1,55 +1,56 @@
 * NAUTA CELLS
 * Every inverter is one nfet and one pfet at L = 0.7 um with Wp/Wn = 5, the vcm
 * replica included, so all of them share one switching point. The two cells
-* differ only in width (gm_q 1.45 times the unit), and every width is a multiple
-* of 0.01 um so that both fingers of a device stay on the grid.
+* differ only in width (gm_q 1.475 times the unit), and every width is a multiple
+* of 0.01 um so that both fingers of a device stay on the grid. nf=4 makes the
+* models bin each device by its finger, as the drawn core's four fingers are.
 .subckt gmc_nauta_unit inp inn outp outn vdd_f vdd_q vss
 * balanced pair
 * Wp/Wn = 5 keeps the pair's cubic term within 0.8 /V^2 of zero at every
 * corner. The widths are 1.25 times the old series stack's, for the passband
 * gain's spread over mismatch. A longer L matches as well but costs about 1 dB
 * of selectivity at ff_hot.
-xbal_p_n outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.7 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xbal_p_p outn inp vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 ad=4.35 as=8.7 pd=30.58 ps=61.16
-xbal_n_n outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.7 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xbal_n_p outp inn vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xbal_p_n outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.7 nf=4 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xbal_p_p outn inp vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 nf=4 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xbal_n_n outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.7 nf=4 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xbal_n_p outp inn vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 nf=4 ad=4.35 as=8.7 pd=30.58 ps=61.16
 
 * common-mode diodes
-xcm_p_n outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.7 ad=0.435 as=0.87 pd=3.58 ps=7.16
-xcm_p_p outp outp vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=15 l=0.7 ad=2.175 as=4.35 pd=15.58 ps=31.16
-xcm_n_n outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.7 ad=0.435 as=0.87 pd=3.58 ps=7.16
-xcm_n_p outn outn vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=15 l=0.7 ad=2.175 as=4.35 pd=15.58 ps=31.16
+xcm_p_n outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.7 nf=4 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xcm_p_p outp outp vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=15 l=0.7 nf=4 ad=2.175 as=4.35 pd=15.58 ps=31.16
+xcm_n_n outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.7 nf=4 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xcm_n_p outn outn vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=15 l=0.7 nf=4 ad=2.175 as=4.35 pd=15.58 ps=31.16
 
 * negative resistance on vdd_q
 * 1.18 times the diodes, which puts the mean offset code of the trim near -3
 * at tt, the middle of the search window.
-xneg_p_n outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3.54 l=0.7 ad=0.5133 as=1.0266 pd=4.12 ps=8.24
-xneg_p_p outp outn vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=17.7 l=0.7 ad=2.5665 as=5.133 pd=18.28 ps=36.56
-xneg_n_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3.54 l=0.7 ad=0.5133 as=1.0266 pd=4.12 ps=8.24
-xneg_n_p outn outp vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=17.7 l=0.7 ad=2.5665 as=5.133 pd=18.28 ps=36.56
+xneg_p_n outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3.54 l=0.7 nf=4 ad=0.5133 as=1.0266 pd=4.12 ps=8.24
+xneg_p_p outp outn vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=17.7 l=0.7 nf=4 ad=2.5665 as=5.133 pd=18.28 ps=36.56
+xneg_n_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3.54 l=0.7 nf=4 ad=0.5133 as=1.0266 pd=4.12 ps=8.24
+xneg_n_p outn outp vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=17.7 l=0.7 nf=4 ad=2.5665 as=5.133 pd=18.28 ps=36.56
 .ends gmc_nauta_unit
 
 .subckt gmc_nauta_q inp inn outp outn vdd_f vdd_q vss
 * The tuning loop leaves the cells' residual conductance slightly negative, about
-* -0.015 Gm on average at the threshold code, and A carries 3.45 cells of it. 1.45
-* times the unit gives Q = 0.715 there, where the cutoff equals Gm/C_eff.
+* -0.018 Gm at the threshold code, and A carries 3.48 cells of it. 1.475 times the
+* unit gives Q = 0.707 there, so the cutoff equals w0.
 * balanced pair
-xbal_p_n outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.7 ad=1.2615 as=2.523 pd=9.28 ps=18.56
-xbal_p_p outn inp vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=43.5 l=0.7 ad=6.3075 as=12.615 pd=44.08 ps=88.16
-xbal_n_n outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.7 l=0.7 ad=1.2615 as=2.523 pd=9.28 ps=18.56
-xbal_n_p outp inn vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=43.5 l=0.7 ad=6.3075 as=12.615 pd=44.08 ps=88.16
+xbal_p_n outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=8.85 l=0.7 nf=4 ad=1.2832 as=2.5665 pd=9.43 ps=18.86
+xbal_p_p outn inp vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=44.25 l=0.7 nf=4 ad=6.4162 as=12.8325 pd=44.83 ps=89.66
+xbal_n_n outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.85 l=0.7 nf=4 ad=1.2832 as=2.5665 pd=9.43 ps=18.86
+xbal_n_p outp inn vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=44.25 l=0.7 nf=4 ad=6.4162 as=12.8325 pd=44.83 ps=89.66
 
 * common-mode diodes
-xcm_p_n outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.35 l=0.7 ad=0.6307 as=1.2615 pd=4.93 ps=9.86
-xcm_p_p outp outp vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=21.75 l=0.7 ad=3.1537 as=6.3075 pd=22.33 ps=44.66
-xcm_n_n outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.35 l=0.7 ad=0.6307 as=1.2615 pd=4.93 ps=9.86
-xcm_n_p outn outn vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=21.75 l=0.7 ad=3.1537 as=6.3075 pd=22.33 ps=44.66
+xcm_p_n outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.43 l=0.7 nf=4 ad=0.6423 as=1.2847 pd=5.01 ps=10.02
+xcm_p_p outp outp vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=22.15 l=0.7 nf=4 ad=3.2117 as=6.4235 pd=22.73 ps=45.46
+xcm_n_n outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w=4.43 l=0.7 nf=4 ad=0.6423 as=1.2847 pd=5.01 ps=10.02
+xcm_n_p outn outn vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=22.15 l=0.7 nf=4 ad=3.2117 as=6.4235 pd=22.73 ps=45.46
 
 * negative resistance on vdd_q
-xneg_p_n outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=5.13 l=0.7 ad=0.7438 as=1.4877 pd=5.71 ps=11.42
-xneg_p_p outp outn vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=25.65 l=0.7 ad=3.7192 as=7.4385 pd=26.23 ps=52.46
-xneg_n_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=5.13 l=0.7 ad=0.7438 as=1.4877 pd=5.71 ps=11.42
-xneg_n_p outn outp vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=25.65 l=0.7 ad=3.7192 as=7.4385 pd=26.23 ps=52.46
+xneg_p_n outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=5.22 l=0.7 nf=4 ad=0.7569 as=1.5138 pd=5.8 ps=11.6
+xneg_p_p outp outn vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=26.1 l=0.7 nf=4 ad=3.7845 as=7.569 pd=26.68 ps=53.36
+xneg_n_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=5.22 l=0.7 nf=4 ad=0.7569 as=1.5138 pd=5.8 ps=11.6
+xneg_n_p outn outp vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=26.1 l=0.7 nf=4 ad=3.7845 as=7.569 pd=26.68 ps=53.36
 .ends gmc_nauta_q
 
 * CLAMP SWITCH

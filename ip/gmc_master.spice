@@ -99,10 +99,13 @@ xgm_ab a_p a_n b_p b_n cell_f cell_q vss gmc_nauta_unit
 xgm_ba b_n b_p a_p a_n cell_f cell_q vss gmc_nauta_unit
 
 * integrating capacitors, two crossed halves each
-xca1 a_p a_n sky130_fd_pr__cap_mim_m3_1 w=24.0 l=24.0
-xca2 a_n a_p sky130_fd_pr__cap_mim_m3_1 w=24.0 l=24.0
-xcb1 b_p b_n sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07
-xcb2 b_n b_p sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07
+* 1.8 % above the filter's node capacitance, because the threshold code leaves the
+* cells' residual conductance near -0.02 Gm, which lowers the filter's w0 by that
+* much while the master, damped alike at both nodes, stays at Gm/C.
+xca1 a_p a_n sky130_fd_pr__cap_mim_m3_1 w=24.23 l=24.23
+xca2 a_n a_p sky130_fd_pr__cap_mim_m3_1 w=24.23 l=24.23
+xcb1 b_p b_n sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+xcb2 b_n b_p sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 
 * estimated wiring, given up once the block is drawn
 cwire_ap a_p vss 20f

@@ -5,7 +5,7 @@
 set length 0.7
 array set widths {
     unit {6 30 3 15 3.54 17.7}
-    q    {8.7 43.5 4.35 21.75 5.13 25.65}
+    q    {8.85 44.25 4.43 22.15 5.22 26.1}
 }
 set clamp_width 1.0
 set clamp_length 0.35

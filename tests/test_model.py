@@ -65,7 +65,7 @@ class Fits(unittest.TestCase):
     def test_width_ratios(self):
         ratio_in, ratio_q = model.width_ratios(os.path.join(ROOT, "ip", "gmc_core.spice"))
         self.assertAlmostEqual(ratio_in, 1.0, places=6)
-        self.assertAlmostEqual(ratio_q, 1.45, places=6)
+        self.assertAlmostEqual(ratio_q, 1.475, places=6)
 
     def write_core(self, folder, text):
         path = os.path.join(folder, "core.spice")

@@ -148,7 +148,7 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 
 ## Master oscillator
 
-`gmc_master` is the two-integrator loop of two `gmc_nauta_unit` cells with no damping cell, on pfet switches from `vdd_f` and `vdd_q`. A small cross-coupled leg on each node adds about -0.065 Gm when `master_leg` is high, three comparators with pfet input pairs give `mclk_a`, `mclk_b` and `mlevel`, and a res_high_po reference biases them while `master_en` is high. Its capacitor halves (24.0 um at A, 24.07 um at B) give both nodes the filter's 4.966 pF at node B at the tt rails, read from the AC admittance of each node with the others held (`master_cap`). Figures below come from scratch runs of the comparator or the master alone on ideal rails, unless they name a bench.
+`gmc_master` is the two-integrator loop of two `gmc_nauta_unit` cells with no damping cell, on pfet switches from `vdd_f` and `vdd_q`. A small cross-coupled leg on each node adds about -0.065 Gm when `master_leg` is high, three comparators with pfet input pairs give `mclk_a`, `mclk_b` and `mlevel`, and a res_high_po reference biases them while `master_en` is high. Its capacitor halves (24.23 um at A, 24.3 um at B) give both nodes 5.06 pF at the tt rails, 1.8 % above the filter's, read from the AC admittance of each node with the others held (`master_cap`). Figures below come from scratch runs of the comparator or the master alone on ideal rails, unless they name a bench.
 
 - **Nodes held at vcm while off.** With the cells cut off their rails and both nodes clamped to vcm, the macro's vcm fell from 0.645 to 0.571 V at tt, and the trimmed codes of the filter moved. Cause: the unpowered cells' nfets still conduct from nodes at vcm to vss, so the clamps fed them from vcm. Fix: nfets ground all four node sides while `master_en` is low, and the vcm clamps close only for the few ns between the rails coming on and the release. The nodes then settle to the cells' own common mode, and the kick follows the clamps. The kick is 13.6 mV at tt.
 - **Latch loads in the comparator.** The first comparator had diode loads with cross-coupled devices at 1.2 times their width and a current-mirror output. It switched at +7.7 and -7.5 mV on a slow ramp at tt, and at +23 and +15 mV with the nodes at 0.40 V at ff_hot. Cause: the latch sets the hysteresis, and the output inverter switches far below the mirror's balance point (1.57 V at ff_hot), so a small imbalance does not move it. A second try with a mirror-loaded first stage and a common-source second stage gave edges 10 to 17 ns late and none below 40 mV of swing at 20 MHz, because the first stage's output swung to 0.88 V and slewed back through the gate of the second stage at a fraction of a uA. Fix: two linear stages with diode loads and cross-coupled devices at 0.75 of their width, then the mirror output, with the hysteresis from a 2 % copy of the diode current that the output switches in.
@@ -156,7 +156,7 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 - **Level of mlevel.** A first pair of 1.5 to 1 fired at 20 to 30 mV of a 20 MHz swing, 1.75 to 1 at 35 to 45 mV and 2 to 1 at 45 to 55 mV, over tt, ss_cold and ff_hot (two nodes at 0.40 V at ff_hot). The level is set by the pair's moderate inversion as much as by its ratio, so it moves fast with it. Fix: 1.8 to 1.
 - **Leakage while off.** lvt pfets with the gate at the source and 1.89 V across them leak 400, 64, 5.7 and 1.1 nA/um at L = 0.35, 0.5, 1 and 2 um at ff_hot. Every pfet that is off while the master is off either has its gate above its source (the supply switches, whose gates go to vdd while their sources sit at `vdd_f` or `vdd_q`) or has L = 1 or 2 um, and each comparator's foot cuts its paths to vss.
 - **Switch on vdd_q.** At 250 um the vdd_q switch dropped 2.06 mV at ff_hot with the leg on (59 uA), against 2 mV (`master_ratio` on the copy with fingered cells, below). Fix: 350 um, 1.47 mV. The vdd_f switch (1000 um) drops 1.51 mV there.
-- **Master against the drawn filter.** With the unit cell as the core netlist writes it, the master counted 113, 113 and 107 at tt, ss_cold and ff_hot, and its frequency came out 7.6, 9.6 and 5.3 % above the filter's w0 at the threshold code (master ratio record). The capacitances agree within 0.1 %, but the master's cells give 683.7 uS at the tt rails against 642.2 uS for the filter's (`master_cap`). Cause: the layout draws each device as four fingers of W/4, and the kit's binned models give four nfet fingers of 1.5 um 13 % less transconductance than one nfet of 6 um, while the pfet fingers stay in the bin of the full width. The extracted filter has the fingers and the master's schematic has the single devices. Fix, outside this block: nf=4 on every device of `gmc_nauta_unit` in the core netlist, which makes ngspice bin by finger as the extraction does. On a copy of the project with that change the master's cells give 639.2 uS, 0.5 % below the filter's (the switch drop), and the master counts 104, 103 and 103. Until then the master can only be judged on that copy, or once it is drawn like the core.
-- **Residual at the threshold code.** On the copy with fingered cells the ratio to the filter's w0 at the threshold code is 1.018, 1.017 and 1.019 at tt, ss_cold and ff_hot, against 1 %. Against the filter's cutoff at the same codes it is 0.993, 1.004 and 0.992, and against the search's w0 at tt, whose code leaves -0.001 Gm, it is 1.002. Cause: the threshold code leaves g_r at -0.022, -0.025 and -0.014 Gm, and the filter's w0 falls with it by the factor sqrt(1 + (G_q + g_A) g_B / Gm^2), 1.5 % at tt. The master's frequency stays at Gm/C, because both of its nodes carry the same conductance. The capacitors are left equal to the filter's, since the residual moves with every code step and the cutoff, which the loop serves, lies within 1 %.
+- **Master against the drawn filter.** With the unit cell written as single devices, the master counted 113, 113 and 107 at tt, ss_cold and ff_hot, and its frequency came out 7.6, 9.6 and 5.3 % above the filter's w0 at the threshold code (`scripts/master_ratio.sh` on the revision before). The capacitances agreed within 0.1 %, but the master's cells gave 683.7 uS at the tt rails against 642.2 uS for the filter's (`master_cap`). Cause: the layout draws each device as four fingers of W/4, and the kit's binned models give four nfet fingers of 1.5 um 13 % less transconductance than one nfet of 6 um. The extracted filter has the fingers and the master's schematic had the single devices. Fix: nf=4 on every device of the cells and of the vcm replica, which makes ngspice bin by finger as the extraction does and still passes LVS. The master's cells now give 637.3 uS against the filter's 640 uS (the switch drop).
+- **Residual at the threshold code.** With fingered cells and capacitors equal to the filter's, the master ran 1.8, 1.7 and 1.9 % above the filter's w0 at the threshold code at tt, ss_cold and ff_hot, against 1 %. Cause: the threshold code leaves g_r at -0.022, -0.025 and -0.013 Gm, and the filter's w0 falls with it by the factor sqrt(1 + (G_q + g_A) g_B / Gm^2), while the master, with the same conductance at both nodes, stays at Gm/C. Fix: the master's capacitors are 1.8 % above the filter's node capacitance (halves of 24.23 and 24.3 um, 5.06 pF a node against 4.97 pF), and gm_q is 1.475 times the unit, so that Q is 0.707 at that residual and the cutoff lies at w0. The ratio is now 1.0013, 0.9998 and 1.0020, and the master against the cutoff at the same codes 0.990, 1.003 and 0.987 (`bash scripts/master_ratio.sh`, doc/records/master_ratio.txt).
 - **Held swing.** The swing in the count window runs from 30 to 53, 29 to 47 and 36 to 63 mV at tt, ss_cold and ff_hot, above the 20 to 40 mV aimed at. mlevel fires near 40 mV, and the leg at about -0.065 Gm keeps the swing growing for the two to three cycles that the tuner's synchroniser takes. The frequency at that swing lies within 0.3 % of the leg-off threshold probes at 8 to 17 mV, which step at 1 ns against 0.5 ns for the count. The code below the threshold leaves -0.0013 and -0.0018 Gm at tt and ss_cold, so the count must stay at threshold - 2, where the swing decays with the leg off.
 - **Cost of a release.** One release of 2.5 us at the ss_cold count codes, with the leg rule in XSPICE and a 0.5 ns step, takes 2.2 CPU minutes on the regulators and ladders alone and 3.2 with the filter core (`master_release` and `master_release_core`). The master alone on ideal rails ran 0.6 us in 3.7 s against 49 s on its regulators and ladders, so those blocks set the cost, and the XSPICE rule adds about 30 %. The whole ratio bench takes 7 to 11 CPU minutes a corner, most of it in two or three 2 us threshold probes.
