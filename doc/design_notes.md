@@ -34,7 +34,7 @@ Each entry is a failure that we met while designing, with its cause and the fix 
   | Active power at tt (mW) | 1.09 | 1.11 |
 
   The selectivity follows the w0 that the descent leaves, 20.2 to 20.5 MHz at the three corners, since a w0 3% high costs about 0.5 dB at 60 MHz.
-- **Q left high by the loop's residual conductance.** The tuning loop sets the offset at the threshold where the master starts to oscillate, which leaves the cells' residual conductance slightly negative instead of trimming Q from the lossy side. With gm_q at 1.33 times the unit (Q = 0.75 at zero residual) and gm_in at 1.05 times, Q would sit near 0.78 and the 5% of gm_in would become pure gain error. Fix: gm_q at 1.45 times the unit, which gives Q = 0.715 at a mean residual of -0.015 Gm (A carries 3.45 cells of it), where the cutoff equals Gm/C_eff, and gm_in is the unit cell. The static search still works with the resized cells: at tt it chose ftrim 40 and offset -2 (was 39 and -3), 19.82 MHz and 0.00 dB at 1 MHz (`signoff sim signoff/alk_gmc_baseband.toml ac --corner tt`), and `make model` chose offsets of -1 at ss_cold and ff_hot (was -3 and -4).
+- **Q left high by the loop's residual conductance.** The tuning loop sets the offset at the threshold where the master starts to oscillate, which leaves the cells' residual conductance slightly negative instead of trimming Q from the lossy side. With gm_q at 1.33 times the unit (Q = 0.75 at zero residual) and gm_in at 1.05 times, Q would sit near 0.78 and the 5% of gm_in would become pure gain error. Fix: gm_in is the unit cell, and gm_q is 1.475 times the unit, which gives Q = 0.707 at the -0.018 Gm that the threshold code leaves on average at the three corners (-0.022, -0.025 and -0.013 Gm, master ratio record), since A carries 3.48 cells of it. A first step to 1.45 aimed the cutoff at Gm/C_eff rather than at w0 (Master oscillator, below). The static search still works with the resized cells: `make model` chose offsets of -1 at ss_cold and ff_hot (was -3 and -4) with gm_q at 1.45, and the master ratio bench chose offset -1 at all three corners with gm_q at 1.475.
 - **Unequal node capacitance of the drawn core.** The extracted core had 5.08 pF at A against 4.96 pF at B at tt (`make model` before the resize), 2.4% apart, because the wiring of the drawn core loads A more than B. Equal schematic capacitances therefore leave Q 1.2% high and w0 below the Gm/C_eff that the master oscillates at. Fix: A's halves are sized on the extracted netlist, from 22.23 to 21.84 um, which gives 4.955 pF at A against 4.961 pF at B (scratch AC admittance of each node with the other held, on `signoff extract signoff/gmc_core.toml gmc_core`).
 
 ## Regulators and trim ladders
@@ -155,7 +155,7 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 - **Input pair in triode at ff_hot.** With the input pfets' wells at their sources and the nodes at 0.40 V, the tail sat at 0.63 V against loads at 0.49 V, and at 20 mV of swing the rising edges came 12.8 ns and the falling edges 7.4 ns after the crossings. Fix: the input pfets' wells are at vdd. Their body effect lifts the tail by about 0.2 V at low input and fades near 0.75 V, where the tail needs the headroom. At 20 and 40 mV of swing the delays now lie within 0.9 ns of each other at tt, ss_cold and ff_hot (nodes at 0.40 V there), and the rising and falling edges within 0.7 ns.
 - **Level of mlevel.** A first pair of 1.5 to 1 fired at 20 to 30 mV of a 20 MHz swing, 1.75 to 1 at 35 to 45 mV and 2 to 1 at 45 to 55 mV, over tt, ss_cold and ff_hot (two nodes at 0.40 V at ff_hot). The level is set by the pair's moderate inversion as much as by its ratio, so it moves fast with it. Fix: 1.8 to 1.
 - **Leakage while off.** lvt pfets with the gate at the source and 1.89 V across them leak 400, 64, 5.7 and 1.1 nA/um at L = 0.35, 0.5, 1 and 2 um at ff_hot. Every pfet that is off while the master is off either has its gate above its source (the supply switches, whose gates go to vdd while their sources sit at `vdd_f` or `vdd_q`) or has L = 1 or 2 um, and each comparator's foot cuts its paths to vss.
-- **Switch on vdd_q.** At 250 um the vdd_q switch dropped 2.06 mV at ff_hot with the leg on (59 uA), against 2 mV (`master_ratio` on the copy with fingered cells, below). Fix: 350 um, 1.47 mV. The vdd_f switch (1000 um) drops 1.51 mV there.
+- **Switch on vdd_q.** At 250 um the vdd_q switch dropped 2.06 mV at ff_hot with the leg on (59 uA), against 2 mV (`master_ratio`). Fix: 350 um, 1.47 mV. The vdd_f switch (1000 um) drops 1.51 mV there.
 - **Master against the drawn filter.** With the unit cell written as single devices, the master counted 113, 113 and 107 at tt, ss_cold and ff_hot, and its frequency came out 7.6, 9.6 and 5.3 % above the filter's w0 at the threshold code (`scripts/master_ratio.sh` on the revision before). The capacitances agreed within 0.1 %, but the master's cells gave 683.7 uS at the tt rails against 642.2 uS for the filter's (`master_cap`). Cause: the layout draws each device as four fingers of W/4, and the kit's binned models give four nfet fingers of 1.5 um 13 % less transconductance than one nfet of 6 um. The extracted filter has the fingers and the master's schematic had the single devices. Fix: nf=4 on every device of the cells and of the vcm replica, which makes ngspice bin by finger as the extraction does and still passes LVS. The master's cells now give 637.3 uS against the filter's 640 uS (the switch drop).
 - **Residual at the threshold code.** With fingered cells and capacitors equal to the filter's, the master ran 1.8, 1.7 and 1.9 % above the filter's w0 at the threshold code at tt, ss_cold and ff_hot, against 1 %. Cause: the threshold code leaves g_r at -0.022, -0.025 and -0.013 Gm, and the filter's w0 falls with it by the factor sqrt(1 + (G_q + g_A) g_B / Gm^2), while the master, with the same conductance at both nodes, stays at Gm/C. Fix: the master's capacitors are 1.8 % above the filter's node capacitance (halves of 24.23 and 24.3 um, 5.06 pF a node against 4.97 pF), and gm_q is 1.475 times the unit, so that Q is 0.707 at that residual and the cutoff lies at w0. The ratio is now 1.0013, 0.9998 and 1.0020, and the master against the cutoff at the same codes 0.990, 1.003 and 0.987 (`bash scripts/master_ratio.sh`, doc/records/master_ratio.txt).
 - **Held swing.** The swing in the count window runs from 30 to 53, 29 to 47 and 36 to 63 mV at tt, ss_cold and ff_hot, above the 20 to 40 mV aimed at. mlevel fires near 40 mV, and the leg at about -0.065 Gm keeps the swing growing for the two to three cycles that the tuner's synchroniser takes. The frequency at that swing lies within 0.3 % of the leg-off threshold probes at 8 to 17 mV, which step at 1 ns against 0.5 ns for the count. The code below the threshold leaves -0.0013 and -0.0018 Gm at tt and ss_cold, so the count must stay at threshold - 2, where the swing decays with the leg off.
