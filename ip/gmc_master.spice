@@ -89,7 +89,7 @@ xp_kick_p kick_p kick_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0
 xn_kick_p kick_p kick_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SUPPLY SWITCHES
-* 1.5 mV across each at ff_hot with the rails of its trimmed codes
+* At most 1.6 mV across each at ff_hot at the trimmed codes, against 2 mV
 xsw_f cell_f en_b vdd_f vdd_f sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.35 ad=145 as=145 pd=1000 ps=1000
 xsw_q cell_q en_b vdd_q vdd_q sky130_fd_pr__pfet_01v8_lvt w=350 l=0.35 ad=50.75 as=50.75 pd=350 ps=350
 
@@ -99,10 +99,13 @@ xgm_ab a_p a_n b_p b_n cell_f cell_q vss gmc_nauta_unit
 xgm_ba b_n b_p a_p a_n cell_f cell_q vss gmc_nauta_unit
 
 * integrating capacitors, two crossed halves each
-xca1 a_p a_n sky130_fd_pr__cap_mim_m3_1 w=24.0 l=24.0
-xca2 a_n a_p sky130_fd_pr__cap_mim_m3_1 w=24.0 l=24.0
-xcb1 b_p b_n sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07
-xcb2 b_n b_p sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07
+* 1.8 % above the filter's node capacitance, because the threshold code leaves the
+* cells' residual conductance near -0.02 Gm, which lowers the filter's w0 by that
+* much while the master, damped alike at both nodes, stays at Gm/C.
+xca1 a_p a_n sky130_fd_pr__cap_mim_m3_1 w=24.23 l=24.23
+xca2 a_n a_p sky130_fd_pr__cap_mim_m3_1 w=24.23 l=24.23
+xcb1 b_p b_n sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+xcb2 b_n b_p sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 
 * estimated wiring, given up once the block is drawn
 cwire_ap a_p vss 20f
@@ -119,7 +122,7 @@ xcl_ap a_p vcm settle settle_b vdd_f vss gmc_clamp
 xcl_an a_n vcm settle settle_b vdd_f vss gmc_clamp
 xcl_bp b_p vcm settle settle_b vdd_f vss gmc_clamp
 xcl_bn b_n vcm settle settle_b vdd_f vss gmc_clamp
-* about 15 mV across A when both kick lines have switched
+* about 14 mV across A at tt when both kick lines have switched
 xck_p kick_p a_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 xck_n kick_n a_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
