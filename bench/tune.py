@@ -18,7 +18,7 @@ TUNER = os.path.join(ROOT, "rtl", "gmc_tuner.sv")
 # its trim at 27 C, and these are the codes that the bench search finds on the
 # nominal part at tt (ac bench, extracted core), so every corner starts from them.
 START_FTRIM = 40
-START_QTRIM = 38
+START_QTRIM = 39
 
 CLOCK = 20e-9
 RELEASE = 25.5e-9
@@ -535,8 +535,15 @@ def frequency_run(table, supply, span=FREQUENCY_WINDOW[1] - FREQUENCY_WINDOW[0])
     half_period = 0.5 / f_a
     intervals = [[(t, a) for t, a in paired([(t, a) for t, a in peaks if begin + half_period <= t < end])
                   if a >= PEAK_LOW] for begin, end in stretches]
+    # Where the swing grows with the leg off too (a code whose threshold lies below
+    # the count offset) the stretches can be too short for three peaks, and such a
+    # release gives no leg; the others give it.
+    try:
+        leg_rate = common_rate(intervals)
+    except MeasureError:
+        leg_rate = None
     return {
-        "frequency": (f_a + f_b) / 2, "leg_rate": common_rate(intervals),
+        "frequency": (f_a + f_b) / 2, "leg_rate": leg_rate,
         "level": level_estimate(times, table["va"], rises[0]) if rises else None,
         "rail_f": table["rail_f"][-1], "rail_q": table["rail_q"][-1],
     }
@@ -686,11 +693,15 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
         # While the leg is on the swing grows at 2 pi f (leg - g), with g from the threshold law.
         legs = []
         for code, h in holds.items():
+            if h["leg_rate"] is None:
+                continue
             g = step * (threshold + threshold_slope * (code - answer) - (clip_code(code + count_offset) - code))
             legs.append(residual(-h["leg_rate"], h["frequency"]) + g)
+        if not legs:
+            raise MeasureError("no held release had three peaks while its leg was on")
         law = {"f_hz": f_hz, "f_code": answer, "f_slope": f_slope, "f_curve": f_curve,
                "threshold": threshold, "threshold_slope": threshold_slope, "residual_step": step,
-               "leg": sum(legs) / len(legs), "swing_max": min(h["rail_f"] for h in holds.values())}
+               "leg": sum(legs) / len(legs), "leg_releases": len(legs), "swing_max": min(h["rail_f"] for h in holds.values())}
         law.update(swing_laws())
         predicted = threshold_code(law, START_FTRIM, low, high, deadline)
         if predicted == first_threshold:
@@ -792,6 +803,7 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
         "law_f_mhz": f_hz / 1e6, "law_f_code": answer, "law_f_slope": f_slope, "law_f_curve": f_curve,
         "law_f_worst_pct": 100 * f_worst, "law_threshold": threshold, "law_threshold_slope": threshold_slope,
         "law_residual_step": step, "law_threshold_scatter": t_scatter, "law_leg": law["leg"],
+        "law_leg_releases": law["leg_releases"],
         "law_kick_mv": 1e3 * law["kick"], "law_start_ns": law["start_ns"], "law_level_mv": 1e3 * law["level"],
         "law_swing_max_v": law["swing_max"], "releases": run.runs - 1, "level_checks_reused": reused,
     }

@@ -1,6 +1,6 @@
 tune_ac: cutoff and passband gain at the loop's codes
 .include ../ip/alk_gmc_baseband.spice
-.param force_f=40 force_q=38 start_offset=0
+.param force_f=40 force_q=39 start_offset=0
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

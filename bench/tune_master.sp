@@ -1,7 +1,7 @@
 tune_master: one release of the master on the macro's own rails, codes held on the pins
 .include ../ip/alk_gmc_baseband.spice
 .include master_rule.sp
-.param ftrim=40 qtrim=38 leg_rule=0 stop=1u until_level=0
+.param ftrim=40 qtrim=39 leg_rule=0 stop=1u until_level=0
 .param release=25.5n clock_period=20n
 .csparam stop={stop}
 .csparam until_level={until_level}

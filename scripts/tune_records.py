@@ -161,7 +161,7 @@ def write(work, record, samples):
         "## Calibration on transistors",
         "",
         "The whole macro with the extracted core, the digital top in d_cosim, pd falling at 0.1 us, cal at",
-        "1.8 us, pins 40/38, fadj and qadj 0. The cutoff and gain come from one AC of the whole macro at the",
+        "1.8 us, pins 40/39, fadj and qadj 0. The cutoff and gain come from one AC of the whole macro at the",
         "codes that the calibration left. The bench columns are the tune bench at the same corner.",
         "",
         *calibration,

@@ -126,6 +126,13 @@ class Releases(unittest.TestCase):
         self.assertAlmostEqual(found["frequency"], 21e6, delta=2e3)
         self.assertAlmostEqual(found["leg_rate"], 1e6, delta=2e4)
 
+    def test_held_run_short_stretches(self):
+        # the leg on for 40 ns in every 200 ns holds no three peaks, so no leg
+        table = release(frequency=21e6, kick=20e-3, rate=1e6, leg=lambda t: t >= 25e-9 and (t % 200e-9) < 40e-9)
+        found = tune.frequency_run(table, SUPPLY)
+        self.assertAlmostEqual(found["frequency"], 21e6, delta=2e3)
+        self.assertIsNone(found["leg_rate"])
+
     def test_window_count(self):
         # 19.92 MHz over 1.28 us is 102 edges of the two clocks
         table = release(frequency=19.92e6, stop=1.9e-6)
