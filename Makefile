@@ -127,8 +127,8 @@ $(DIGITAL_GATES): $(DIGITAL_JSON) scripts/gates_to_spice.py
 
 # TUNING LOOP RECORDS
 # One calibration on transistors with the digital top in d_cosim at tt, at the
-# other corners too when tt takes under 40 CPU minutes, and the per-part trims
-# over TUNE_SAMPLES mismatch samples, two simulations at a time, outside CI.
+# other corners too when tt takes under 40 CPU minutes, and beside them the
+# per-part trims over TUNE_SAMPLES mismatch samples, outside CI.
 TUNE_SAMPLES ?= 10
 .PHONY: tune
 tune: logic layout

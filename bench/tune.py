@@ -21,6 +21,12 @@ START_FTRIM = 40
 START_QTRIM = 39
 
 CLOCK = 20e-9
+
+# Time step of the releases. At 1 ns against 0.5 ns a hold at ff_hot and 20/18 read
+# 19.680 against 19.691 MHz and an envelope there a residual of 0.00383 against
+# 0.00385, with 40 % less time, and the count at tt and 40/37 read 103 at both
+# steps (20.047 against 20.058 MHz) with 28 % less time.
+STEP = 1e-9
 RELEASE = 25.5e-9
 SYNC_CYCLES = 2              # mlevel's two-flop synchroniser in the tuner
 
@@ -377,7 +383,8 @@ def rtl_result(text):
             result = values
     if result is None:
         raise MeasureError("the RTL run printed no result")
-    missing = [name for name in ("ftrim", "qtrim", "threshold", "first_threshold", "cal_us") if name not in result]
+    missing = [name for name in ("ftrim", "qtrim", "threshold", "threshold_ftrim", "first_threshold", "cal_us")
+               if name not in result]
     if missing:
         raise MeasureError(f"the result lacks {', '.join(missing)}")
     if "end of run" not in text.splitlines():
@@ -453,6 +460,7 @@ class Runner:
         """One release of the master; returns its table."""
         self.deck("tune_master.sp", name, {
             "ftrim": ftrim, "qtrim": qtrim, "leg_rule": 1 if leg else 0,
+            "step": f"{STEP:.6g}",
             "stop": f"{RELEASE + stop:.6g}", "until_level": 1 if until_level else 0,
             "release": f"{RELEASE:.6g}", "clock_period": f"{CLOCK:.6g}" if leg else "10u"})
         self.ngspice(part, name, interrupted=until_level)
@@ -633,10 +641,13 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
         count_offset = first_threshold - tuner["OFFSET_BELOW"]
         hold(START_FTRIM, count_offset)
         if attempt == 0:
-            # Where no release at the start code has reached the level, the lowest
-            # growing offset runs up to the level or through the wait, and the next
-            # one up if it does not reach it.
-            for offset in (first_threshold, first_threshold + 1):
+            # Where no release at the start code has reached the level, the offset
+            # above the lowest growing one runs up to the level, and the lowest
+            # growing one only if that does not reach it. The lowest often grows too
+            # slowly to reach it within the wait, and a whole wait costs four times
+            # a release up to the level. The comparator's delay is a few ns, over
+            # which either swing grows by well under 1 %, so both give the same level.
+            for offset in (first_threshold + 1, first_threshold):
                 try:
                     swing_laws()
                     break
@@ -737,12 +748,18 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
     if int(result["first_threshold"]) != first_threshold:
         raise MeasureError(f"the loop's first threshold is {int(result['first_threshold'])}, the held releases ran "
                            f"at {first_threshold} less {tuner['OFFSET_BELOW']}")
+    # The last count at the loop's ftrim decided it: the frequency search's, or the
+    # refinement's at the second threshold where that differs from the first.
     model_counts = [c for c in counts if int(c["ftrim"]) == ftrim]
-    if len(model_counts) != 1:
-        raise MeasureError(f"{len(model_counts)} counts of the RTL run at ftrim {ftrim}, expected one")
-    model_count = model_counts[0]
+    if not model_counts:
+        raise MeasureError(f"no count of the RTL run at ftrim {ftrim}")
+    model_count = model_counts[-1]
 
     # TRANSISTORS AT THE LOOP'S CODES
+    # The level checks run where the loop found its threshold, at the ftrim of its
+    # last threshold probe. After a refinement the loop's ftrim can lie one code
+    # from it, and the threshold carries over to that code, as on silicon.
+    level_f = int(result["threshold_ftrim"])
     # A release of the laws at the same codes is the same run as a level check, so
     # it stands in where it settles the answer: it reached the level, or for the
     # code below, its envelope decays and so never can. The code below gets such a
@@ -750,10 +767,10 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
     # whole wait, or up to the level.
     fired, reused = {}, 0
     for name, offset in (("at", loop_threshold), ("below", loop_threshold - 1)):
-        inside = 0 <= ftrim + offset <= 63
+        inside = 0 <= level_f + offset <= 63
         if name == "below" and inside:
-            envelope(ftrim, offset, "checks")
-        known = envelopes.get((ftrim, offset)) if inside else None
+            envelope(level_f, offset, "checks")
+        known = envelopes.get((level_f, offset)) if inside else None
         if known and known["fired_s"] is not None:
             fired[name] = known["fired_s"]
             reused += 1
@@ -761,7 +778,7 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
             fired[name] = None
             reused += 1
         else:
-            table = run.release("checks", f"tune_level_{name}", ftrim, clip_code(ftrim + offset), False,
+            table = run.release("checks", f"tune_level_{name}", level_f, clip_code(level_f + offset), False,
                                 deadline + 2 * CLOCK, until_level=True)
             released = released_at(table, supply)
             rises = level_rises(table, supply, released)
@@ -780,13 +797,13 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
         raise MeasureError(f"the AC run applied {response['ftrim']:.0f}/{response['qtrim']:.0f}, not {ftrim}/{qtrim}")
 
     # A check that disagrees ends the run
-    at_q, below_q = clip_code(ftrim + loop_threshold), clip_code(ftrim + loop_threshold - 1)
+    at_q, below_q = clip_code(level_f + loop_threshold), clip_code(level_f + loop_threshold - 1)
     count_error = abs(count - model_count["count"])
     disagree = []
     if fired["at"] is None or fired["at"] >= deadline:
-        disagree.append(f"the master at {ftrim}/{at_q} does not reach the level within {1e6 * deadline:.2f} us")
+        disagree.append(f"the master at {level_f}/{at_q} does not reach the level within {1e6 * deadline:.2f} us")
     if fired["below"] is not None and fired["below"] < deadline:
-        disagree.append(f"the master at {ftrim}/{below_q} reaches the level after {1e6 * fired['below']:.2f} us")
+        disagree.append(f"the master at {level_f}/{below_q} reaches the level after {1e6 * fired['below']:.2f} us")
     if count_error > COUNT_TOLERANCE:
         disagree.append(f"the transistors count {count} at {ftrim}/{int(model_count['qtrim'])}, the model "
                         f"{model_count['count']:.0f}")
@@ -795,6 +812,7 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
 
     figures = {
         "ftrim": ftrim, "qtrim": qtrim, "threshold": loop_threshold, "first_threshold": first_threshold,
+        "threshold_ftrim": level_f,
         "fc_mhz": response["fc_mhz"], "gain_1m_db": response["gain_1m_db"], "cal_us": result["cal_us"],
         "level_at_threshold": 1, "level_below": 0, "level_at_us": 1e6 * fired["at"],
         "count_transistors": count, "count_model": model_count["count"], "count_error": count_error,

@@ -1,9 +1,10 @@
 tune_master: one release of the master on the macro's own rails, codes held on the pins
 .include ../ip/alk_gmc_baseband.spice
 .include master_rule.sp
-.param ftrim=40 qtrim=39 leg_rule=0 stop=1u until_level=0
+.param ftrim=40 qtrim=39 leg_rule=0 stop=1u until_level=0 step=1n
 .param release=25.5n clock_period=20n
 .csparam stop={stop}
+.csparam step={step}
 .csparam until_level={until_level}
 .csparam vdd={vdd}
 .option klu
@@ -67,6 +68,8 @@ save xdut.xmaster.a_p xdut.xmaster.a_n xdut.xmaster.b_p xdut.xmaster.b_n
 save mclk_a mclk_b mlevel master_leg master_en xdut.vdd_f xdut.vdd_q
 let x = const.stop
 set stop = "$&x"
+let x = const.step
+set step = "$&x"
 
 * A level run ends at the first rise of mlevel, which ngspice reports as an
 * interrupted transient.
@@ -76,7 +79,7 @@ let x = const.until_level
 if x > 0
   stop when v(mlevel) > $half
 end
-tran 0.5n $stop
+tran $step $stop
 
 let va = v(xdut.xmaster.a_p) - v(xdut.xmaster.a_n)
 let vb = v(xdut.xmaster.b_p) - v(xdut.xmaster.b_n)

@@ -42,6 +42,7 @@ module tune_tb;
   // Each release of the master prints its codes and leg, and each count its sum
   // once the master has stopped, as the tuner reads it.
   int first_threshold = 99;
+  int threshold_f = 99;      // ftrim of the last threshold probe, where the result's threshold was found
   bit counting = 1'b0;
   int count_f, count_q;
 
@@ -52,6 +53,7 @@ module tune_tb;
     count_f = int'(ftrim);
     count_q = int'(qtrim);
     if (master_leg && first_threshold == 99) first_threshold = int'(dut.tuner.low);
+    if (!master_leg) threshold_f = int'(ftrim);
   end
 
   // the counts are static from the fall of master_en until the read, three cycles on
@@ -117,8 +119,8 @@ module tune_tb;
     cal_us = ($realtime - raised) / 1e3;
     cal = 1'b0;
 
-    $display("result ftrim %0d qtrim %0d threshold %0d first_threshold %0d cal_us %.3f fadj %0d qadj %0d",
-             ftrim, qtrim, int'(dut.tuner.low), first_threshold, cal_us, trim_f, trim_q);
+    $display("result ftrim %0d qtrim %0d threshold %0d threshold_ftrim %0d first_threshold %0d cal_us %.3f fadj %0d qadj %0d",
+             ftrim, qtrim, int'(dut.tuner.low), threshold_f, first_threshold, cal_us, trim_f, trim_q);
     $display("end of run");
     $finish(0);
   end

@@ -101,6 +101,9 @@ module gmc_tuner (
   logic [2:0]  state_next;
   logic [6:0]  timer, timer_next;
   logic        second, second_next;          // second threshold search
+  logic        refine, refine_next;          // counts again at the second threshold
+  logic [1:0]  refine_step, refine_step_next;
+  logic signed [4:0] first_low, first_low_next;
   logic signed [4:0] low, low_next, high, high_next;
   logic [5:0]  search_f, search_f_next;
   logic [5:0]  trial;                         // lowest set bit of search_f
@@ -167,6 +170,9 @@ module gmc_tuner (
     state_next         = IDLE;
     timer_next         = '0;
     second_next        = second;
+    refine_next        = refine;
+    refine_step_next   = refine_step;
+    first_low_next     = first_low;
     low_next           = low;
     high_next          = high;
     search_f_next      = search_f;
@@ -184,6 +190,7 @@ module gmc_tuner (
       IDLE: begin
         if (start) state_next = THRESHOLD_SETTLE;
         second_next   = 1'b0;
+        refine_next   = 1'b0;
         low_next      = 5'(OFFSET_LOW);
         high_next     = 5'(OFFSET_HIGH);
         search_f_next = codes_f;
@@ -205,11 +212,23 @@ module gmc_tuner (
           high_next = high_after;
           if (low_after != high_after) begin
             state_next = THRESHOLD_SETTLE;
+          end else if (second && low_after != first_low) begin
+            // The threshold moved with ftrim, so the counts sat at the wrong
+            // distance from it. Above it the swing grows past the leg's hold
+            // and the count reads fast. Count the result and its neighbours
+            // again, OFFSET_BELOW under the new threshold.
+            state_next         = FREQUENCY_SETTLE;
+            second_next        = 1'b0;
+            refine_next        = 1'b1;
+            refine_step_next   = 2'd0;
+            best_distance_next = '1;
+            search_f_next      = (search_f == 6'd0) ? 6'd0 : search_f - 1'b1;
           end else if (second) begin
             state_next = RELEASE;
           end else begin
-            state_next    = FREQUENCY_SETTLE;
-            search_f_next = 6'b100000;
+            state_next     = FREQUENCY_SETTLE;
+            search_f_next  = 6'b100000;
+            first_low_next = low_after;
           end
         end else if (timer < 7'(WATCH_CYCLES - 1)) begin
           state_next = THRESHOLD_WATCH;
@@ -237,15 +256,26 @@ module gmc_tuner (
       // and when every bit is dropped code 0 gets a probe of its own. A tie
       // goes to the later probe, which gives code 0 or 63 when every count
       // saturates or stays at zero.
+      // The refinement counts three codes upwards and keeps the nearest, a tie
+      // again to the later probe, then releases at the threshold it found.
       FREQUENCY_READ:
         if (timer == 7'(READ_CYCLES - 1)) begin
-          if (search_f == 6'b100000 || distance <= best_distance) begin
+          if ((search_f == 6'b100000 && !refine) || distance <= best_distance) begin
             best_f_next        = search_f;
             best_distance_next = distance;
           end
           kept = over ? search_f & ~trial : search_f;
 
-          if (trial > 6'd1) begin
+          if (refine) begin
+            if (refine_step == 2'd2 || search_f == 6'd63) begin
+              state_next    = RELEASE;
+              search_f_next = best_f_next;
+            end else begin
+              state_next       = FREQUENCY_SETTLE;
+              refine_step_next = refine_step + 1'b1;
+              search_f_next    = search_f + 1'b1;
+            end
+          end else if (trial > 6'd1) begin
             state_next    = FREQUENCY_SETTLE;
             search_f_next = kept | (trial >> 1);
           end else if (search_f != 6'd0 && kept == 6'd0) begin
@@ -326,6 +356,9 @@ module gmc_tuner (
   // Search registers take their start values while idle and need no clear
   always_ff @(posedge clk) begin
     second        <= second_next;
+    refine        <= refine_next;
+    refine_step   <= refine_step_next;
+    first_low     <= first_low_next;
     low           <= low_next;
     high          <= high_next;
     search_f      <= search_f_next;

@@ -26,18 +26,22 @@ printed() {
   cat "$1"/run.log "$1"/post.log 2>/dev/null | sed -n "s/^$2 = \([-0-9.e+]*\)$/\1/p" | tail -n 1
 }
 
+# THE MISMATCH SAMPLES, BESIDE EVERYTHING ELSE
+run part_tt tune_part --corner tt --samples "$samples" -j 1 &
+part=$!
+
 # THE BENCH AT TT AND THE FIRST MICROSECONDS ON TRANSISTORS
 # The short run sizes the whole calibration before it starts. Its post finds no end
 # of the calibration in 3 us and fails, so only its time is kept.
 run bench_tt tune --corner tt --samples 0 -j 1 &
+first=$!
 /usr/bin/time -f "%U %S %e" -o "$work/cosim_tt_3us.time" signoff sim "$config" tune_cosim --corner tt --samples 0 \
   -j 1 --at stop=3e-6 --out "$work/cosim_tt_3us" > "$work/cosim_tt_3us.log" 2>&1 &
-wait
+second=$!
+wait "$first" "$second" || true
 
-# WHOLE CALIBRATION AT TT, BESIDE THE MISMATCH SAMPLES
-run cosim_tt tune_cosim --corner tt --samples 0 -j 1 &
-run part_tt tune_part --corner tt --samples "$samples" -j 1 &
-wait
+# WHOLE CALIBRATION AT TT
+run cosim_tt tune_cosim --corner tt --samples 0 -j 1
 
 # The cutoff at the codes of each calibration on transistors
 cutoff() {
@@ -56,14 +60,19 @@ cutoff tt
 minutes=$(cpu_minutes "$work/cosim_tt.time")
 if awk -v m="$minutes" 'BEGIN {exit !(m != "-" && m < 40)}'; then
   run cosim_ss_cold tune_cosim --corner ss_cold --samples 0 -j 1 &
+  first=$!
   run cosim_ff_hot tune_cosim --corner ff_hot --samples 0 -j 1 &
-  wait
+  second=$!
+  wait "$first" "$second"
   run bench_ss_cold tune --corner ss_cold --samples 0 -j 1 &
+  first=$!
   run bench_ff_hot tune --corner ff_hot --samples 0 -j 1 &
-  wait
+  second=$!
+  wait "$first" "$second"
   cutoff ss_cold
   cutoff ff_hot
 fi
+wait "$part"
 
 python3 scripts/tune_records.py "$work" "$record" "$samples"
 [[ ! -f $work/failed ]]

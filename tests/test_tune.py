@@ -289,7 +289,7 @@ class RtlResult(unittest.TestCase):
         "probe ftrim 40 qtrim 38 leg 0",
         "probe ftrim 32 qtrim 27 leg 1",
         "count ftrim 32 qtrim 27 count 78",
-        "result ftrim 39 qtrim 36 threshold -3 first_threshold -3 cal_us 29.457",
+        "result ftrim 39 qtrim 36 threshold -3 threshold_ftrim 39 first_threshold -3 cal_us 29.457",
         "end of run",
     ])
 
@@ -305,8 +305,9 @@ class RtlResult(unittest.TestCase):
                      self.text.replace("count 78", "count"),
                      self.text.replace("end of run", ""),
                      self.text.replace(" first_threshold -3", ""),
+                     self.text.replace(" threshold_ftrim 39", ""),
                      "\n".join(line for line in self.text.splitlines() if not line.startswith("result")),
-                     self.text + "\nresult ftrim 39 qtrim 36 threshold -3 first_threshold -3 cal_us 29.457"):
+                     self.text + "\nresult ftrim 39 qtrim 36 threshold -3 threshold_ftrim 39 first_threshold -3 cal_us 29.457"):
             with self.assertRaises(measure.MeasureError, msg=text):
                 tune.rtl_result(text)
 

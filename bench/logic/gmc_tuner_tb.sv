@@ -308,30 +308,35 @@ module gmc_tuner_tb;
     cycles(3);
   endtask
 
-  // Splits the probes of one calibration into its three searches
-  task automatic split_probes(output int first_count, output int frequency_count, output int second_count);
+  // Splits the probes of one calibration into its three searches and the
+  // refinement, which counts again when the second threshold differs from the first
+  task automatic split_probes(output int first_count, output int frequency_count, output int second_count,
+                              output int refine_count);
     int index;
     index = 0;
     first_count = 0;
     frequency_count = 0;
     second_count = 0;
+    refine_count = 0;
     while (index < probes.size() && !probes[index].leg) begin first_count++; index++; end
     while (index < probes.size() && probes[index].leg) begin frequency_count++; index++; end
     while (index < probes.size() && !probes[index].leg) begin second_count++; index++; end
+    while (index < probes.size() && probes[index].leg) begin refine_count++; index++; end
     check(THRESHOLD, index == probes.size(),
-          $sformatf("%0d probes out of the order threshold, frequency, threshold", probes.size() - index));
+          $sformatf("%0d probes out of the order threshold, frequency, threshold, refinement",
+                    probes.size() - index));
   endtask
 
   // Checks a completed calibration from start code start_f against the laws
   task automatic check_calibration(input int start_f, input bit clipped_case = 1'b0);
-    int first_count, frequency_count, second_count;
+    int first_count, frequency_count, second_count, refine_count;
     int t1_first, t1_last, t2_first, t2_last, a, b;
-    int target, expected_f, final_f, final_q, probe_offset;
+    int target, expected_f, final_f, final_q, probe_offset, searched_f, t1_read, t2_read;
     bit q_matches;
     kind_t result_kind;
 
     result_kind = clipped_case ? CLIPPING : RESULT;
-    split_probes(first_count, frequency_count, second_count);
+    split_probes(first_count, frequency_count, second_count, refine_count);
     target = COUNT_TARGET + int'(signed'(fadj));
 
     // first threshold search at the start code
@@ -390,15 +395,47 @@ module gmc_tuner_tb;
     // second threshold search, over the first result and its neighbours
     check(THRESHOLD, second_count >= 1 && second_count <= 2,
           $sformatf("%0d probes in the second threshold search", second_count));
-    for (int i = first_count + frequency_count; i < probes.size(); i++)
-      check(THRESHOLD, probes[i].ftrim_code == final_f,
-            $sformatf("second threshold probe at ftrim %0d, result %0d", probes[i].ftrim_code, final_f));
+    searched_f = (second_count > 0) ? probes[first_count + frequency_count].ftrim_code : final_f;
+    for (int i = first_count + frequency_count; i < first_count + frequency_count + second_count; i++)
+      check(THRESHOLD, probes[i].ftrim_code == searched_f,
+            $sformatf("second threshold probe at ftrim %0d, first at %0d", probes[i].ftrim_code, searched_f));
     t2_first = 99;
     t2_last = -99;
     for (int t1 = t1_first; t1 <= t1_last; t1++) begin
-      threshold_range(final_f, (t1 > OFFSET_LOW) ? t1 - 1 : t1, (t1 < OFFSET_HIGH) ? t1 + 1 : t1, a, b);
+      threshold_range(searched_f, (t1 > OFFSET_LOW) ? t1 - 1 : t1, (t1 < OFFSET_HIGH) ? t1 + 1 : t1, a, b);
       if (a < t2_first) t2_first = a;
       if (b > t2_last) t2_last = b;
+    end
+
+    // Refinement: none when both thresholds agree, else up to three codes upwards
+    // from the frequency search's result less one, OFFSET_BELOW under the second
+    // threshold, ending on one of them. Clipped codes hide the thresholds.
+    t1_read = (frequency_count > 0) ? probes[first_count].qtrim_code - probes[first_count].ftrim_code + OFFSET_BELOW
+                                    : 99;
+    t2_read = final_q - final_f - int'(signed'(qadj));
+    if (refine_count == 0) begin
+      check(FREQUENCY, final_f == searched_f,
+            $sformatf("ftrim %0d without a refinement, the frequency search gave %0d", final_f, searched_f));
+      if (!clipped_case && final_q > 0 && final_q < 63 && frequency_count > 0
+          && probes[first_count].qtrim_code > 0 && probes[first_count].qtrim_code < 63)
+        check(THRESHOLD, t2_read == t1_read,
+              $sformatf("no refinement, but the thresholds read %0d and %0d", t1_read, t2_read));
+    end else begin
+      check(FREQUENCY, refine_count <= 3, $sformatf("%0d probes in the refinement", refine_count));
+      for (int k = 0; k < refine_count; k++) begin
+        int i;
+        i = first_count + frequency_count + second_count + k;
+        check(FREQUENCY, probes[i].ftrim_code == clip_code(((searched_f > 0) ? searched_f - 1 : 0) + k)
+                         && probes[i].qtrim_code == clip_code(probes[i].ftrim_code + t2_read - OFFSET_BELOW)
+                         || clipped_case,
+              $sformatf("refinement probe %0d at %0d/%0d after the search's %0d, second threshold %0d",
+                        k, probes[i].ftrim_code, probes[i].qtrim_code, searched_f, t2_read));
+      end
+      check(FREQUENCY, final_f >= searched_f - 1 && final_f <= searched_f + 1,
+            $sformatf("ftrim %0d after a refinement around %0d", final_f, searched_f));
+      if (!clipped_case && final_q > 0 && final_q < 63)
+        check(THRESHOLD, t2_read != t1_read,
+              $sformatf("a refinement, but both thresholds read %0d", t1_read));
     end
 
     // result codes
@@ -408,9 +445,9 @@ module gmc_tuner_tb;
     check(result_kind, q_matches,
           $sformatf("qtrim %0d at ftrim %0d, threshold expected %0d to %0d, qadj %0d",
                     final_q, final_f, t2_first, t2_last, int'(signed'(qadj))));
-    $display("%s: %s: start %0d, threshold %0d..%0d, ftrim %0d (expected %0d), qtrim %0d, %0d+%0d+%0d probes",
+    $display("%s: %s: start %0d, threshold %0d..%0d, ftrim %0d (expected %0d), qtrim %0d, %0d+%0d+%0d+%0d probes",
              CORNER, context_name, start_f, t1_first, t1_last, final_f, expected_f, final_q,
-             first_count, frequency_count, second_count);
+             first_count, frequency_count, second_count, refine_count);
   endtask
 
   // Calibrates from the pins and checks the result
@@ -621,8 +658,8 @@ module gmc_tuner_tb;
       run_calibration(started, cal_us);
       check(COUNT_20MHZ, started, "no calibration");
       if (started) begin
-        int first_count, frequency_count, second_count;
-        split_probes(first_count, frequency_count, second_count);
+        int first_count, frequency_count, second_count, refine_count;
+        split_probes(first_count, frequency_count, second_count, refine_count);
         check(COUNT_20MHZ, frequency_count > 0 && probes[first_count].ftrim_code == 32,
               "the first frequency probe is not at code 32");
         if (frequency_count > 0) begin
@@ -680,7 +717,7 @@ module gmc_tuner_tb;
     cal = 1'b0;
     while (cal_busy === 1'b1) @(posedge clk);
     recording = 1'b0;
-    check(CAL_IGNORED, probes.size() <= 14, $sformatf("%0d probes, a second cal restarted the search", probes.size()));
+    check(CAL_IGNORED, probes.size() <= 17, $sformatf("%0d probes, a second cal restarted the search", probes.size()));
     check_calibration(39);
     cycles(3);
 

@@ -86,17 +86,17 @@ The tuner (`rtl/gmc_tuner.sv`) sits beside the sequencer in the digital top `gmc
 | read | 3 | off | off |
 | release at the new codes | 25 | off | off |
 
-The frequency search is a successive approximation from code 32 that keeps the code whose count lies nearest the target on the way, with a seventh probe at code 0 when every bit was dropped. The longest calibration is 5 threshold probes, 7 frequency probes, 2 threshold probes and the release, 1834 cycles or 36.7 us. The result is stored as the release starts, so `pd` during the release keeps it. The codes on the pins reach the outputs while the calibrated flag is clear, and `loop_on` low clears that flag at once.
+The frequency search is a successive approximation from code 32 that keeps the code whose count lies nearest the target on the way, with a seventh probe at code 0 when every bit was dropped. Where the second threshold differs from the first, three more counts refine the result (below). The longest calibration is 5 threshold probes, 7 frequency probes, 2 threshold probes, 3 refining counts and the release, 2233 cycles or 44.7 us; the laws of the three corners need 32 to 33 us. The result is stored as the release starts, so `pd` during the release keeps it. The codes on the pins reach the outputs while the calibrated flag is clear, and `loop_on` low clears that flag at once.
 
 | Figure | Value | Run |
 |---|---|---|
-| Longest calibration in the tuner's testbench | 29.94 us | `sh bench/logic/logic.sh` |
+| Longest calibration in the tuner's testbench | 35.12 us | `sh bench/logic/logic.sh` |
 | Counts of a 20 MHz master at six start delays | 102, 102, 103, 102, 102, 103 | same |
-| Cells of the digital top, sky130_fd_sc_hd (sequencer alone) | 659 (58) | `make logic` |
-| MOSFETs of the gate netlist (sequencer alone) | 7216 (631) | same, counted from the cell subcircuits |
-| Flops, of which in the master's clock domains | 108, 29 | same |
-| Worst slack, slow and fast Liberty, 5% derate | 0.569 ns, 0.095 ns (both hold) | `sh flow/run.sh` |
-| Worst setup slack, slow and fast | 2.900 ns, 4.019 ns | same |
+| Cells of the digital top, sky130_fd_sc_hd (sequencer alone) | 740 (58) | `make logic` |
+| MOSFETs of the gate netlist (sequencer alone) | 7920 (631) | same, counted from the cell subcircuits |
+| Flops, of which in the master's clock domains | 116, 29 | same |
+| Worst slack, slow and fast Liberty, 5% derate | 0.548 ns, 0.092 ns (both hold) | `sh flow/run.sh` |
+| Worst setup slack, slow and fast | 2.621 ns, 3.912 ns | same |
 | Routing, DRC, antenna and electrical violations | 0 | same |
 
 - **Counts lost from a slow master.** With a drain of 8 cycles between the window's end and the master's stop, a master at 9.4 MHz read 48 where its streams gave 49 edges in the window. Cause: the end of the window reaches a counter only after two edges of its own stream, 212 ns at that frequency, and the master had stopped before then. Fix: a drain of 16 cycles, so every count is exact above 6.25 MHz. Below that a count can only fall short, and it lies far under the lowest target of 86.
@@ -106,8 +106,9 @@ The frequency search is a successive approximation from code 32 that keeps the c
 - **Search bounds outside the offset window.** Random bounds past +6 would keep a threshold probe, and the filter that shares its codes, beyond the stable edge. Fix: bounds outside -12 to +6, or a lower bound above the upper one, send every state to IDLE at the next edge. On a copy of the project without that rule, 10 of the 64 random tuner states of the testbench failed.
 - **Clock root fanout.** The first routed digital top had one max fanout violation, the root buffer of `clk` driving all 16 leaf buffers against the limit of 10. Fix: `CTS_BUF_DISTANCE = 20`, which puts buffers on the branches of the tree.
 - **Start code where the master cannot oscillate.** From an `ftrim` pin of 0 with the nominal laws, no threshold probe fires, the first threshold stays at +6, and the second search can only reach +5, so the result is ftrim 39 with an offset of +5 where the laws give -3. On silicon the frequency probes at +4 would also count a master at full swing. Not mended. The pins must therefore hold the part's static codes from the bench search before the first calibration, and the tuner's testbench keeps this case as a run whose expected codes follow from the same laws.
+- **Count above the threshold near the answer.** At ss_cold the master's threshold falls from offset 0 at `ftrim` 40 to about -2 at 55, so the counts, which sat at the first threshold less 2 at every code of the frequency search, lay above the threshold near the answer. There the swing grows with the leg off as well. At 55/53 it passed 0.5 V within the window, and the frequency rose with it from 19.59 MHz at 0.3 us to 20.46 MHz at 1.4 us, so the transistors counted 103 where the behavioural master, held near the level, counted 100 (`tune` bench at ss_cold, a run before this fix). Cause: one count offset for the whole search, taken at the start code. Fix: when the second threshold search ends on another offset than the first, the tuner counts its result and the codes either side again, OFFSET_BELOW under the second threshold, and keeps the nearest, a tie to the later. That costs three probes, 8 us, and only where the threshold moved. The tuner's testbench checks the refinement's probes and that it runs exactly when the two thresholds differ, and its longest calibration is now 35.12 us.
 - **Run time of the flow.** The flow of the digital top took 316 s on one thread, against about 20 s for the sequencer alone. The router's pin access took 78 s in global routing and 79 s again inside the 164 s of detailed routing, and nearly all the rest of detailed routing went to its passes from 309 first violations down to none.
-- **Size of the gate netlist.** The digital top has 659 cells and 7216 MOSFETs against 58 cells and 631 MOSFETs for the sequencer alone, and 45% of them are in the 108 flops. The whole macro's power and power-down benches simulate this netlist in transistors, and ngspice loads it far more slowly than its size suggests. Scratch decks with the kit's tt models, one thread, gave 7.9 s to read the sequencer's netlist, 16.3, 32.8 and 178 s to read the first 100, 200 and 400 cells of the digital top's, and no end within 900 s for the whole netlist. A run of the whole netlist to its operating point, reading included, had not ended after 1200 s. The reading time grows faster than the cell count, roughly as its square between 200 and 400 cells, so any bench that includes this netlist needs a measured budget before it lands. Not mended.
+- **Size of the gate netlist.** The first digital top, before the refinement, had 659 cells and 7216 MOSFETs against 58 cells and 631 MOSFETs for the sequencer alone, and 45% of them are in the 108 flops. The whole macro's power and power-down benches simulate this netlist in transistors, and ngspice loads it far more slowly than its size suggests. Scratch decks with the kit's tt models, one thread, gave 7.9 s to read the sequencer's netlist, 16.3, 32.8 and 178 s to read the first 100, 200 and 400 cells of the digital top's, and no end within 900 s for the whole netlist. A run of the whole netlist to its operating point, reading included, had not ended after 1200 s. The reading time grows faster than the cell count, roughly as its square between 200 and 400 cells, so any bench that includes this netlist needs a measured budget before it lands. Not mended.
 
 ## Bias and control buffers
 
@@ -142,7 +143,7 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 
 - **Run time of the long transients.** With the extracted core the sign-off took 24 min of the 30 on 8 cores, and the `wakeup` and `function` transients, which start last, ran 336 to 554 s each. Cause: their 0.1 ns print step also caps the time step, about 2000 points a period of 5 MHz. Fix: 0.2 ns. At tt `function` gave 19.215 dB of selectivity against 19.210, and at ss_cold `wakeup` gave 0.00911 mV and 0.00143 dB against 0.00912 mV and 0.00143 dB, in 212 s and 225 s against 400 s and 470 s in the CI run (`signoff sim` of each bench with the deck's step changed, one run alone).
 - **Regulator sweep.** The supply sweep of `ldo` took half of that bench's time. Fix: 10 mV steps, since the dropout point is interpolated between steps. At tt the dropout moved from 34.763 to 34.778 mV and the bench from 342 s to 191 s for both of its runs.
-- **Kit cells in transistors.** The digital top's gate netlist (659 cells, 7216 MOSFETs) alone took 9.5 CPU minutes for 0.6 us with the clock running, and 6.3 min for 3 us in power-down at a 2 ns step (scratch decks with the kit's tt models, one thread). Each transistor of the kit's cells expands the whole set of binned model cards of its device, so a run that holds the netlist takes about 45 s to read it and 4.5 to 5 GB of memory. With the search's AC probes on the same netlist the `power` bench had not finished after 21 minutes and held 9.1 GB. Fix: `power` became a command bench with two decks, the analog top woken up to its ready step with the digital top in d_cosim, and the digital top's kit cells alone in transistors over ten clock periods while the sequencer counts its first steps, which switches more flops than the ready step. The sum is the row's figure: 1.41 mW at tt, 1.34 mW analog and 0.071 mW digital, in 5 min 22 s and 4.5 GB (`signoff sim signoff/alk_gmc_baseband.toml power --corner tt`).
+- **Kit cells in transistors.** The digital top's gate netlist of that time (659 cells, 7216 MOSFETs) alone took 9.5 CPU minutes for 0.6 us with the clock running, and 6.3 min for 3 us in power-down at a 2 ns step (scratch decks with the kit's tt models, one thread). Each transistor of the kit's cells expands the whole set of binned model cards of its device, so a run that holds the netlist takes about 45 s to read it and 4.5 to 5 GB of memory. With the search's AC probes on the same netlist the `power` bench had not finished after 21 minutes and held 9.1 GB. Fix: `power` became a command bench with two decks, the analog top woken up to its ready step with the digital top in d_cosim, and the digital top's kit cells alone in transistors over ten clock periods while the sequencer counts its first steps, which switches more flops than the ready step. The sum is the row's figure: 1.41 mW at tt, 1.34 mW analog and 0.071 mW digital, in 5 min 22 s and 4.5 GB (`signoff sim signoff/alk_gmc_baseband.toml power --corner tt`).
 - **Power-down transient.** The 2 ns step of `pdcurrent` gave 5000 points of a circuit that is static once the supply is up. Fix: 20 ns. On the sequencer's netlist it gave 0.22172 uA at ff_hot in both runs and 0.0015494 against 0.0015507 uA at ss_cold (`signoff sim signoff/alk_gmc_baseband.toml pdcurrent --corner ff_hot,ss_cold`, step changed on a copy). With the digital top's netlist the bench takes 3 min 54 s at ff_hot and gives 0.308 uA.
 
 
