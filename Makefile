@@ -128,8 +128,10 @@ $(DIGITAL_GATES): $(DIGITAL_JSON) scripts/gates_to_spice.py
 # TUNING LOOP RECORDS
 # One calibration on transistors with the digital top in d_cosim at tt, at the
 # other corners too when tt takes under 40 CPU minutes, and beside them the
-# per-part trims over TUNE_SAMPLES mismatch samples, outside CI.
+# per-part trims over TUNE_SAMPLES mismatch samples, TUNE_JOBS at a time,
+# outside CI.
 TUNE_SAMPLES ?= 10
+TUNE_JOBS ?= 4
 .PHONY: tune
 tune: logic layout
-	TUNE_SAMPLES=$(TUNE_SAMPLES) bash scripts/tune.sh
+	TUNE_SAMPLES=$(TUNE_SAMPLES) TUNE_JOBS=$(TUNE_JOBS) bash scripts/tune.sh

@@ -462,6 +462,14 @@ def model_range(binary, folder):
 
 # BENCH
 
+def write_figures(figures):
+    """Prints a command bench's figures as "name = value" and keeps them in figures.txt."""
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "figures.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
 def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -833,11 +841,7 @@ def main(arguments):
         return
     if arguments:
         raise MeasureError("usage: model.py, model.py record ..., or model.py fault-record ...")
-    figures = bench()
-    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
-    with open(os.path.join(os.environ["SIGNOFF_DIR"], "figures.txt"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    write_figures(bench())
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 from measure import MeasureError, crossing, crossings, count_edges, half_cycle_peaks, oscillation_frequency, read_table
-from model import environment, prepare, record, solve
+from model import environment, prepare, record, solve, write_figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TUNER = os.path.join(ROOT, "rtl", "gmc_tuner.sv")
@@ -990,10 +990,7 @@ def main(arguments):
         raise MeasureError("usage: tune.py, tune.py part or tune.py cosim DATA SUPPLY")
     else:
         figures = bench()
-    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
-    with open(os.path.join(os.environ["SIGNOFF_DIR"], "figures.txt"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    write_figures(figures)
 
 
 if __name__ == "__main__":

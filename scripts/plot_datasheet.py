@@ -95,7 +95,7 @@ for index, name in enumerate(logic):
     level = len(logic) - 1 - index
     top.plot(time_us, [1.5 * level + v / supply for v in table[name]], linewidth=1)
 top.set_yticks([1.5 * (len(logic) - 1 - index) + 0.5 for index in range(len(logic))], logic)
-top.set_title("Wake-up from pd at tt, extracted core, sequencer in d_cosim")
+top.set_title("Wake-up from pd at tt, extracted core, digital top in d_cosim")
 middle.plot(time_us, table["vdd_f"], label="vdd_f")
 middle.plot(time_us, table["vdd_q"], label="vdd_q")
 middle.set_ylabel("rail (V)")

@@ -42,11 +42,13 @@ def trim_points(ftrim, offset, edges):
     """Pairs (ftrim, offset) of both trim curves.
 
     The ftrim curve holds the chosen offset and steps through the codes that keep the
-    chosen ftrim on the grid. The offset curve holds the chosen ftrim and steps through
+    chosen ftrim on the grid and qtrim inside the code range. The offset curve holds the chosen ftrim and steps through
     the offsets of the chosen one's parity, with both window edges added.
     """
     low, high = CODE_RANGE
-    along_ftrim = [(code, offset) for code in range(low + (ftrim - low) % FTRIM_STEP, high + 1, FTRIM_STEP)]
+    # a pair whose qtrim falls off the code range cannot be forced on the pins
+    along_ftrim = [(code, offset) for code in range(low + (ftrim - low) % FTRIM_STEP, high + 1, FTRIM_STEP)
+                   if low <= code + offset <= high]
     lower, upper = edges
     offsets = {lower, upper}
     offsets.update(code for code in range(lower, upper + 1) if (code - offset) % OFFSET_STEP == 0)

@@ -26,8 +26,8 @@ printed() {
   cat "$1"/run.log "$1"/post.log 2>/dev/null | sed -n "s/^$2 = \([-0-9.e+]*\)$/\1/p" | tail -n 1
 }
 
-# THE MISMATCH SAMPLES, BESIDE EVERYTHING ELSE
-run part_tt tune_part --corner tt --samples "$samples" -j 1 &
+# THE MISMATCH SAMPLES, TUNE_JOBS AT A TIME, BESIDE EVERYTHING ELSE
+run part_tt tune_part --corner tt --samples "$samples" -j "${TUNE_JOBS:-4}" &
 part=$!
 
 # THE BENCH AT TT AND THE FIRST MICROSECONDS ON TRANSISTORS

@@ -57,6 +57,13 @@ class Plan(unittest.TestCase):
         self.assertIn((39, -3), along_ftrim)
         self.assertIn((39, -3), along_offset)
 
+    def test_ftrim_curve_keeps_qtrim_on_the_codes(self):
+        # offset -1 from ftrim 40 puts code 0 at qtrim -1, and +6 from 59 code 63 at 69
+        along_ftrim, _ = sweep_records.trim_points(40, -1, EDGES)
+        self.assertEqual([code for code, _ in along_ftrim], list(range(4, 64, 4)))
+        along_ftrim, _ = sweep_records.trim_points(59, 6, EDGES)
+        self.assertEqual([code for code, _ in along_ftrim], list(range(3, 58, 4)))
+
     def test_levels_as_tone_parameter(self):
         self.assertAlmostEqual(sweep_records.tone_parameter(200), 0.05)
         self.assertAlmostEqual(sweep_records.tone_parameter(800), 0.2)
