@@ -7,10 +7,13 @@ reported faults with a failing case each. R1 to R9 come from the first round.
 R10 and R11 come from a second reading of the plan, taken in with the first
 transistor-level macro. R12 to R17 come from a review of that macro, made by
 reading its netlists, benches and records and running a few benches at points
-that CI does not reach, and from a further reading of the revised plan. Every
-fix below is in the design. The runs named in the last column are either rows
-of ``signoff run`` or records in ``doc/records/``, made by ``make review-runs``
-and ``make corners``.
+that CI does not reach, and from a further reading of the revised plan. R18 to
+R20 and R26 come from a review of the signed-off macro, and R21 to R25 from a
+reading of the plan of the tuning loop, worked by hand. Every fix of R1 to R17
+and R19 to R25 is in the design. R18 and R26 are left to a later piece of work,
+and their rows say so. The runs named in the last column are either rows of
+``signoff run`` or records in ``doc/records/``, made by ``make review-runs``,
+``make corners``, ``make tune`` and ``scripts/master_ratio.sh``.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +195,98 @@ and ``make corners``.
        in a source and each dummy has gate, drain and source on its rail.
      - LVS of ``signoff/gmc_core.toml``, and its planted layout fault
        mim_half_not_crossed.
+   * - R18
+     - The model's only nonlinearity is the cubic term of each cell's input,
+       fitted on an unloaded cell, so its IM3 at 200 mVpp a tone lies 4.5 to
+       22 dB below the transistors' and its dynamic range is an upper bound.
+     - high
+     - Not built here. A fit of each cell's current to its input and output
+       voltage from a two-dimensional sweep of the loaded cell is left to a
+       later piece of work.
+     - Not covered. The miss stands in ``signoff/pending`` (model_im3) with
+       the figures of ``doc/records/model.txt``.
+   * - R19
+     - A static code holds the cutoff only within a few kelvin of the
+       temperature at which it was found: 0.45 %/K at tt.
+     - high
+     - The tuning loop: a master of the filter's own cells on its rails,
+       counted against the 50 MHz clock by the tuner, which sets both codes.
+       The static pins stay as a second mode.
+     - Rows tune_cutoff, tune_gain and tune_cal_time of the ``tune`` bench at
+       tt, ss_cold and ff_hot, each at its own temperature from the pins
+       40/39. The record ``doc/records/tune.txt`` of ``make tune``: whole
+       calibrations on transistors with the digital top in d_cosim, and the
+       loop at 0 and 85 C on mismatch samples trimmed at 27 C.
+   * - R20
+     - No loop sees the mismatch between master and filter, and 14 samples at
+       fixed codes spread the cutoff with a sigma of 3.1 %.
+     - high
+     - Per-part trims ``fadj`` and ``qadj``, set once at 27 C from the trim
+       search on the part.
+     - The record ``doc/records/tune.txt``: 10 fixed-seed samples at tt, not
+       the 30 that the review asked for, each with its trims from the search
+       at 27 C and the loop's cutoff and gain at 0 and 85 C.
+   * - R21
+     - Without a power-on reset the tuner can power up calibrated with any
+       codes, for example an offset of +35, with ``ready`` high.
+     - high
+     - ``loop_on`` low clears the calibrated flag and loads the results from
+       the pins, the supply comes up with ``pd`` high and ``loop_on`` low, and
+       the searches have registers of their own that reach the ladders only
+       while ``cal_busy`` is high.
+     - Rows logic_reset (reset test from unknown flops with ``pd`` high and
+       ``loop_on`` low) and logic_bench (the tuner's bench holds the codes
+       across a ``pd`` pulse and drops ``pd`` and ``loop_on`` during a
+       calibration).
+   * - R22
+     - One window synchroniser for all four edge streams opens and closes the
+       window on one master edge, so a 20 MHz master reads 100 or 104, never
+       102.
+     - high
+     - One counter and one two-flop window synchroniser for each edge stream,
+       summed in the clock domain after the master has stopped.
+     - Row logic_bench: a behavioural master at 25.6 periods a window reads
+       102 or 103 at six start delays. The planted fault
+       tuner_shared_window_sync, one synchroniser shared by all four counters,
+       fails it.
+   * - R23
+     - A free master is counted at full swing, where its Gm is 1.07 to 1.32
+       times the small-signal value.
+     - high
+     - The master is counted with its swing held near 40 mV by a switched leg
+       of its own and a level comparator, at the threshold less 2. Where the
+       threshold moves with ftrim, the tuner counts again under the second
+       threshold (design notes, Tuner).
+     - Record ``doc/records/master_ratio.txt``: the counted frequency against
+       the filter's w0 at the same codes, 1.0013, 0.9998 and 1.0020 at tt,
+       ss_cold and ff_hot, with the held swing. Row tune_count of the ``tune``
+       bench at each corner.
+   * - R24
+     - The threshold code leaves g_r at -0.0025 to -0.0225 Gm, which raises Q
+       and the cutoff by 0.7 to 4.3 %.
+     - medium
+     - ``gm_q`` at 1.475 times the unit, which gives Q 0.707 at the mean
+       residual of the threshold code, and ``gm_in`` at the unit width.
+     - Rows tune_cutoff and tune_gain at each corner, and the rows of the
+       static search (cutoff, passband_gain and their mismatch rows) with the
+       resized cells.
+   * - R25
+     - A calibration on transistors costs 50 to 140 CPU minutes a corner,
+       against 30 minutes for the whole of CI.
+     - high
+     - The ``tune`` bench calibrates the tuner's RTL against a behavioural
+       master whose laws come from short releases of the master on the
+       macro's rails at the corner, and checks on transistors what the laws
+       stand for: the level at the loop's threshold and not one code below,
+       and one count. The whole calibration on transistors is ``make tune``.
+     - The ``tune`` bench's own CPU count at each corner (design notes,
+       Tuning loop), and ``doc/records/tune.txt``.
+   * - R26
+     - Over 10 samples at tt and 1.71 V the regulators' top setpoint spreads
+       from 1.4605 to 1.5421 V, so about a third of parts cannot reach 1.5 V.
+     - high
+     - Not built here. A ladder whose top code reaches higher, a regulator
+       amplifier with a larger input pair, or both, are left to a later piece
+       of work.
+     - Not covered. The rows at code 63 are met at every corner without
+       mismatch, and no mismatch run of the ``ldo`` bench is made.

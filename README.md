@@ -1,6 +1,6 @@
 # alk_gmc_baseband
 
-alk_gmc_baseband is the channel filter of a SKY130 direct-conversion receiver: a fully differential second-order Gm-C low-pass filter with a 20 MHz cutoff, drawn as a hard macro. Every transconductor is a Nauta six-inverter cell, so the signal path has no internal nodes and its transconductance is set by its supply. Two Miller regulators with 6-bit res_high_po trim ladders make those supplies, vdd_f for the cutoff and vdd_q for the Q. A SystemVerilog sequencer at 50 MHz brings the macro out of power-down, so the receiver can duty-cycle between bursts.
+alk_gmc_baseband is the channel filter of a SKY130 direct-conversion receiver: a fully differential second-order Gm-C low-pass filter with a 20 MHz cutoff, drawn as a hard macro. Every transconductor is a Nauta six-inverter cell, so the signal path has no internal nodes and its transconductance is set by its supply. Two Miller regulators with 6-bit res_high_po trim ladders make those supplies, vdd_f for the cutoff and vdd_q for the Q. The digital top `gmc_digital`, clocked at 50 MHz, holds a sequencer that brings the macro out of power-down, so the receiver can duty-cycle between bursts, and a tuner that sets both codes from a master oscillator built of the filter's own cells on the filter's own rails. The codes come either from the tuner (loop mode) or from the trim pins (static mode).
 
 ```
                 vdd 1.71..1.89 V
@@ -9,64 +9,99 @@ alk_gmc_baseband is the channel filter of a SKY130 direct-conversion receiver: a
             \-> gmc_ldo q <-- gmc_trim (qtrim5..0) --> vdd_q --+ |
                   ^ ib_f, ib_q                                 | |
                 gmc_bias                                       v v
-                                   +--------- gm_q (1.33) --+
+                                   +-------- gm_q (1.475) --+
  inp, inn --> gm_in --> A (a_p, a_n) --> gm_ab --> B (outp, outn) --> next stage
                         ^                           |
                         +---------- gm_ba <---------+
- clk, pd --> gmc_sequencer --> gmc_ctrl --> bias_en, ldo_en, clamp (A and B held at vcm)
+
+                        vdd_f, vdd_q --> gmc_master --> mclk_a, mclk_b, mlevel
+                                           ^ master_en, master_leg      |
+ clk, pd, cal, loop_on,                    |                            v
+ ftrim_pin, qtrim_pin, fadj, qadj --> gmc_digital (sequencer, tuner) --> ftrim, qtrim,
+                                           bias_en, ldo_en, clamp --> gmc_ctrl   ready, cal_busy
 ```
 
-The filter is a two-integrator loop. Node A is damped by gm_q, a cell wired as a resistor at 1.33 times the unit, which gives a Q of 0.75 where the cells' residual conductance is zero, and the search reaches 0.707 from the lossy side. The balanced and common-mode inverters of every cell run from vdd_f and the cross-coupled inverters from vdd_q, so the residual conductance of a cell follows vdd_q - vdd_f. The trim search works in ftrim and offset = qtrim - ftrim, with the offset held between -12 and +6 codes. Every inverter is one nfet_01v8_lvt and one pfet_01v8_lvt at L = 0.7 um with Wp/Wn = 5, so a cell has no internal node.
+The filter is a two-integrator loop. Node A is damped by gm_q, a cell wired as a resistor at 1.475 times the unit. The balanced and common-mode inverters of every cell run from vdd_f and the cross-coupled inverters from vdd_q, so the residual conductance g_r of a cell follows vdd_q - vdd_f. Both the trim search and the tuner work in ftrim and offset = qtrim - ftrim, with the offset held between -12 and +6 codes. The tuner sets the offset at the threshold where the master starts to oscillate, which leaves g_r slightly negative, about -0.02 Gm, and gm_q is sized so that Q is 0.707 there (Q is 0.68 at g_r = 0). Every inverter is one nfet_01v8_lvt and one pfet_01v8_lvt at L = 0.7 um with Wp/Wn = 5, drawn and simulated as four fingers, so a cell has no internal node.
 
-The core (`gmc_core`: the four cells, both integrating capacitors and the clamps) is drawn in Magic by `layout/gmc_core.tcl` from the kit's device generators. The cells stand in one row in signal order with mirrored p and n halves, each pair of inverters interdigitated ABBA with shorted end dummies, the pfets on vdd_f and on vdd_q in separate n-wells, and each cell in its own guard ring. The four capacitor halves form a 2 x 2 common-centroid block with crossed plates.
+The core (`gmc_core`: the four cells, both integrating capacitors and the clamps) is drawn in Magic by `layout/gmc_core.tcl` from the kit's device generators. The cells stand in one row in signal order with mirrored p and n halves, each pair of inverters interdigitated ABBA with shorted end dummies, the pfets on vdd_f and on vdd_q in separate n-wells, and each cell in its own guard ring. The four capacitor halves form a 2 x 2 common-centroid block with crossed plates. The regulators, ladders, bias, vcm replica, control buffers and the master are schematics.
 
 ![Drawn core](doc/img/gmc_core.png)
 
 ## Results
 
-Every figure below comes from `signoff run signoff/alk_gmc_baseband.toml` of this revision, made by `.ci/run` on a clean clone, which leaves its table in `build/signoff/alk_gmc_baseband/spec/table.md`. The whole of `.ci/run` took 21 min 26 s on 8 cores. In every run the filter core (`gmc_core`) is the netlist that Magic extracts from the drawn layout, with its wiring capacitance, and the regulators, ladders, bias, vcm replica and control are on the schematic with junction areas and 50 fF on each rail. signoff labels a row "met on the schematic" whenever any block of the run is a schematic, so its table says schematic for rows that ran with the extracted core. The source column below says which. The sequencer is cosimulated in d_cosim where the row says so, and is a netlist of the kit's cells in the power rows. Mismatch rows are the mean and 3 sigma of 10 fixed-seed samples at tt, each with its own search.
+Every figure below comes from `signoff run signoff/alk_gmc_baseband.toml` of this revision, made by `.ci/run` on a clean clone, which leaves its table in `build/signoff/alk_gmc_baseband/spec/table.md`, unless its row names a record. That run took 72 min 31 s on 8 cores and 311.6 CPU minutes (`/usr/bin/time -v`); for its last 40 minutes up to six simulations of `make tune` ran beside it, so its wall time is long. At least 39 minutes of it are its own CPU time over 8 cores, above the 30 minutes aimed at. In every run the filter core (`gmc_core`) is the netlist that Magic extracts from the drawn layout, with its wiring capacitance, and the regulators, ladders, bias, vcm replica, control and master are on the schematic with junction areas and 50 fF on each rail. signoff labels a row "met on the schematic" whenever any block of the run is a schematic, so its table says schematic for rows that ran with the extracted core. The digital top is cosimulated in d_cosim where the row says so, and is a netlist of the kit's cells in the power rows. Mismatch rows are the mean and 3 sigma of 10 fixed-seed samples at tt, each with its own search.
+
+Static mode, codes from the trim search at each corner:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Chosen codes ftrim / qtrim (offset) | | 39 / 36 (-3) | 55 / 52 (-3) | 20 / 16 (-4) | extracted core |
-| Cutoff at the trimmed codes (MHz) | 19 to 21 | 20.06 | 20.22 | 20.16 | extracted core |
-| Cutoff over mismatch, mean +- 3 sigma (MHz) | 19 to 21 | 19.57 to 20.47 | | | extracted core |
-| Gain at 1 MHz (dB) | -1 to 1 | 0.18 | 0.26 | -0.10 | extracted core |
-| Gain at 1 MHz over mismatch (dB) | -1 to 1 | -0.82 to 0.71 | | | extracted core |
-| IM3, 4 and 5 MHz, 200 mVpp differential each (dBc) | -32 or less, -37 stretch | -54.7 | -52.2 | -49.1 | extracted core |
-| IM3 over mismatch (dBc) | -32 or less | -56.5 to -53.4 | | | extracted core |
-| IM3 at ff, 0 C, 1.89 V, res and cap low, codes 30 / 28 (dBc) | -32 or less | | | -50.0 | extracted core |
-| Output noise, 100 kHz to 40 MHz, from .noise (uV rms) | 300 or less | 137 | 121 | 158 | extracted core |
-| Power-down pin to ready (us) | 2 or less | 1.57 | 1.57 | 1.57 | extracted core, sequencer in d_cosim |
-| Output common mode at ready against settled (mV) | 10 or less | 0.0014 | 0.0091 | 0.0001 | extracted core, sequencer in d_cosim |
-| 5 MHz gain at ready against settled (dB) | 0.5 or less | 0.0002 | 0.0014 | 0.00002 | extracted core, sequencer in d_cosim |
-| Supply current in power-down, clock held (uA) | 2 or less | 0.003 | 0.002 | 0.22 | extracted core, sequencer as kit cells |
-| Active power (mW) | 3.2 or less | 1.26 | | | extracted core, sequencer as kit cells |
-| Selectivity, 5 MHz over 60 MHz after wake-up (dB) | 18 or more | 19.2 | 18.9 | 18.8 | extracted core, sequencer in d_cosim |
-| Cutoff regulator at code 0 (V) | 1.0 or less | 0.801 | 0.800 | 0.805 | schematic, extracted core as load |
-| Cutoff regulator at code 63 from 1.71 V (V) | 1.5 or more | 1.509 | 1.510 | 1.508 | schematic, extracted core as load |
-| Q regulator at code 0 (V) | 1.0 or less | 0.801 | 0.800 | 0.807 | schematic, extracted core as load |
-| Q regulator at code 63 from 1.71 V (V) | 1.5 or more | 1.510 | 1.510 | 1.510 | schematic, extracted core as load |
-| Cutoff regulator dropout under the filter's load (mV) | 200 or less | 34.8 | 20.3 | 55.7 | schematic, extracted core as load |
-| Q regulator dropout under the filter's load (mV) | 200 or less | 14.2 | 8.5 | 23.0 | schematic, extracted core as load |
-| Cutoff regulator phase margin, worst of code 0 and 63 (deg) | 45 or more | 86.8 | 88.7 | 85.1 | schematic, extracted core as load |
-| Q regulator phase margin, worst of code 0 and 63 (deg) | 45 or more | 86.7 | 88.7 | 85.1 | schematic, extracted core as load |
+| Chosen codes ftrim / qtrim (offset) | | 40 / 39 (-1) | 55 / 54 (-1) | 20 / 19 (-1) | extracted core |
+| Cutoff at the trimmed codes (MHz) | 19 to 21 | 20.26 | 19.58 | 19.94 | extracted core |
+| Cutoff over mismatch, mean +- 3 sigma (MHz) | 19 to 21 | 19.34 to 20.84 | | | extracted core |
+| Gain at 1 MHz (dB) | -1 to 1 | 0.26 | 0.35 | 0.11 | extracted core |
+| Gain at 1 MHz over mismatch (dB) | -1 to 1 | -0.28 to 0.74 | | | extracted core |
+| IM3, 4 and 5 MHz, 200 mVpp differential each (dBc) | -32 or less, -37 stretch | -55.1 | -52.3 | -48.3 | extracted core |
+| IM3 over mismatch (dBc) | -32 or less | -56.8 to -53.0 | | | extracted core |
+| IM3 at ff, 0 C, 1.89 V, res and cap low (dBc) | -32 or less | | | -51.1 | extracted core |
+| Output noise, 100 kHz to 40 MHz, from .noise (uV rms) | 300 or less | 145 | 130 | 171 | extracted core |
+| Power-down pin to ready (us) | 2 or less | 1.57 | 1.57 | 1.57 | extracted core, digital top in d_cosim |
+| Output common mode at ready against settled (mV) | 10 or less | 0.0012 | 0.0083 | 0.0001 | extracted core, digital top in d_cosim |
+| 5 MHz gain at ready against settled (dB) | 0.5 or less | 0.0001 | 0.0009 | 0.00001 | extracted core, digital top in d_cosim |
+| Supply current in power-down, clock held (uA) | 2 or less | 0.011 | 0.009 | 0.31 | extracted core, digital top as kit cells |
+| Active power, analog + digital (mW) | 3.2 or less | 1.44 (1.36 + 0.078) | | | extracted core, digital top in d_cosim and as kit cells |
+| Selectivity, 5 MHz over 60 MHz after wake-up (dB) | 18 or more | 18.95 | 19.32 | 19.25 | extracted core, digital top in d_cosim |
+| Cutoff regulator at code 0 / code 63 from 1.71 V (V) | 1.0 or less / 1.5 or more | 0.801 / 1.509 | 0.800 / 1.510 | 0.804 / 1.508 | schematic, extracted core and running master as load |
+| Q regulator at code 0 / code 63 from 1.71 V (V) | 1.0 or less / 1.5 or more | 0.801 / 1.510 | 0.800 / 1.510 | 0.806 / 1.509 | same |
+| Cutoff and Q regulator dropout (mV) | 200 or less | 48.7, 21.6 | 28.3, 12.7 | 77.7, 34.4 | same |
+| Cutoff and Q regulator phase margin, worst load (deg) | 45 or more | 86.8, 86.9 | 84.4, 88.7 | 85.5, 85.3 | same |
 | Bias settled from all nodes at 0 V (ns) | 250 or less | 39.3 | 41.2 | 34.3 | schematic |
 | Drawn core area, bounding box (um2) | reported | 6204 | | | layout |
-| Model cutoff against transistors (%) | 2 or less | 0.07 | 0.51 | 0.16 | model against the extracted core |
-| Model cutoff, transistors and model (MHz) | | 20.06, 20.04 | 20.22, 20.32 | 20.16, 20.13 | model against the extracted core |
-| Dynamic range of the model (dB) | 50 or more, stretch | 73.2 | 75.3 | 71.8 | model, an upper bound (below) |
-| IM3 at 200 mVpp a tone, transistors and model (dBc) | check of the cubic term | -54.6, -59.1 | -52.1, -58.8 | -49.1, -70.9 | model bench, extracted core and model |
-| Failed checks of the sequencer bench, model at ss_cold and tt | 0 | 0 | | | RTL with the model |
+| Model cutoff against transistors (%) | 2 or less | 0.11 | 0.46 | 0.01 | model against the extracted core |
+| Dynamic range of the model (dB) | 50 or more, stretch | 72.8 | 74.0 | 71.0 | model, an upper bound (below) |
+| IM3 at 200 mVpp a tone, transistors and model (dBc) | check of the cubic term | -55.0, -60.7 | -52.1, -57.8 | -48.3, -72.3 | model bench |
+| Failed checks of the sequencer's and tuner's benches | 0 | 0 | | | RTL, model and behavioural master |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | RTL |
-| Worst slack, slow and fast Liberty, 5% derate (ns) | 0 or more | 0.83, 0.10 | | | routed sequencer, stock OpenROAD flow |
-| Routing, DRC and antenna violations | 0 | 0 | | | routed sequencer |
+| Worst slack, slow and fast Liberty, 5% derate (ns) | 0 or more | 0.548, 0.092 (hold) | | | routed digital top, stock OpenROAD flow |
+| Routing, DRC and antenna violations | 0 | 0 | | | routed digital top |
 
-`signoff run signoff/gmc_core.toml` ends in SIGNOFF PASS: zero DRC errors from Magic and the kit's KLayout deck, an LVS match, the capacitance extraction, the core's own row (its cutoff at fixed rails at tt, 20.01 MHz against 18 to 22) and the planted layout fault caught by LVS. Both configurations end in SIGNOFF PASS. The three planted faults of the macro are caught: the regulator's Miller capacitor at a tenth of its size fails the phase margin row (7.1 to 38.4 degrees over the corners), a trim ladder piece joined to the wrong node fails the regulator's code 63 row (1.32 V), and a sequencer that skips the regulator step fails the sequencer's bench (475 failed checks).
+Loop mode, the `tune` bench from the pins 40/39 with `fadj = qadj = 0` (rows of the project's own):
 
-The model's cutoff lies within 0.51% of the transistors', but its IM3 at 200 mVpp a tone lies 4.5 to 22 dB below theirs, because it carries only the input cubic term of each cell, so its dynamic range is an upper bound. That miss stands in `signoff/pending`, which CI prints. The flow's hold slack at the fast corner (0.10 ns) is thin, since the flow repairs hold only to a margin of 0.1 ns.
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Loop's codes ftrim / qtrim (threshold) | | 40 / 39 (-1) | 56 / 55 (-1) | 20 / 19 (-1) |
+| Cutoff at the loop's codes (MHz) | 19 to 21 | 20.26 | 20.43 | 19.94 |
+| Gain at 1 MHz at the loop's codes (dB) | -1 to 1 | 0.26 | 0.36 | 0.11 |
+| Calibration, `cal` to `ready`, RTL against the behavioural master (us) | 40 or less | 27.26 | 32.46 | 32.78 |
+| Master on transistors reaches the level at the threshold, and not one code below | yes, no | yes, no | yes, no | yes, no |
+| Count of one window, transistors and behavioural master | within 2 | 103, 103 | 105, 104 | 101, 101 |
+| CPU of the bench in this CI run (min) | 8 or less | 8.1 | 9.3 | 7.8 |
 
-The corners are tt at 1.8 V and 27 C, ss_cold at 1.71 V and 0 C with res and cap high, and ff_hot at 1.89 V and 85 C with res and cap low. Outside CI, `make corners` ran the filter benches at the six crossings and 30 mismatch samples at tt (`doc/records/corners.txt`, `doc/records/crossings.txt`). Every row was met there. The 30 samples chose offsets from -7 to +1 (mean -3.4, sigma 2.5 codes), at least 5 codes inside both edges of the window.
+The bench's CPU time grows with the load of the machine: the same bench with two or three other simulations beside it took 6.9, 6.2 and 6.6 CPU minutes (design notes, Tuning loop). That miss stands in `signoff/pending`. The master's counted frequency lies within 0.2 % of the filter's w0 at the same codes at every corner (`doc/records/master_ratio.txt`, `bash scripts/master_ratio.sh`). One whole calibration on transistors at tt, with the digital top in d_cosim, ended on 40/39 after 13 probes and 27.27 us, and the cutoff there is 20.26 MHz; it took 35.7 CPU minutes (`make tune`, `doc/records/tune.txt`).
+
+`signoff run signoff/gmc_core.toml` ends in SIGNOFF PASS: zero DRC errors from Magic and the kit's KLayout deck, an LVS match, the capacitance extraction, the core's own row and the planted layout fault caught by LVS. Both configurations end in SIGNOFF PASS. The four planted faults of the macro are caught: the regulator's Miller capacitor at a tenth of its size fails the phase margin row, a trim ladder piece joined to the wrong node fails the regulator's code 63 row, a sequencer that skips the regulator step and a tuner that shares one window synchroniser among its four counters both fail the logic bench.
+
+The model's cutoff lies within 0.46 % of the transistors', but its IM3 at 200 mVpp a tone lies 5.7 to 24 dB below theirs, because it carries only the input cubic term of each cell, so its dynamic range is an upper bound. That miss stands in `signoff/pending`, which CI prints, with the regulators' top setpoint over mismatch (design review, R26). The flow's hold slack at the fast corner (0.092 ns) is thin, since the flow repairs hold only to a margin of 0.1 ns.
+
+The corners are tt at 1.8 V and 27 C, ss_cold at 1.71 V and 0 C with res and cap high, and ff_hot at 1.89 V and 85 C with res and cap low. Outside CI, `make corners` ran the filter benches at the six crossings and 30 mismatch samples at tt (`doc/records/corners.txt`, `doc/records/crossings.txt`) on the revision that first drew the core, before the master, the digital top and the resized cells; every row was met there, and it has not been run again on this revision.
+
+## Modes
+
+The digital top `gmc_digital` (`rtl/gmc_digital.sv`) drives the codes to the ladders in one of two modes, chosen by `loop_on`.
+
+- **Static mode, `loop_on` low.** `ftrim` and `qtrim` follow the pins `ftrim_pin` and `qtrim_pin`, and the master stays off. The pins hold the part's codes from the trim search (Trim, below). The specification's rows are signed off in this mode, with each corner's own search at its own temperature. At fixed codes the cutoff moves by about 0.45 %/K at tt (design review, R19), so a static code holds the cutoff row only within a few kelvin of the temperature at which it was found.
+- **Loop mode, `loop_on` high.** Until the first calibration the codes still follow the pins. A rising edge of `cal` while the sequencer is in its ready step starts a calibration. `ready` falls at once and rises again 0.5 us after the new codes reach the ladders. The codes are held through power-down, so a wake-up keeps its 2 us and uses the last calibration. `pd` or `loop_on` falling during a calibration ends it and leaves the codes of the last completed one, or the pins. A `cal` edge outside the ready step is ignored.
+
+The supply must come up with `pd` high and `loop_on` low. There is no power-on reset: `pd` holds the sequencer in power-down, and `loop_on` low clears the tuner's calibrated flag and loads its result registers from the pins, so no unknown code reaches the ladders.
+
+A calibration, counted in cycles of the 50 MHz clock:
+
+1. Threshold. With `ftrim` at the start code (the pins before the first calibration, the last result after it) and the master's leg off, a binary search over the offset finds the lowest offset at which the released master reaches the level comparator within 2 us. There g_r crosses zero. Each probe is 0.5 us of settling and up to 2 us of wait.
+2. Frequency. A successive approximation of `ftrim` from code 32, at the threshold less 2, with the swing held near the level by the master's own leg. Each probe counts both edges of both master clocks, each stream with its own counter and window synchroniser, over 64 clock cycles (1.28 us), against 102 + `fadj`, which is 20 MHz. The code nearest the target is kept.
+3. Threshold again, over the first threshold and its neighbours, at that code.
+4. Where the second threshold differs from the first, the result and the codes either side are counted again at the second threshold less 2, and the nearest is kept. Near the answer the first count offset can lie above the threshold, where the swing grows past the leg's hold and the master runs fast.
+5. The filter gets `ftrim` and `qtrim = ftrim + threshold + qadj`, clipped to 0 and 63, and `ready` rises 0.5 us later.
+
+The three corners take 27 to 33 us (`tune` bench, below). The longest calibration that the cycle counts allow is 44.7 us: five full threshold waits, seven counts, two threshold probes and the three counts of step 4. The per-part trims `fadj` (5 bits, signed, 1 % of the count target a step) and `qadj` (4 bits, signed, offset codes) absorb the mismatch between master and filter, which no loop can see. They are zero on a nominal part and are set once at 27 C from the trim search on that part: `qadj` is the search's offset less the loop's threshold, and `fadj` the loop's count at the search's `ftrim` less 102.
 
 ## Ports
 
@@ -77,14 +112,31 @@ The corners are tt at 1.8 V and 27 C, ss_cold at 1.71 V and 0 C with res and cap
 | `inp`, `inn` | input | CM at `vcm` | 200 mVpp differential a tone at full swing |
 | `outp`, `outn` | output | CM near vcm | to the next stage, 0.2 pF a side |
 | `vcm` | output | near vdd_f / 2 | CM reference for the driving stage |
-| `ftrim0` to `ftrim5`, `qtrim0` to `qtrim5` | input | static 1.8 V logic | trim codes, bit 5 the MSB |
-| `bias_en`, `ldo_en`, `clamp` | input | 1.8 V logic | from the sequencer |
+| `ftrim0` to `ftrim5`, `qtrim0` to `qtrim5` | input | 1.8 V logic | codes to the ladders, bit 5 the MSB, from `gmc_digital` |
+| `bias_en`, `ldo_en`, `clamp` | input | 1.8 V logic | from `gmc_digital` |
+| `master_en`, `master_leg` | input | 1.8 V logic | master powered and released, and its own leg on, from `gmc_digital` |
+| `mclk_a`, `mclk_b`, `mlevel` | output | 1.8 V logic | master clocks in quadrature and swing above the level, to `gmc_digital` |
 
-The sequencer `gmc_sequencer` (`rtl/gmc_sequencer.sv`) has `clk` (50 MHz), `pd` (asynchronous, high in power-down, and high while the supply comes up), `bias_en`, `ldo_en`, `clamp` and `ready`. After `pd` falls it raises `bias_en` at 40 ns, `ldo_en` at 360 ns, drops `clamp` at 1320 ns and raises `ready` at 1560 ns, 20 ns later in the worst phase of `pd` against the clock.
+| Port of `gmc_digital` | Direction | Function |
+|---|---|---|
+| `clk` | input | 50 MHz |
+| `pd` | input | asynchronous, high in power-down and while the supply comes up |
+| `cal` | input | a rising edge in the ready step starts a calibration |
+| `loop_on` | input | codes from the loop when high, from the pins when low; low while the supply comes up |
+| `ftrim_pin[5:0]`, `qtrim_pin[5:0]` | input | static codes, the part's trim |
+| `fadj[4:0]`, `qadj[3:0]` | input | per-part trims, signed |
+| `mclk_a`, `mclk_b`, `mlevel` | input | from the macro |
+| `bias_en`, `ldo_en`, `clamp` | output | to the macro |
+| `ready` | output | high once the filter may be used, low during a calibration |
+| `master_en`, `master_leg` | output | to the macro |
+| `ftrim[5:0]`, `qtrim[5:0]` | output | codes to the macro |
+| `cal_busy` | output | high during a calibration |
+
+After `pd` falls the sequencer raises `bias_en` at 40 ns, `ldo_en` at 360 ns, drops `clamp` at 1320 ns and raises `ready` at 1560 ns, 20 ns later in the worst phase of `pd` against the clock.
 
 ## Trim
 
-Each ladder sets its rail from 0.80 V to 1.51 V in 64 equal steps of 11.27 mV. The search is `bench/trim_search.ngs`, which every bench that needs codes sources itself. It finds ftrim by the phase of -90 degrees at 20 MHz, then finds the first offset code where the 20 MHz ratio rises through -3.01 dB, bracketing it from the pair at which ftrim was found (the ratio rises monotonically with the offset inside the window), and repeats for at most three rounds. It ends with a descent over the pair and its eight neighbours on the cost ((fc - 20 MHz)/20 MHz)^2 + 0.25 ((w0 - 20 MHz)/20 MHz)^2, where w0 is taken where the phase crosses -90 degrees, so that every start ends on the same pair. A pair outside the code range or the offset window, or with a right-half-plane pole pair, stops the bench with a message and no code. The one exception is the first probe at the bottom of the range, where a right-half-plane pair only marks the low side of the bracket. The figures of every probed pair are kept, so no pair is simulated twice.
+Each ladder sets its rail from 0.80 V to 1.51 V in 64 equal steps of 11.27 mV. The trim search is `bench/trim_search.ngs`, which every bench that needs static codes sources itself. It finds ftrim by the phase of -90 degrees at 20 MHz, then finds the first offset code where the 20 MHz ratio rises through -3.01 dB, bracketing it from the pair at which ftrim was found (the ratio rises monotonically with the offset inside the window), and repeats for at most three rounds. It ends with a descent over the pair and its eight neighbours on the cost ((fc - 20 MHz)/20 MHz)^2 + 0.25 ((w0 - 20 MHz)/20 MHz)^2, where w0 is taken where the phase crosses -90 degrees, so that every start ends on the same pair. A pair outside the code range or the offset window, or with a right-half-plane pole pair, stops the bench with a message and no code. The one exception is the first probe at the bottom of the range, where a right-half-plane pair only marks the low side of the bracket. The figures of every probed pair are kept, so no pair is simulated twice. On a part, the search at 27 C gives the static codes for the pins and, with the loop's own threshold and count there, the per-part trims of loop mode.
 
 ## Using it
 
@@ -93,25 +145,30 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
 On a fresh machine these two commands do all the set-up:
 
 ```
-make typ     # builds the sequencer and draws the core, then ac, twotone, noise and wakeup at tt
-make test    # random-start test of the sequencer and the tests of the measurement code
+make typ     # builds the digital top and draws the core, then ac, twotone, noise and wakeup at tt
+make test    # random-start test of the sequencer, the reset test and the tests of the measurement code
 ```
 
-CI runs `bash .ci/run`, which builds everything from source, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs `make test`. `make layout` draws the core into `build/layout/gmc_core.gds`, and `make core` draws it, runs `signoff run signoff/gmc_core.toml` (Magic's DRC and the kit's KLayout deck, netgen's LVS against `ip/gmc_core.spice`, the capacitance extraction and the core's own row) and simulates the macro with the extracted core in `ac` and `twotone` at tt. `make corners` runs ac, twotone, noise and wakeup at the three corners and at six crossings, the regulator, bias and power-down benches at the crossings, and 30 mismatch samples of ac at tt, and writes `doc/records/corners.txt` and `doc/records/crossings.txt`. `make review-runs` writes the other design-review records in `doc/records/`, `make datasheet-plots` redraws the plots in `doc/img/` and `make layout-plot` the picture of the drawn core.
+CI runs `bash .ci/run`, which builds everything from source, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs `make test`. `make layout` draws the core into `build/layout/gmc_core.gds`, and `make core` draws it, runs `signoff run signoff/gmc_core.toml` (Magic's DRC and the kit's KLayout deck, netgen's LVS against `ip/gmc_core.spice`, the capacitance extraction and the core's own row) and simulates the macro with the extracted core in `ac` and `twotone` at tt.
 
-The real-number model `model/gmc_biquad.sv` runs in Verilator or Icarus. `make model` runs its bench at tt, ss_cold and ff_hot, which searches the codes on the whole macro, fits the model's parameters from block runs of the extracted core, the regulators and the bias at those codes, and compares the model's cutoff with the transistors'. It writes `doc/records/model.txt` and the parameter files `model/params/<corner>.svh` that the sequencer's bench reads. `make model-fault` records the planted trim ladder fault against those runs in `doc/records/model_fault.txt`. `make logic-bench` runs the sequencer's self-checking testbench (`bench/logic/`) with the model as its load at the ss_cold and tt parameters, `make test-logic` runs the random-start test and the reset test, and `make flow` takes the sequencer through the stock OpenROAD flow (`flow/`) and prints the worst slack at each Liberty corner and the count of violations. `make sweeps` (outside CI, about 7 min on 2 cores) records the cutoff and Q against ftrim and against the offset and IM3 at three levels on the transistors at tt, and IM3 from 50 to 800 mVpp a tone on the model at the three corners, in `doc/records/sweeps.txt` and `sweeps.csv`.
+- `make logic` builds the d_cosim library of the digital top and its gate netlist of sky130_fd_sc_hd cells. `make logic-bench` runs the sequencer's self-checking testbench with the model as its load at the ss_cold and tt parameters and the tuner's with a behavioural master (`bench/logic/`), `make test-logic` runs the random-start test and the reset test, and `make flow` takes the digital top through the stock OpenROAD flow (`flow/`) and prints the worst slack at each Liberty corner and the count of violations.
+- `make tune` (outside CI) runs one whole calibration on transistors with the digital top in d_cosim at tt, and at ss_cold and ff_hot when tt takes under 40 CPU minutes, each with the `tune` bench and an AC at the codes it left, and beside them the per-part trims over 10 fixed-seed mismatch samples at tt, trimmed at 27 C and calibrated at 0 and 85 C. It writes `doc/records/tune.txt`. `bash scripts/master_ratio.sh` records the master against the filter's w0 at the three corners in `doc/records/master_ratio.txt`.
+- `make model` runs the model bench at tt, ss_cold and ff_hot, which searches the codes on the whole macro, fits the model's parameters from block runs of the extracted core, the regulators and the bias at those codes, and compares the model's cutoff with the transistors'. It writes `doc/records/model.txt` and the parameter files `model/params/<corner>.svh` that the sequencer's bench reads. `make model-fault` records the planted trim ladder fault against those runs in `doc/records/model_fault.txt`.
+- `make corners` runs ac, twotone, noise and wakeup at the three corners and at six crossings, the regulator, bias and power-down benches at the crossings, and 30 mismatch samples of ac at tt, and writes `doc/records/corners.txt` and `doc/records/crossings.txt`. `make review-runs` writes the other design-review records in `doc/records/`. `make sweeps` records the cutoff and Q against ftrim and against the offset and IM3 at three levels on the transistors at tt, and IM3 from 50 to 800 mVpp a tone on the model at the three corners, in `doc/records/sweeps.txt` and `sweeps.csv`. `make datasheet-plots` redraws the plots in `doc/img/` and `make layout-plot` the picture of the drawn core.
+
+The real-number model `model/gmc_biquad.sv` runs in Verilator or Icarus, with the static codes on its pins. It has no master, so loop mode is simulated with the tuner's behavioural master (`bench/logic/gmc_master_model.sv`) or on transistors.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block, and the analog top `alk_gmc_baseband.spice` |
-| `rtl/` | the sequencer, its d_cosim wrapper and its Yosys script |
+| `ip/` | one SPICE subcircuit a block, the master `gmc_master.spice` among them, and the analog top `alk_gmc_baseband.spice` |
+| `rtl/` | the sequencer, the tuner, the digital top, its d_cosim wrapper and its Yosys script |
 | `model/` | the real-number biquad model and its generated parameter files |
 | `layout/` | the Magic script that draws `gmc_core` |
-| `flow/` | the sequencer's OpenROAD configuration, constraints and flow script |
-| `bench/` | ngspice decks, the trim search, `measure.py`, the model bench and, in `bench/logic/`, the sequencer's testbench and reset test |
+| `flow/` | the digital top's OpenROAD configuration, constraints and flow script |
+| `bench/` | ngspice decks, the trim search, `measure.py`, the model and tune benches and, in `bench/logic/`, the testbenches of the sequencer and the tuner, the behavioural master and the reset test |
 | `signoff/` | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
-| `scripts/` | the gate-netlist converter, the review, corner, sweep and fault runs with their record writers, and the plot scripts |
+| `scripts/` | the gate-netlist converter, the review, corner, sweep, master, tune and fault runs with their record writers, and the plot scripts |
 | `tests/` | the random-start test, the tests of the measurement code and record writers, their cases, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes, records and plots |

@@ -5,9 +5,9 @@ alk_gmc_baseband is the channel filter of a SKY130 direct-conversion receiver. I
 - `vdd_f` feeds the balanced and common-mode inverters of every cell and sets the cutoff.
 - `vdd_q` feeds the cross-coupled inverters, whose negative conductance cancels the cells' output conductance, and sets the Q through `vdd_q - vdd_f`.
 
-Each rail comes from a Miller two-stage LDO with a pfet_01v8 pass device and a res_high_po ladder that scales `vref`. The 6-bit codes `ftrim` and `qtrim` set the rails from 0.80 to 1.51 V in steps of 11.3 mV. Node A is damped by a cell wired as a resistor at 1.33 times the unit, so the untrimmed Q is 0.75 and the trim lowers it by adding loss. A sequencer clocked at 50 MHz (`gmc_sequencer`) brings the macro out of power-down in a fixed order, so that the receiver can duty-cycle between bursts.
+Each rail comes from a Miller two-stage LDO with a pfet_01v8 pass device and a res_high_po ladder that scales `vref`. The 6-bit codes `ftrim` and `qtrim` set the rails from 0.80 to 1.51 V in steps of 11.3 mV. Node A is damped by a cell wired as a resistor at 1.475 times the unit, so Q is 0.68 where the cells' residual conductance is zero and 0.707 at the slightly negative residual that the tuning loop's threshold code leaves. The digital top `gmc_digital`, clocked at 50 MHz, holds a sequencer that brings the macro out of power-down in a fixed order, so that the receiver can duty-cycle between bursts, and a tuner that sets both codes from a master oscillator of the filter's own cells on the filter's own rails (loop mode). In static mode the codes come from the pins.
 
-Every inverter is one nfet_01v8_lvt and one pfet_01v8_lvt at L = 0.7 um with Wp/Wn = 5, and the integrating capacitors are cap_mim_m3_1. The core (`gmc_core`: the four cells, both capacitors and the clamps) is drawn in Magic from the kit's device generators and is 6204 um2. Every transistor figure below is simulated with the core's extracted netlist (capacitance only), while the regulators, ladders, bias, vcm replica and control stay on the schematic.
+Every inverter is one nfet_01v8_lvt and one pfet_01v8_lvt at L = 0.7 um with Wp/Wn = 5, in four fingers, and the integrating capacitors are cap_mim_m3_1. The core (`gmc_core`: the four cells, both capacitors and the clamps) is drawn in Magic from the kit's device generators and is 6204 um2. Every transistor figure below is simulated with the core's extracted netlist (capacitance only), while the regulators, ladders, bias, vcm replica, control and master stay on the schematic.
 
 ## Ports
 
@@ -18,16 +18,24 @@ Every inverter is one nfet_01v8_lvt and one pfet_01v8_lvt at L = 0.7 um with Wp/
 | `inp`, `inn` | input | CM at `vcm` | 200 mVpp differential a tone at full swing |
 | `outp`, `outn` | output | CM near `vcm` | to the next stage, 0.2 pF a side |
 | `vcm` | output | near vdd_f / 2 | CM reference for the driving stage |
-| `ftrim0` to `ftrim5` | input | static 1.8 V logic | cutoff code, bit 5 the MSB |
-| `qtrim0` to `qtrim5` | input | static 1.8 V logic | Q code, bit 5 the MSB |
-| `bias_en`, `ldo_en`, `clamp` | input | 1.8 V logic | from the sequencer |
+| `ftrim0` to `ftrim5` | input | 1.8 V logic | cutoff code, bit 5 the MSB, from `gmc_digital` |
+| `qtrim0` to `qtrim5` | input | 1.8 V logic | Q code, bit 5 the MSB, from `gmc_digital` |
+| `bias_en`, `ldo_en`, `clamp` | input | 1.8 V logic | from `gmc_digital` |
+| `master_en`, `master_leg` | input | 1.8 V logic | master powered and released, its leg on, from `gmc_digital` |
+| `mclk_a`, `mclk_b`, `mlevel` | output | 1.8 V logic | master clocks in quadrature and swing above the level |
 
-| Sequencer port | Direction | Function |
+| Port of `gmc_digital` | Direction | Function |
 |---|---|---|
 | `clk` | input | 50 MHz clock |
 | `pd` | input | power-down, asynchronous, high while the supply comes up |
-| `bias_en`, `ldo_en`, `clamp` | output | to the macro |
-| `ready` | output | high once the filter may be used |
+| `cal` | input | a rising edge in the ready step starts a calibration |
+| `loop_on` | input | codes from the loop when high, from the pins when low; low while the supply comes up |
+| `ftrim_pin[5:0]`, `qtrim_pin[5:0]` | input | static codes |
+| `fadj[4:0]`, `qadj[3:0]` | input | per-part trims, signed |
+| `mclk_a`, `mclk_b`, `mlevel` | input | from the macro |
+| `bias_en`, `ldo_en`, `clamp`, `master_en`, `master_leg`, `ftrim[5:0]`, `qtrim[5:0]` | output | to the macro |
+| `ready` | output | high once the filter may be used, low during a calibration |
+| `cal_busy` | output | high during a calibration |
 
 ## Operating conditions
 
@@ -39,101 +47,138 @@ Every inverter is one nfet_01v8_lvt and one pfet_01v8_lvt at L = 0.7 um with Wp/
 | Clock | 50 MHz, 200 ps edges |
 | Input | CM at `vcm`, driven through 200 Ohm a side |
 | Output load | 0.2 pF a side |
+| Power-up | `pd` high and `loop_on` low while the supply comes up |
 
-The corners are tt at 1.8 V and 27 C, ss_cold at 1.71 V and 0 C with res and cap high, and ff_hot at 1.89 V and 85 C with res and cap low. Each corner runs its own trim search.
+The corners are tt at 1.8 V and 27 C, ss_cold at 1.71 V and 0 C with res and cap high, and ff_hot at 1.89 V and 85 C with res and cap low. The rows of the specification are signed off in static mode, each corner with its own trim search at its own temperature. The loop's rows start every corner from the codes that the search finds at tt.
 
 ## Results
 
-Unless the last column names another run, every figure comes from `signoff run signoff/alk_gmc_baseband.toml` of this revision, made by `.ci/run` on a clean clone (named "sign-off" below). In every transistor run the core is extracted and the other blocks are on the schematic. Each corner runs its own trim search, and mismatch rows are the mean and 3 sigma of 10 fixed-seed samples at tt.
+Unless the last column names another run, every figure comes from `signoff run signoff/alk_gmc_baseband.toml` of this revision, made by `.ci/run` on a clean clone (named "sign-off" below). In every transistor run the core is extracted and the other blocks are on the schematic. In static mode each corner runs its own trim search, and mismatch rows are the mean and 3 sigma of 10 fixed-seed samples at tt, each with its own search.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| Codes ftrim / qtrim (offset) | | 39 / 36 (-3) | 55 / 52 (-3) | 20 / 16 (-4) | extracted core | sign-off |
-| Cutoff at the trimmed codes (MHz) | 19 to 21 | 20.06 | 20.22 | 20.16 | extracted core | sign-off |
-| Q at the trimmed codes | | 0.719 | 0.709 | 0.706 | extracted core | make datasheet-plots, response |
-| Cutoff over mismatch, mean +- 3 sigma (MHz) | 19 to 21 | 19.57 to 20.47 | | | extracted core | sign-off |
-| Gain at 1 MHz (dB) | -1 to 1 | 0.18 | 0.26 | -0.10 | extracted core | sign-off |
-| Gain at 1 MHz over mismatch (dB) | -1 to 1 | -0.82 to 0.71 | | | extracted core | sign-off |
-| IM3, 4 and 5 MHz, 200 mVpp differential each (dBc) | -32 or less, -37 stretch | -54.7 | -52.2 | -49.1 | extracted core | sign-off |
-| IM3 over mismatch (dBc) | -32 or less | -56.5 to -53.4 | | | extracted core | sign-off |
-| IM3 at ff, 0 C, 1.89 V, res and cap low (dBc) | -32 or less | | | -50.0 | extracted core | sign-off |
-| Output noise, 100 kHz to 40 MHz, from .noise (uV rms) | 300 or less | 137 | 121 | 158 | extracted core | sign-off |
-| Power-down pin to ready (us) | 2 or less | 1.57 | 1.57 | 1.57 | extracted core, sequencer in d_cosim | sign-off |
-| Output CM at ready against settled (mV) | 10 or less | 0.0014 | 0.0091 | 0.0001 | extracted core, sequencer in d_cosim | sign-off |
-| 5 MHz gain at ready against settled (dB) | 0.5 or less | 0.0002 | 0.0014 | 0.00002 | extracted core, sequencer in d_cosim | sign-off |
-| Supply current in power-down, clock held (uA) | 2 or less | 0.003 | 0.002 | 0.22 | extracted core, sequencer as kit cells | sign-off |
-| Active power (mW) | 3.2 or less | 1.26 | | | extracted core, sequencer as kit cells | sign-off |
-| Selectivity, 5 MHz over 60 MHz after wake-up (dB) | 18 or more | 19.2 | 18.9 | 18.8 | extracted core, sequencer in d_cosim | sign-off |
-| Cutoff regulator at code 0 / code 63 from 1.71 V (V) | 1.0 or less / 1.5 or more | 0.801 / 1.509 | 0.800 / 1.510 | 0.805 / 1.508 | schematic, extracted core as load | sign-off |
-| Q regulator at code 0 / code 63 from 1.71 V (V) | 1.0 or less / 1.5 or more | 0.801 / 1.510 | 0.800 / 1.510 | 0.807 / 1.510 | schematic, extracted core as load | sign-off |
-| Cutoff regulator dropout (mV) | 200 or less | 34.8 | 20.3 | 55.7 | schematic, extracted core as load | sign-off |
-| Q regulator dropout (mV) | 200 or less | 14.2 | 8.5 | 23.0 | schematic, extracted core as load | sign-off |
-| Cutoff regulator phase margin (deg) | 45 or more | 86.8 | 88.7 | 85.1 | schematic, extracted core as load | sign-off |
-| Q regulator phase margin (deg) | 45 or more | 86.7 | 88.7 | 85.1 | schematic, extracted core as load | sign-off |
+| Chosen codes ftrim / qtrim (offset) | | 40 / 39 (-1) | 55 / 54 (-1) | 20 / 19 (-1) | extracted core | sign-off |
+| Cutoff at the trimmed codes (MHz) | 19 to 21 | 20.26 | 19.58 | 19.94 | extracted core | sign-off |
+| Cutoff over mismatch, mean +- 3 sigma (MHz) | 19 to 21 | 19.34 to 20.84 | | | extracted core | sign-off |
+| Gain at 1 MHz (dB) | -1 to 1 | 0.26 | 0.35 | 0.11 | extracted core | sign-off |
+| Gain at 1 MHz over mismatch (dB) | -1 to 1 | -0.28 to 0.74 | | | extracted core | sign-off |
+| IM3, 4 and 5 MHz, 200 mVpp differential each (dBc) | -32 or less, -37 stretch | -55.1 | -52.3 | -48.3 | extracted core | sign-off |
+| IM3 over mismatch (dBc) | -32 or less | -56.8 to -53.0 | | | extracted core | sign-off |
+| IM3 at ff, 0 C, 1.89 V, res and cap low (dBc) | -32 or less | | | -51.1 | extracted core | sign-off |
+| Output noise, 100 kHz to 40 MHz, from .noise (uV rms) | 300 or less | 145 | 130 | 171 | extracted core | sign-off |
+| Power-down pin to ready (us) | 2 or less | 1.57 | 1.57 | 1.57 | extracted core, digital top in d_cosim | sign-off |
+| Output common mode at ready against settled (mV) | 10 or less | 0.0012 | 0.0083 | 0.0001 | extracted core, digital top in d_cosim | sign-off |
+| 5 MHz gain at ready against settled (dB) | 0.5 or less | 0.0001 | 0.0009 | 0.00001 | extracted core, digital top in d_cosim | sign-off |
+| Supply current in power-down, clock held (uA) | 2 or less | 0.011 | 0.009 | 0.31 | extracted core, digital top as kit cells | sign-off |
+| Active power, analog + digital (mW) | 3.2 or less | 1.44 (1.36 + 0.078) | | | extracted core, digital top in d_cosim and as kit cells | sign-off |
+| Selectivity, 5 MHz over 60 MHz after wake-up (dB) | 18 or more | 18.95 | 19.32 | 19.25 | extracted core, digital top in d_cosim | sign-off |
+| Cutoff regulator at code 0 / code 63 from 1.71 V (V) | 1.0 or less / 1.5 or more | 0.801 / 1.509 | 0.800 / 1.510 | 0.804 / 1.508 | schematic, extracted core and running master as load | sign-off |
+| Q regulator at code 0 / code 63 from 1.71 V (V) | 1.0 or less / 1.5 or more | 0.801 / 1.510 | 0.800 / 1.510 | 0.806 / 1.509 | same | sign-off |
+| Cutoff and Q regulator dropout (mV) | 200 or less | 48.7, 21.6 | 28.3, 12.7 | 77.7, 34.4 | same | sign-off |
+| Cutoff and Q regulator phase margin, worst load (deg) | 45 or more | 86.8, 86.9 | 84.4, 88.7 | 85.5, 85.3 | same | sign-off |
 | Bias settled from all nodes at 0 V (ns) | 250 or less | 39.3 | 41.2 | 34.3 | schematic | sign-off |
-| Model cutoff against transistors (%) | 2 or less | 0.07 | 0.51 | 0.16 | model | sign-off |
-| Dynamic range of the model (dB) | 50 or more, stretch | 73.2 | 75.3 | 71.8 | model, an upper bound | sign-off |
-| Drawn core area (um2) | reported | 6204 | | | layout | signoff run signoff/gmc_core.toml |
+| Drawn core area, bounding box (um2) | reported | 6204 | | | layout | sign-off |
+| Model cutoff against transistors (%) | 2 or less | 0.11 | 0.46 | 0.01 | model against the extracted core | sign-off |
+| Dynamic range of the model (dB) | 50 or more, stretch | 72.8 | 74.0 | 71.0 | model, an upper bound (below) | sign-off |
+| IM3 at 200 mVpp a tone, transistors and model (dBc) | check of the cubic term | -55.0, -60.7 | -52.1, -57.8 | -48.3, -72.3 | model bench | sign-off |
+| Failed checks of the sequencer's and tuner's benches | 0 | 0 | | | RTL, model and behavioural master | sign-off |
+| Unknown outputs after reset, Icarus | 0 | 0 | | | RTL | sign-off |
+| Worst slack, slow and fast Liberty, 5% derate (ns) | 0 or more | 0.548, 0.092 (hold) | | | routed digital top, stock OpenROAD flow | sign-off |
+| Routing, DRC and antenna violations | 0 | 0 | | | routed digital top | sign-off |
+
+Loop mode is in "Tuning loop", below.
+
+## Tuning loop
+
+In loop mode the tuner in `gmc_digital` sets both codes from the master oscillator `gmc_master`: two unit cells of the filter as a two-integrator loop on `vdd_f` and `vdd_q`, with capacitors that give its nodes the filter's w0 at the code that the threshold search returns, a switched leg of its own that holds its swing near the level during a count, zero-crossing comparators that give `mclk_a` and `mclk_b` in quadrature, and a level comparator near 40 mV (`mlevel`). It draws current only while `master_en` is high. The steps of a calibration and the power-up rule are in the README, "Modes".
+
+The master's counted frequency against the filter's small-signal w0 at the same codes, with the swing held, on the macro's own rails (`bash scripts/master_ratio.sh`, `doc/records/master_ratio.txt`):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Master frequency over the filter's w0 | 1.0013 | 0.9998 | 1.0020 |
+| Master frequency over the filter's cutoff | 0.990 | 1.003 | 0.987 |
+| Held swing in the count window (mV) | 32 to 53 | 31 to 48 | 36 to 67 |
+| Drop of the supply switches, vdd_f and vdd_q (mV) | 1.17, 1.08 | 1.07, 0.96 | 1.51, 1.47 |
+| Current while running from vdd, vdd_f, vdd_q (uA) | 73, 189, 58 | 57, 195, 59 | 93, 184, 60 |
+| Current while off (nA) | 0.21 | 0.10 | 17.6 |
+
+The `tune` bench of the sign-off checks the loop at each corner. Short releases of the master on the macro's rails, with the filter core in place, give the laws of a behavioural master (frequency against `ftrim`, threshold against the offset and `ftrim`, the residual a code, the leg, the kick and the level). The tuner's RTL calibrates against it from the pins 40/39 with `fadj = qadj = 0`, as a part trimmed at 27 C would start at another corner. The master on transistors at the loop's threshold must then reach the level within the wait and one code below must not, one count on transistors must agree with the model's, and an AC of the whole macro at the loop's codes gives the cutoff and the gain.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Loop's codes ftrim / qtrim (threshold) | | 40 / 39 (-1) | 56 / 55 (-1) | 20 / 19 (-1) | sign-off |
+| Cutoff at the loop's codes (MHz) | 19 to 21 | 20.26 | 20.43 | 19.94 | sign-off |
+| Gain at 1 MHz at the loop's codes (dB) | -1 to 1 | 0.26 | 0.36 | 0.11 | sign-off |
+| Calibration, `cal` to `ready` (us) | 40 or less | 27.26 | 32.46 | 32.78 | sign-off, RTL against the behavioural master |
+| First threshold at 40, threshold at the answer | | -1, -1 | 0, -1 | -2, -1 | sign-off |
+| Count of one window, transistors and behavioural master | within 2 | 103, 103 | 105, 104 | 101, 101 | sign-off |
+| Level reached at the threshold on transistors (us) | within 1.96 | 0.37 | 0.28 | 0.73 | sign-off |
+| Whole calibration on transistors, digital top in d_cosim: codes, cal (us), cutoff (MHz) | | 40 / 39, 27.27, 20.26 | see `doc/records/tune.txt` | see `doc/records/tune.txt` | make tune |
+
+A calibration changes the codes in steps of one probe, so the cutoff after it follows the code grid: one `ftrim` code moves the cutoff by about 4 % near 20 MHz, and the loop chooses the code whose count lies nearest 20 MHz. The pins start every corner at 40/39, the nominal part's codes at tt, which asks the loop at ss_cold and ff_hot to move 16 and 20 codes, about what 85 K asks of a part.
+
+`make tune` also trims 10 fixed-seed mismatch samples at tt at 27 C (the search's codes give `qadj` and `fadj`) and then calibrates each at 0 and 85 C. Its record, `doc/records/tune.txt`, gives each sample's codes, cutoff and gain and lists every sample outside 19 to 21 MHz or without figures.
 
 ## Trim
 
 ![Cutoff and Q against ftrim with the offset held, and against the offset with ftrim held, at tt](img/trim.png)
 
-The search works in `ftrim` and the offset `qtrim - ftrim`, which is held between -12 and +6 codes. At tt it chose ftrim 39 and offset -3, and the curves pass through that pair (`make sweeps`, `doc/records/sweeps.txt`). The cutoff is the -3 dB point against the gain at 100 kHz, and Q is the gain where the phase crosses -90 degrees over the gain at 100 kHz.
+The search works in `ftrim` and the offset `qtrim - ftrim`, which is held between -12 and +6 codes. At tt it chose ftrim 40 and offset -1, and the curves pass through that pair (`make sweeps`, `doc/records/sweeps.txt`). The cutoff is the -3 dB point against the gain at 100 kHz, and Q is the gain where the phase crosses -90 degrees over the gain at 100 kHz.
 
-- With the offset held, the cutoff rises from 1.2 MHz at code 3 to 41.2 MHz at code 63, about 0.87 MHz a code near 20 MHz, while Q moves only from 0.58 to 0.79.
-- With ftrim held, one offset code moves Q by about 4 to 6% near the chosen pair and the cutoff by 0.6 to 0.7 MHz, since the -3 dB point follows Q. At the upper edge of the window (+6) Q is 1.83 with 5.6 dB of peaking.
-- The passband gain follows the residual conductance at node B, from -2.2 dB at offset -12 to +1.8 dB at +6, and is 0.18 dB at the chosen pair.
+- With the offset held, the cutoff rises from 1.4 MHz at code 4 to 36.7 MHz at code 60, about 0.8 MHz a code near 20 MHz, while Q moves only from 0.60 to 0.75.
+- With ftrim held, one offset code moves Q by about 5 to 7 % near the chosen pair and the cutoff by 0.7 to 0.9 MHz, since the -3 dB point follows Q. At the upper edge of the window (+6) Q is 1.41 with 3.6 dB of peaking.
+- The passband gain follows the residual conductance at node B, from -2.8 dB at offset -12 to +1.5 dB at +6, and is 0.26 dB at the chosen pair.
 
 ## Frequency response
 
 ![Gain against frequency at tt, ss_cold and ff_hot, each at its own trimmed codes](img/response.png)
 
-Each corner is trimmed by its own search (`response` bench of `doc/records/review.toml`, run by `make datasheet-plots`). At the trimmed codes the cutoff lies between 20.05 and 20.21 MHz and Q between 0.706 and 0.719 (`bench/measure.py response` on the same runs).
+Each corner is trimmed by its own search (`response` bench of `doc/records/review.toml`, run by `make datasheet-plots`). At the trimmed codes (40/39, 55/54 and 20/19) the cutoff is 20.25, 19.57 and 19.94 MHz and Q 0.715, 0.704 and 0.718 at tt, ss_cold and ff_hot (`bench/measure.py response` on the same runs).
 
 ## Linearity
 
 ![Output spectrum with tones at 4 and 5 MHz at tt](img/twotone.png)
 
-The spectrum is the `twotone` bench at tt (`make datasheet-plots`), each line taken with a single-bin DFT over the coherent 1 us window after 0.2 us of settling and referred to the smaller tone. The third-order products at 3 and 6 MHz are -63.6 and -54.7 dBc.
+The spectrum is the `twotone` bench at tt (`make datasheet-plots`), each line taken with a single-bin DFT over the coherent 1 us window after 0.2 us of settling and referred to the smaller tone. The third-order products at 3 and 6 MHz are -62.4 and -55.1 dBc.
 
 ![IM3 against level, model at three corners and transistors at tt](img/im3_level.png)
 
-IM3 against the level of each tone comes from `make sweeps`. On the transistors at tt, at the trimmed codes, IM3 is -67.2, -54.7 and -42.1 dBc at 100, 200 and 400 mVpp a tone. That is 2.08 dB for each dB of level, so the figure is the circuit's third-order term and not a numerical floor, and the fitted line reaches the -32 dBc limit near 700 mVpp a tone. The model curves run from 50 to 800 mVpp at each corner, at the codes and parameters that `make model` wrote into `model/params/`, with the model's noise switched off.
+IM3 against the level of each tone comes from `make sweeps`. On the transistors at tt, at the trimmed codes, IM3 is -67.7, -55.1 and -42.0 dBc at 100, 200 and 400 mVpp a tone. That is 2.13 dB for each dB of level, so the figure is the circuit's third-order term and not a numerical floor, and the fitted line reaches the -32 dBc limit near 690 mVpp a tone. The model curves run from 50 to 800 mVpp at each corner, at the codes and parameters that `make model` wrote into `model/params/`, with the model's noise switched off.
 
-Note that the model is optimistic. At tt it gives -71.0, -59.1 and -47.6 dBc at the three levels of the transistor runs, 3.8 to 5.5 dB below them, and at ff_hot it gives -70.9 dBc at 200 mVpp where the sign-off run of the transistors gives about -49 dBc. The model's only nonlinearity is the cubic term of each cell's input, with a3 fitted from a DC sweep of one unit cell, and at ff_hot that term is small (a3 = -0.09 /V^2 against -0.35 /V^2 at tt). Other terms of the transistors, which the model leaves out, set IM3 there. The model's IM3 and its dynamic range are therefore optimistic, and the IM3 figures of this datasheet are the transistors'.
+Note that the model is optimistic. At tt it gives -72.6, -60.7 and -49.1 dBc at the three levels of the transistor runs, 4.9 to 7.1 dB below them, and at ff_hot it gives -72.3 dBc at 200 mVpp where the transistors give -48.3 dBc (`make model`). The model's only nonlinearity is the cubic term of each cell's input, with a3 fitted from a DC sweep of one unit cell, and at ff_hot that term is small (a3 = -0.07 /V^2 against -0.28 /V^2 at tt). Other terms of the transistors, which the model leaves out, set IM3 there. The model's IM3 and its dynamic range are therefore optimistic, and the IM3 figures of this datasheet are the transistors'. This stands in `signoff/pending`.
 
 ## Noise
 
 ![Differential output noise density at tt](img/noise.png)
 
-The density comes from the `.noise` analysis of the `noise` bench at tt (`make datasheet-plots`). Integrated from 100 kHz to 40 MHz it gives 136.6 uV rms. The sequencer is not in the noise bench and ngspice has no periodic noise analysis, so any noise that the clock couples in is not included.
+The density comes from the `.noise` analysis of the `noise` bench at tt (`make datasheet-plots`). Integrated from 100 kHz to 40 MHz it gives 145.3 uV rms. The digital top is not in the noise bench and ngspice has no periodic noise analysis, so any noise that the clock couples in is not included, and the master is off.
 
 ## Power-down and wake-up
 
 ![pd, enables, clamp, ready, both rails and the outputs during a wake-up at tt](img/wakeup.png)
 
-`pd` must be high while the supply comes up, because there is no power-on reset. While `pd` is high both regulators and the bias are off, both integrator nodes are clamped to `vcm` and `ready` is low. After `pd` falls, the sequencer enables the bias at 40 ns, the regulators at 360 ns, releases the clamps at 1320 ns and raises `ready` at 1560 ns (1580 ns in the worst phase of `pd` against the clock). The waveforms come from `bench/wakeup_waves.sp`, the `wakeup` bench with the enables and both rails saved, at tt with a 5 MHz tone of 200 mVpp at the input throughout (`make datasheet-plots`). Both rails are within 1% of their final values 0.34 us after `ldo_en` rises, about 0.6 us before the clamps open, and `ready` follows 1.57 us after `pd` falls.
+`pd` must be high and `loop_on` low while the supply comes up, because there is no power-on reset. While `pd` is high both regulators, the bias and the master are off, both integrator nodes are clamped to `vcm` and `ready` is low. After `pd` falls, the sequencer enables the bias at 40 ns, the regulators at 360 ns, releases the clamps at 1320 ns and raises `ready` at 1560 ns (1580 ns in the worst phase of `pd` against the clock). The waveforms come from `bench/wakeup_waves.sp`, the `wakeup` bench with the enables and both rails saved, at tt with the static codes and a 5 MHz tone of 200 mVpp at the input throughout (`make datasheet-plots`). Both rails are within 1 % of their final values 0.34 us after `ldo_en` rises, about 0.6 us before the clamps open, and `ready` follows 1.57 us after `pd` falls. A wake-up in loop mode keeps the codes of the last calibration, so it takes the same time.
 
 ## Model
 
-`model/gmc_biquad.sv` is a timed real-number model of the macro with the same pins, the analog ones as `real`, for the chip's simulations. Each transconductor is `i = Gm (v - a3 v^3)`, each node integrates its currents through a 2 x 2 capacitance matrix with the trapezoidal rule at a 0.1 ns step, and seeded sources give the output noise of `.noise`. Its bias, regulators and integrators settle with times measured at the corner from their own enable or clamp edge. The `model` bench fits every parameter at each corner from block runs of the extracted core, the regulators and the bias at the corner's codes, and writes them into `model/params/<corner>.svh` through `make model`.
+`model/gmc_biquad.sv` is a timed real-number model of the macro with the same analog pins, as `real`, for the chip's simulations in static mode. It has no master. Each transconductor is `i = Gm (v - a3 v^3)`, each node integrates its currents through a 2 x 2 capacitance matrix with the trapezoidal rule at a 0.1 ns step, and seeded sources give the output noise of `.noise`. Its bias, regulators and integrators settle with times measured at the corner from their own enable or clamp edge. The `model` bench fits every parameter at each corner from block runs of the extracted core, the regulators and the bias at the corner's codes, and writes them into `model/params/<corner>.svh` through `make model`.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Cutoff, transistors and model (MHz) | 20.06, 20.04 | 20.22, 20.32 | 20.16, 20.13 |
-| Unit cell Gm (uS) and a3 (1/V^2) | 617, -0.35 | 698, -0.37 | 566, -0.09 |
-| Rails settled to 10 mV from `ldo_en`, vdd_f and vdd_q (ns) | 351, 310 | 576, 516 | 208, 182 |
-| IM3 at 200 mVpp a tone, transistors and model (dBc) | -54.6, -59.1 | -52.1, -58.8 | -49.1, -70.9 |
+| Cutoff, transistors and model (MHz) | 20.26, 20.28 | 19.58, 19.67 | 19.94, 19.95 |
+| Unit cell Gm (uS) and a3 (1/V^2) | 640, -0.28 | 692, -0.37 | 567, -0.07 |
+| Rails settled to 10 mV from `ldo_en`, vdd_f and vdd_q (ns) | 351, 322 | 571, 529 | 205, 189 |
+| IM3 at 200 mVpp a tone, transistors and model (dBc) | -55.0, -60.7 | -52.1, -57.8 | -48.3, -72.3 |
 
-The cutoffs come from the sign-off run and the parameters from `make model` (`doc/records/model.txt`). The model's cutoff is good to 0.51%, but its IM3 is optimistic (see Linearity), so its dynamic range is an upper bound.
+All figures come from `make model` (`doc/records/model.txt`). The model's cutoff is good to 0.46 %, but its IM3 is optimistic (see Linearity), so its dynamic range is an upper bound. In loop mode the tuner's testbench and the `tune` bench use a behavioural master (`bench/logic/gmc_master_model.sv`) whose frequency, threshold, leg, kick and level follow laws fitted at the corner.
 
-## Sequencer
+## Digital top
 
-The sequencer's self-checking testbench runs the RTL with the model as its load at the ss_cold and tt parameters, and checks the step table, the outputs at `ready` against their settled values, `pd` at every phase of the clock and in every step, and random starts. It ran 1194 checks at each parameter set with no failure, and the reset test in Icarus found no unknown output. Through the stock OpenROAD flow on sky130_fd_sc_hd at 20 ns with a 5% derate, the sequencer routes with no violation, and its worst slack is 0.83 ns with the slow Liberty and 0.10 ns (hold) with the fast one (sign-off).
+`gmc_digital` holds the sequencer and the tuner. The sequencer's self-checking testbench runs the RTL with the model as its load at the ss_cold and tt parameters, and checks the step table, the outputs at `ready` against their settled values, `pd` at every phase of the clock and in every step, and random starts. The tuner's testbench runs it with the behavioural master: both searches from several start codes, the refinement, a 20 MHz count at six start delays (102 or 103 each), `cal` outside the ready step, `pd` and `loop_on` falling during a calibration, codes held across a `pd` pulse, per-part trims at the ends of their ranges, clipping at both ends of the code range and random tuner states. In the sign-off both benches ran with no failed check: 1194 checks of the sequencer at each parameter set and 791 of the tuner, whose longest calibration took 35.12 us and whose 20 MHz master read 102, 102, 103, 102, 102 and 103. The reset test in Icarus starts from unknown flops with `pd` high and `loop_on` low and found no unknown output. Through the stock OpenROAD flow on sky130_fd_sc_hd, with `clk` at 20 ns and each master edge stream at 10 ns as clocks of their own, asynchronous only at their synchronisers, and a 5 % derate, the digital top routes with no violation. Its worst slack is 0.548 ns with the slow Liberty and 0.092 ns with the fast one, both hold, and the worst setup slacks are 2.621 and 3.912 ns (sign-off, and `sh flow/run.sh` for the setup figures). It has 740 cells, 116 flops among them, 29 of those in the master's clock domains (`make logic`).
 
 ## Layout
 
 ![Drawn core](img/gmc_core.png)
 
-The four cells stand in one row in signal order with mirrored p and n halves, each pair of inverters interdigitated ABBA with shorted end dummies. The pfets on `vdd_f` and on `vdd_q` sit in separate n-wells, and each cell has its own guard ring. The four capacitor halves form a 2 x 2 common-centroid block with crossed plates (`make layout-plot`).
+The four cells stand in one row in signal order with mirrored p and n halves, each pair of inverters interdigitated ABBA with shorted end dummies. The pfets on `vdd_f` and on `vdd_q` sit in separate n-wells, and each cell has its own guard ring. The four capacitor halves form a 2 x 2 common-centroid block with crossed plates (`make layout-plot`). The regulators, ladders, bias, vcm replica, control buffers and master are not drawn yet.

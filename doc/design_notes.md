@@ -145,6 +145,7 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 - **Regulator sweep.** The supply sweep of `ldo` took half of that bench's time. Fix: 10 mV steps, since the dropout point is interpolated between steps. At tt the dropout moved from 34.763 to 34.778 mV and the bench from 342 s to 191 s for both of its runs.
 - **Kit cells in transistors.** The digital top's gate netlist of that time (659 cells, 7216 MOSFETs) alone took 9.5 CPU minutes for 0.6 us with the clock running, and 6.3 min for 3 us in power-down at a 2 ns step (scratch decks with the kit's tt models, one thread). Each transistor of the kit's cells expands the whole set of binned model cards of its device, so a run that holds the netlist takes about 45 s to read it and 4.5 to 5 GB of memory. With the search's AC probes on the same netlist the `power` bench had not finished after 21 minutes and held 9.1 GB. Fix: `power` became a command bench with two decks, the analog top woken up to its ready step with the digital top in d_cosim, and the digital top's kit cells alone in transistors over ten clock periods while the sequencer counts its first steps, which switches more flops than the ready step. The sum is the row's figure: 1.41 mW at tt, 1.34 mW analog and 0.071 mW digital, in 5 min 22 s and 4.5 GB (`signoff sim signoff/alk_gmc_baseband.toml power --corner tt`).
 - **Power-down transient.** The 2 ns step of `pdcurrent` gave 5000 points of a circuit that is static once the supply is up. Fix: 20 ns. On the sequencer's netlist it gave 0.22172 uA at ff_hot in both runs and 0.0015494 against 0.0015507 uA at ss_cold (`signoff sim signoff/alk_gmc_baseband.toml pdcurrent --corner ff_hot,ss_cold`, step changed on a copy). With the digital top's netlist the bench takes 3 min 54 s at ff_hot and gives 0.308 uA.
+- **Memory of the gate-level runs.** With the tuner's refinement the gate netlist has 740 cells and 7920 MOSFETs, and each `pdcurrent` run held 5.3 GB and the `power` bench's digital deck 4.9 GB. In a CI run on a clean clone with eight simulations at a time, the three `pdcurrent` corners ran beside the three `wakeup` corners (1.1 to 1.5 GB each) and twotone samples, and the kernel ended the ss_cold run (ngspice exit code -9) as the digital deck of `power` grew, so that row had no figure. About 2.3 GB of the machine's 23.5 GB were held by paused runs outside CI then, but without them the sum still reaches about 25 GB. Cause: each kit transistor expands its device's binned model cards, about 0.67 MB a transistor, and sign-off starts the runs in the order of the rows, which puts the power-down corners and the power bench together. Fix: `.ci/run` runs six simulations at a time. The next CI run peaked at 20.1 GB with the three `pdcurrent` corners and the three `wakeup` corners together, 4.0 GB left. A larger digital top needs a leaner netlist of its cells.
 
 
 ## Master oscillator
@@ -167,35 +168,35 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 
 The `tune` bench (`bench/tune.py`) checks the loop at one corner in three parts, all through the sign-off netlist. Releases of the master on the macro's own rails (`bench/tune_master.sp`: the whole analog top, the codes on its pins, a bench-side copy of the tuner's leg rule in `bench/master_rule.sp`) give the laws of the behavioural master, which are written to `gmc_master_laws.svh` in the run folder. `gmc_digital` then calibrates once in Verilator against `gmc_master_model` with those laws (`bench/tune_tb.sv`), from `pd` falling through `cal` to `ready`, with `fadj` and `qadj` at 0. Last, the loop's codes go back to transistors: the master at the loop's threshold must reach the level within the tuner's wait and one code below must not, one count at the loop's `ftrim` and count offset is compared with the model's count at the same codes, and an AC of the whole macro at the loop's codes (`bench/tune_ac.sp`, the measurement of the `ac` bench) gives the cutoff and the gain at 1 MHz. A poor fit, an RTL run that does not end and a check that disagrees each stop the bench with a message and no figure.
 
-The pins hold 40/38 before the calibration at every corner. A chip carries the static codes of its trim at 27 C, and 40/38 is what the bench search finds on the nominal part at tt (`signoff sim signoff/alk_gmc_baseband.toml ac --corner tt`, 19.82 MHz). The tuner's timing and target are read from the localparams of `rtl/gmc_tuner.sv`.
+The pins hold 40/39 before the calibration at every corner. A chip carries the static codes of its trim at 27 C, and 40/39 is what the bench search finds on the nominal part at tt (`signoff sim signoff/alk_gmc_baseband.toml ac --corner tt`, 20.26 MHz). From there ss_cold and ff_hot must move 16 and 20 codes, about what 85 K of temperature asks of a part. The tuner's timing and target are read from the localparams of `rtl/gmc_tuner.sv`. Every release steps at 1 ns.
 
 The releases are chosen by the bench as it goes:
 
 - Threshold at the start code. Leg off, one release at the pins' offset and more at neighbouring offsets until the residual changes sign. The residual is g_r/Gm = -rate/(2 pi f), from the half-cycle peaks of node A between 0.2 and 0.5 us after the release.
 - Frequency. Leg held, at the first threshold that the tuner will find at the start code less 2, which is the offset of every count. One release at the start code, one 8 codes towards the target, one at the secant of both, then the code nearest the target on the law of those three, and its neighbour where that code was probed already. The frequency comes from the zero crossings of both nodes from 0.35 us over at least five periods, and a quadratic in `ftrim` is fitted to the four codes.
 - Threshold at the answer, as at the start code.
-- Leg, kick, start and level from the same releases. The leg is the growth while it is on less the residual of the law, the kick and start come from the envelope's line at the release, and the level lies between the last positive peak before `mlevel` rises and the first that makes it rise, at the start code.
+- Leg, kick, start and level from the same releases. A held release whose leg stretches hold fewer than three peaks gives no leg. The leg is the growth while it is on less the residual of the law, the kick and start come from the envelope's line at the release, and the level lies between the last positive peak before `mlevel` rises and the first that makes it rise, at the start code.
 
-The code below the loop's threshold gets a 0.5 us release first, since its envelope nearly always decays and a decaying master cannot reach the level later. A release of the laws at the loop's codes stands in for a level check where it settles the answer. Otherwise the check runs up to the level or for the whole wait (1.96 us, the wait less the two-flop synchroniser).
+The level checks run at the `ftrim` of the loop's last threshold probe, where it found its threshold, and the count check at the last count of the RTL run at the loop's `ftrim`. After a refinement (design notes, Tuner) the loop's `ftrim` can lie a code from the threshold probes, and the threshold carries over to it as it does on silicon. The code below the loop's threshold gets a 0.5 us release first, since its envelope nearly always decays and a decaying master cannot reach the level later. A release of the laws at the loop's codes stands in for a level check where it settles the answer. Otherwise the check runs up to the level or for the whole wait (1.96 us, the wait less the two-flop synchroniser).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Loop's codes ftrim / qtrim (threshold) | 37 / 35 (-2) | 53 / 51 (-2) | 19 / 17 (-2) |
-| Cutoff, limit 19 to 21 (MHz) | 17.39 | 17.42 | 18.90 |
-| Gain at 1 MHz (dB) | -0.07 | +0.03 | -0.14 |
-| Calibration, cal to ready (us) | 25.9 | 26.6 | 27.6 |
-| First threshold at the start code | -2 | -1 | -3 |
-| Level at the threshold on transistors (us) | 0.64 | 0.62 | 0.71 |
-| Count, transistors and model | 100, 100 | 104, 104 | 103, 104 |
-| Frequency law at F_CODE (MHz), F_CODE | 20.28, 38 | 20.24, 53 | 20.26, 19 |
-| F_SLOPE, F_CURVE | 0.0399, 1.0e-4 | 0.0430, 3.1e-4 | 0.0349, -2.4e-5 |
-| Worst frequency point off the law (%) | 0.003 | 0.048 | 0.00005 |
-| THRESHOLD, THRESHOLD_SLOPE, RESIDUAL_STEP | -2.57, -0.059, 0.0218 | -2.41, -0.051, 0.0241 | -2.78, -0.041, 0.0177 |
-| LEG, KICK (mV), START_NS, LEVEL (mV) | 0.057, 15.4, 8.2, 38.3 | 0.051, 15.9, 9.5, 36.4 | 0.064, 14.6, 7.8, 46.5 |
-| Releases | 11 | 10 | 12 |
-| CPU: laws, RTL, checks, AC, total (s) | 189, 11, 122, 10, 332 | 186, 10, 133, 14, 343 | 226, 10, 123, 10, 369 |
+| Loop's codes ftrim / qtrim (threshold) | 40 / 39 (-1) | 56 / 55 (-1) | 20 / 19 (-1) |
+| Cutoff, limit 19 to 21 (MHz) | 20.26 | 20.43 | 19.94 |
+| Gain at 1 MHz, limit -1 to 1 (dB) | +0.26 | +0.36 | +0.11 |
+| Calibration, cal to ready, limit 40 (us) | 27.26 | 32.46 | 32.78 |
+| First threshold at the start code, threshold probes at ftrim | -1, 40 | 0, 55 | -2, 20 |
+| Level at the threshold on transistors (us) | 0.37 | 0.28 | 0.73 |
+| Count, transistors and model | 103, 103 | 105, 104 | 101, 101 |
+| Frequency law at F_CODE (MHz), F_CODE | 20.05, 40 | 19.59, 55 | 19.68, 20 |
+| F_SLOPE, F_CURVE | 0.0384, 1.5e-4 | 0.0411, 2.8e-4 | 0.0346, -1.8e-5 |
+| Worst frequency point off the law (%) | 0.010 | 0.064 | 0.019 |
+| THRESHOLD, THRESHOLD_SLOPE, RESIDUAL_STEP | -2.07, 0, 0.0209 | -2.10, -0.069, 0.0231 | -1.78, -0.046, 0.0173 |
+| LEG, KICK (mV), START_NS, LEVEL (mV) | 0.059, 14.8, 8.3, 37.4 | 0.056, 15.3, 9.6, 23.2 | 0.068, 13.9, 7.8, 54.9 |
+| Releases | 10 | 13 | 12 |
+| CPU: laws, RTL, checks, AC, total (s) | 263, 11, 129, 10, 413 | 230, 11, 118, 11, 370 | 281, 11, 96, 9, 397 |
 
-The tt column comes from `signoff sim doc/records/tune.toml tune --corner tt --samples 0 -j 1`, run by `make tune`, and the other two from `signoff sim signoff/alk_gmc_baseband.toml tune --corner C --samples 0 -j 1`, each alone beside one other simulation. The CPU time is the bench's own count of its children and itself, and it moves by about 10 % from run to run with the load of the machine.
+Each column comes from `signoff sim signoff/alk_gmc_baseband.toml tune --corner C --samples 0 -j 1` on the final design, tt and ff_hot side by side with two other simulations and ss_cold beside one. The CPU time is the bench's own count of its children and itself. It moved by about 10 % between runs with the load of the machine: tt took 412 to 450 s over four runs with the same figures.
 
 - **Core left out of the releases.** Without the filter core on the rails, a release at ss_cold and 55/52 dipped vdd_f from 1.42 V to 0.34 V for about 2 ns and left it 53 mV low at 40 ns, against 0.97 V and 13 mV with the core (scratch releases of both). The residual over the first 0.3 us came out 0.0044 against 0.0091, and the settled frequency 0.13 % apart. Cause: the master's 1000 um supply switch charges the cells' supply node from the rail at every release, and the core's capacitance holds the rail. Fix: the releases keep the whole analog top, which costs about a fifth more time a release than the rails alone.
 - **Rails recovering after a release.** At ss_cold and 55/50 the frequency read 21.86 MHz between 0.1 and 0.4 us after the release, 21.967 MHz between 0.3 and 0.6 us and 21.984 MHz in the count's window, and the residual rose by a fifth over the first 0.3 us (scratch). Cause: the dip above, which recovers with the regulator's loop. Fix: the envelope is fitted from 0.2 us and the frequency taken from 0.35 us, which leaves the residual within 0.7 % and the frequency within 0.05 % of later windows. The residual of the model is therefore the settled one, and its kick is the settled envelope's line taken back to the release.
@@ -203,9 +204,11 @@ The tt column comes from `signoff sim doc/records/tune.toml tune --corner tt --s
 - **Level against frequency.** The level comparator fired at 27 to 31 mV of differential swing at ss_cold near 10 MHz, at 36 to 38 mV near 20 MHz at tt and ss_cold, and at 50 to 59 mV at ff_hot near 35 MHz. Cause: the comparator's delay, over which the swing keeps growing. The model has one level. Fix: it takes the level seen at the start code, where the first search makes most of the probes, and the level checks on transistors judge the last search at the answer. Where no release at the start code reached the level (two mismatch samples at 0 C, the first held release still growing at 0.6 us), the lowest growing offset there runs up to the level or through the wait.
 - **Residual step against ftrim.** The step a code was 0.033 at `ftrim` 40 and 0.024 at 53 at ss_cold, and 0.012 at 40 and 0.018 at 19 at ff_hot. The model has one step, and a least-squares fit over both codes left 0.15 codes of scatter at ff_hot. Fix: the law takes the step and threshold at the answer and draws the threshold through the start code's, and the bench stops if the full law moves the first threshold from the one that its own step at the start code gives. The scatter row only judges a code with three releases, so the level checks on transistors carry most of the check on this law.
 - **Short leg stretches at ss_cold.** At the count offset the swing stays near the level, and the leg came back on for 40 ns at a time, too short for three peaks. Fix: the leg's rate takes every stretch from 0.1 us with two peaks or more under one common slope. The leg is known to about a fifth, which is enough to hold the model's swing above the comparators' hysteresis.
-- **Run time.** The first complete bench took 478 CPU s at tt, against 480. Changes, each checked against the run before: KLU, and no clock edges in releases with the leg off, which spares 15 %; reltol 3e-3, which spares a quarter of the time points and moves the frequency by 1e-5 and the residual by 3e-4 of their values; envelope releases of 0.5 us instead of 0.62 us (residual within 0.7 %, 0.003 codes); a frequency window from 0.35 us; and the level checks taken from releases of the laws where they settle the answer. At ss_cold the bench went from 410 to 315 CPU s with the same codes, counts and cutoff. The two trim ladders, 530 small MOSFETs that never move in a release, take about three quarters of each release's time (0.6 us at tt took 27.7 s, and 7.3 s with resistor dividers in their place, scratch).
+- **Run time.** The first complete bench took 478 CPU s at tt, against 480. Changes, each checked against the run before: KLU, and no clock edges in releases with the leg off, which spares 15 %; reltol 3e-3, which spares a quarter of the time points and moves the frequency by 1e-5 and the residual by 3e-4 of their values; envelope releases of 0.5 us instead of 0.62 us (residual within 0.7 %, 0.003 codes); a frequency window from 0.35 us; and the level checks taken from releases of the laws where they settle the answer. At ss_cold the bench went from 410 to 315 CPU s with the same codes, counts and cutoff. On the final design, with the refinement of the tuner, ss_cold took 566 CPU s at a 0.5 ns step, against 480. A step of 1 ns read 19.680 against 19.691 MHz in a hold at ff_hot and 20/18, a residual of 0.00383 against 0.00385 in an envelope there, and the same count of 103 at tt and 40/37 (20.047 against 20.058 MHz), in 28 to 40 % less time, so every release now steps at 1 ns. At ss_cold the first release up to the level ran at the lowest growing offset, which grew too slowly to reach it within the 2 us wait, and the next offset up then gave the level. That offset now runs first, which spared one whole wait: 483 CPU s became 370 with the same codes and figures. The two trim ladders, 530 small MOSFETs that never move in a release, take about three quarters of each release's time (0.6 us at tt took 27.7 s, and 7.3 s with resistor dividers in their place, scratch).
 - **Offsets over mismatch.** On mismatch samples the half-cycle peaks of a node alternated by up to 8 % (1.3 mV of differential offset on node A), and the envelope scattered by 0.04 to 0.2 about its line. Fix: the envelope follows the mean of each two neighbouring half cycles, in which an offset cancels.
 - **Threshold far from the pins' offset.** On one sample the master at 40/38 left its linear range within 0.15 us, so its settled envelope held no peaks, and the threshold lay three codes or more below the pins' offset. Fix: such a release gives a residual from the time its kick takes to reach the level, which serves only to find the threshold, and from releases on one side the next offset lies where the line through the last two crosses zero, at most three codes on. The threshold line takes the offsets next to the sign change only, since residuals far from it bend away from the line.
-- **Comparator offset over mismatch.** Sample 1 of the mismatch record counted 89 on transistors against 102 in the model at 36/34, and the bench stopped there. Cause: `mclk_b` lost its edges while the held swing sat between 21 and 26 mV, and its edges lay about 18 mV lower on node B than those of `mclk_a` on node A, so comparator B carries an offset of that order on this sample. The model has no comparator offset. Not mended: the comparators of the master need less offset, or the held swing more room above it.
+- **Comparator offset over mismatch.** On the revision before the final master and gm_q, sample 1 of the mismatch record counted 89 on transistors against 102 in the model at 36/34, and the bench stopped there. Cause: `mclk_b` lost its edges while the held swing sat between 21 and 26 mV, and its edges lay about 18 mV lower on node B than those of `mclk_a` on node A, so comparator B carries an offset of that order on this sample. The model has no comparator offset. Not mended: the comparators of the master need less offset, or the held swing more room above it.
 - **Ties in the count.** At tt one run ended on `ftrim` 38 and the next on 37, because the counts 104 and 99 became 104 and 100 when the frequency window moved, and 100 and 104 lie equally far from 102. The tuner gives a tie to the later probe. Both lie one half step from the target, so this is the resolution of the code, not of the bench.
-- **Master fast against the filter.** The loop ends 1 to 2 `ftrim` codes below the bench search, and the cutoff misses the row at every corner (17.4 to 18.9 MHz). At tt the master counts 21.91 MHz at `ftrim` 40 and offset -4, where the search puts the filter's cutoff at 19.82 MHz. The counts and thresholds of the model agree with the transistors, so the loop does what its master tells it. Not mended: the master's capacitance or its unit cell must bring its frequency to the filter's w0 at the same codes.
+- **Master fast against the filter.** On the revision before the master's cells were fingered and its capacitors raised, the loop ended 1 to 2 `ftrim` codes below the bench search, and the cutoff missed the row at every corner (17.4 to 18.9 MHz). At tt the master counted 21.91 MHz at `ftrim` 40 and offset -4, where the search put the filter's cutoff at 19.82 MHz. The counts and thresholds of the model agreed with the transistors, so the loop did what its master told it. Cause and fix: those under Master oscillator, "Master against the drawn filter" and "Residual at the threshold code". On the final design the loop ends on the search's own codes at tt, and the cutoff lies between 19.94 and 20.43 MHz at the three corners (table above).
+- **Count above the threshold at ss_cold.** With the final master the first calibration at ss_cold ended on 55/53, where the transistors counted 103 and the model 100, and the bench stopped. The master's threshold falls from offset 0 at `ftrim` 40 to about -2 at 55, so the count at the first threshold less 2 lay above it, and the swing grew past 0.5 V within the window. Fix: the tuner's refinement (Tuner). The bench then stopped once more, on the level one code below the threshold at 56/54, which fired after 1.84 us of the 1.96 us wait. The loop had found that threshold at 55, before the refinement moved to 56, and the threshold law there came from releases at 55. Fix: the level checks run at the code where the loop found its threshold.
+- **Leg of a master that grows with the leg off.** At ss_cold the hold at 56 grew with the leg off too, and its leg came on for stretches of 80 ns, which hold fewer than three peaks, so the bench stopped for want of a leg. Fix: such a release gives no leg, and the leg is the mean of the releases that do (two of four at ss_cold).
