@@ -207,7 +207,7 @@ Each column comes from `signoff sim signoff/alk_gmc_baseband.toml tune --corner 
 - **Run time.** The first complete bench took 478 CPU s at tt, against 480. Changes, each checked against the run before: KLU, and no clock edges in releases with the leg off, which spares 15 %; reltol 3e-3, which spares a quarter of the time points and moves the frequency by 1e-5 and the residual by 3e-4 of their values; envelope releases of 0.5 us instead of 0.62 us (residual within 0.7 %, 0.003 codes); a frequency window from 0.35 us; and the level checks taken from releases of the laws where they settle the answer. At ss_cold the bench went from 410 to 315 CPU s with the same codes, counts and cutoff. On the final design, with the refinement of the tuner, ss_cold took 566 CPU s at a 0.5 ns step, against 480. A step of 1 ns read 19.680 against 19.691 MHz in a hold at ff_hot and 20/18, a residual of 0.00383 against 0.00385 in an envelope there, and the same count of 103 at tt and 40/37 (20.047 against 20.058 MHz), in 28 to 40 % less time, so every release now steps at 1 ns. At ss_cold the first release up to the level ran at the lowest growing offset, which grew too slowly to reach it within the 2 us wait, and the next offset up then gave the level. That offset now runs first, which spared one whole wait: 483 CPU s became 370 with the same codes and figures. The two trim ladders, 530 small MOSFETs that never move in a release, take about three quarters of each release's time (0.6 us at tt took 27.7 s, and 7.3 s with resistor dividers in their place, scratch).
 - **Offsets over mismatch.** On mismatch samples the half-cycle peaks of a node alternated by up to 8 % (1.3 mV of differential offset on node A), and the envelope scattered by 0.04 to 0.2 about its line. Fix: the envelope follows the mean of each two neighbouring half cycles, in which an offset cancels.
 - **Threshold far from the pins' offset.** On one sample the master at 40/38 left its linear range within 0.15 us, so its settled envelope held no peaks, and the threshold lay three codes or more below the pins' offset. Fix: such a release gives a residual from the time its kick takes to reach the level, which serves only to find the threshold, and from releases on one side the next offset lies where the line through the last two crosses zero, at most three codes on. The threshold line takes the offsets next to the sign change only, since residuals far from it bend away from the line.
-- **Comparator offset over mismatch.** On the revision before the final master and gm_q, sample 1 of the mismatch record counted 89 on transistors against 102 in the model at 36/34, and the bench stopped there. Cause: `mclk_b` lost its edges while the held swing sat between 21 and 26 mV, and its edges lay about 18 mV lower on node B than those of `mclk_a` on node A, so comparator B carries an offset of that order on this sample. The model has no comparator offset. Not mended: the comparators of the master need less offset, or the held swing more room above it.
+- **Comparator offset over mismatch.** On the revision before the final master and gm_q, sample 1 of the mismatch record counted 89 on transistors against 102 in the model at 36/34, and the bench stopped there. Cause: `mclk_b` lost its edges while the held swing sat between 21 and 26 mV, and its edges lay about 18 mV lower on node B than those of `mclk_a` on node A, so comparator B carries an offset of that order on this sample. The model has no comparator offset. Not mended: the comparators of the master need less offset, or the held swing more room above it. On the final design the record's samples 1 and 4 stopped the same way, counting 89 and 92 on transistors against 100 and 103 in the model, and samples 7 and 9 stopped in the envelope fit, with 3 and 0 peaks in its window (`make tune`, doc/records/tune.txt).
 - **Ties in the count.** At tt one run ended on `ftrim` 38 and the next on 37, because the counts 104 and 99 became 104 and 100 when the frequency window moved, and 100 and 104 lie equally far from 102. The tuner gives a tie to the later probe. Both lie one half step from the target, so this is the resolution of the code, not of the bench.
 - **Master fast against the filter.** On the revision before the master's cells were fingered and its capacitors raised, the loop ended 1 to 2 `ftrim` codes below the bench search, and the cutoff missed the row at every corner (17.4 to 18.9 MHz). At tt the master counted 21.91 MHz at `ftrim` 40 and offset -4, where the search put the filter's cutoff at 19.82 MHz. The counts and thresholds of the model agreed with the transistors, so the loop did what its master told it. Cause and fix: those under Master oscillator, "Master against the drawn filter" and "Residual at the threshold code". On the final design the loop ends on the search's own codes at tt, and the cutoff lies between 19.94 and 20.43 MHz at the three corners (table above).
 - **Count above the threshold at ss_cold.** With the final master the first calibration at ss_cold ended on 55/53, where the transistors counted 103 and the model 100, and the bench stopped. The master's threshold falls from offset 0 at `ftrim` 40 to about -2 at 55, so the count at the first threshold less 2 lay above it, and the swing grew past 0.5 V within the window. Fix: the tuner's refinement (Tuner). The bench then stopped once more, on the level one code below the threshold at 56/54, which fired after 1.84 us of the 1.96 us wait. The loop had found that threshold at 55, before the refinement moved to 56, and the threshold law there came from releases at 55. Fix: the level checks run at the code where the loop found its threshold.
