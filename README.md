@@ -76,7 +76,7 @@ Loop mode, the `tune` bench from the pins 40/39 with `fadj = qadj = 0` (rows of 
 | Count of one window, transistors and behavioural master | within 2 | 103, 103 | 105, 104 | 101, 101 |
 | CPU of the bench in this CI run (min) | 8 or less | 8.1 | 9.3 | 7.8 |
 
-The bench's CPU time grows with the load of the machine: the same bench with two or three other simulations beside it took 6.9, 6.2 and 6.6 CPU minutes (design notes, Tuning loop). That miss stands in `signoff/pending`. The master's counted frequency lies within 0.2 % of the filter's w0 at the same codes at every corner (`doc/records/master_ratio.txt`, `bash scripts/master_ratio.sh`). One whole calibration on transistors at tt, with the digital top in d_cosim, ended on 40/39 after 13 probes and 27.27 us, and the cutoff there is 20.26 MHz; it took 35.7 CPU minutes (`make tune`, `doc/records/tune.txt`). Over 10 fixed-seed mismatch samples at tt, each trimmed at 27 C with `fadj` and `qadj` from its own search, the loop at 0 and 85 C kept 6 samples between 19.32 and 20.67 MHz, and 4 samples gave no figure, two because a comparator's offset drops edges of the held master and two in the bench's envelope fit. That miss stands in `signoff/pending` (same record).
+The bench's CPU time grows with the load of the machine: the same bench with two or three other simulations beside it took 6.9, 6.2 and 6.6 CPU minutes (design notes, Tuning loop). That miss stands in `signoff/pending`. The master's counted frequency lies within 0.2 % of the filter's w0 at the same codes at every corner (`doc/records/master_ratio.txt`, `bash scripts/master_ratio.sh`). One whole calibration on transistors at tt, with the digital top in d_cosim, ended on 40/39 after 13 probes and 27.27 us, and the cutoff there is 20.26 MHz; it took 35.7 CPU minutes. At ss_cold and ff_hot the whole calibration on transistors ended on 55/54 (19.58 MHz, 32.65 us) and 20/19 (19.94 MHz, 33.13 us), in 30.7 and 35.2 CPU minutes (`make tune`, `doc/records/tune.txt`; its steps ran in two parts, the tt bench and the first 3 us before an interruption and the rest after it, with the mismatch samples five at a time). Over 10 fixed-seed mismatch samples at tt, each trimmed at 27 C with `fadj` and `qadj` from its own search, the loop at 0 and 85 C kept 6 samples between 19.32 and 20.67 MHz, and 4 samples gave no figure, two because a comparator's offset drops edges of the held master and two in the bench's envelope fit. That miss stands in `signoff/pending` (same record).
 
 `signoff run signoff/gmc_core.toml` ends in SIGNOFF PASS: zero DRC errors from Magic and the kit's KLayout deck, an LVS match, the capacitance extraction, the core's own row and the planted layout fault caught by LVS. Both configurations end in SIGNOFF PASS. The four planted faults of the macro are caught: the regulator's Miller capacitor at a tenth of its size fails the phase margin row, a trim ladder piece joined to the wrong node fails the regulator's code 63 row, a sequencer that skips the regulator step and a tuner that shares one window synchroniser among its four counters both fail the logic bench.
 

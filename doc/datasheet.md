@@ -114,7 +114,7 @@ The `tune` bench of the sign-off checks the loop at each corner. Short releases 
 | First threshold at 40, threshold at the answer | | -1, -1 | 0, -1 | -2, -1 | sign-off |
 | Count of one window, transistors and behavioural master | within 2 | 103, 103 | 105, 104 | 101, 101 | sign-off |
 | Level reached at the threshold on transistors (us) | within 1.96 | 0.37 | 0.28 | 0.73 | sign-off |
-| Whole calibration on transistors, digital top in d_cosim: codes, cal (us), cutoff (MHz) | | 40 / 39, 27.27, 20.26 | see `doc/records/tune.txt` | see `doc/records/tune.txt` | make tune |
+| Whole calibration on transistors, digital top in d_cosim: codes, cal (us), cutoff (MHz) | | 40 / 39, 27.27, 20.26 | 55 / 54, 32.65, 19.58 | 20 / 19, 33.13, 19.94 | make tune |
 
 A calibration changes the codes in steps of one probe, so the cutoff after it follows the code grid: one `ftrim` code moves the cutoff by about 4 % near 20 MHz, and the loop chooses the code whose count lies nearest 20 MHz. The pins start every corner at 40/39, the nominal part's codes at tt, which asks the loop at ss_cold and ff_hot to move 16 and 20 codes, about what 85 K asks of a part.
 
