@@ -1,6 +1,7 @@
 ac: trimmed cutoff, passband gain and a kick on node A
 .include ../ip/alk_gmc_baseband.spice
 .param force_f=-1 force_q=-1 start_offset=0
+.option klu
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -77,7 +78,7 @@ print fc_mhz gain_1m_db phase_fc_deg phase_20m_deg
 
 * KICK ON NODE A
 save xdut.a_p xdut.a_n
-tran 0.1n 220n
+tran 0.5n 220n
 let va = v(xdut.a_p) - v(xdut.a_n)
 meas tran kick_base find va at=19n
 let vk = abs(va - kick_base)*1e3

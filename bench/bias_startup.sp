@@ -1,5 +1,6 @@
 bias_startup: bias currents settled after the enable, from every node at 0 V
 .include ../ip/alk_gmc_baseband.spice
+.option klu
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 function: 5, 20 and 60 MHz after a wake-up, digital top in d_cosim
 .include ../ip/alk_gmc_baseband.spice
 .param force_f=-1 force_q=-1 start_offset=0 tone=0.025
+.option klu
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -96,7 +97,7 @@ echo "qtrim = $trim_q"
 * wake up, then 400 ns from 2.2 us, which holds whole periods of all three tones
 alter vwake dc = 0
 save pd ready inp inn outp outn
-tran 0.2n 2.6u
+tran 0.5n 2.6u
 meas tran ready_at when v(ready)=0.8 rise=1
 if ready_at > 2.1e-6
   echo "function: ready at $&ready_at s, too late for the window"

@@ -1,4 +1,5 @@
 model_macro: trimmed cutoff, rails per code, and a wake-up with two tones
+.option klu
 .include ../ip/alk_gmc_baseband.spice
 .param force_f=-1 force_q=-1 start_offset=0 tone=0.05
 
@@ -151,7 +152,7 @@ alter vbias_hold dc = 0
 alter vldo_hold dc = 0
 alter vclamp_hold dc = 0
 save ldo_en clamp xdut.vdd_f xdut.vdd_q vcm outp outn
-tran 0.1n 2.2u 0 0.1n
+tran 0.5n 2.2u 0 0.5n
 linearize ldo_en clamp xdut.vdd_f xdut.vdd_q vcm outp outn
 let vdd_f = v(xdut.vdd_f)
 let vdd_q = v(xdut.vdd_q)

@@ -8,6 +8,14 @@ from measure import MeasureError
 
 ROOT = model.ROOT
 
+# Each bench sums the analog top, with the digital top in d_cosim, and the digital
+# top's kit cells alone in transistors: the figure, and what else each deck prints.
+BENCHES = {
+    "power": ("p_mw", ("power_analog", ["ready_us", "ftrim", "qtrim"]), ("power_digital", [])),
+    "pdcurrent": ("idd_ua", ("pd_analog", ["clamp_end", "ready_end", "master_en_end"]),
+                  ("pd_digital", ["clamp_end"])),
+}
+
 
 def deck(name, folder, header, netlist):
     """A bench deck assembled as the model bench does, with the paths that signoff
@@ -21,23 +29,25 @@ def deck(name, folder, header, netlist):
     return os.path.basename(path)
 
 
-def figures(analog_text, digital_text):
-    analog = model.record(analog_text, "power_analog", ["p_mw", "ready_us", "ftrim", "qtrim"])
-    digital = model.record(digital_text, "power_digital", ["p_mw"])
-    for name, value in (("analog", analog["p_mw"]), ("digital", digital["p_mw"])):
+def figures(analog_text, digital_text, kind="power"):
+    figure, (analog_deck, analog_names), (digital_deck, digital_names) = BENCHES[kind]
+    analog = model.record(analog_text, analog_deck, [figure] + analog_names)
+    digital = model.record(digital_text, digital_deck, [figure] + digital_names)
+    for name, value in (("analog", analog[figure]), ("digital", digital[figure])):
         if value <= 0:
-            raise MeasureError(f"the {name} part draws {value:g} mW")
-    return {
-        "p_mw": analog["p_mw"] + digital["p_mw"],
-        "p_analog_mw": analog["p_mw"],
-        "p_digital_mw": digital["p_mw"],
-        "ready_us": analog["ready_us"],
-        "ftrim": analog["ftrim"],
-        "qtrim": analog["qtrim"],
+            raise MeasureError(f"the {name} part draws {value:g} {figure.split('_')[-1]}")
+    stem = figure.rsplit("_", 1)
+    result = {
+        figure: analog[figure] + digital[figure],
+        f"{stem[0]}_analog_{stem[1]}": analog[figure],
+        f"{stem[0]}_digital_{stem[1]}": digital[figure],
     }
+    result.update({name: analog[name] for name in analog_names})
+    result.update({f"digital_{name}": digital[name] for name in digital_names})
+    return result
 
 
-def bench():
+def bench(kind):
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -46,19 +56,18 @@ def bench():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     model.prepare(folder)
 
-    # The analog top wakes up with the digital top in d_cosim, which draws nothing,
-    # and the digital top's kit cells run alone in transistors.
-    analog_text, analog_seconds = model.ngspice(folder, deck("power_analog", folder, header, netlist))
-    digital_text, digital_seconds = model.ngspice(folder, deck("power_digital", folder, header, netlist))
-    result = figures(analog_text, digital_text)
+    _, (analog_deck, _), (digital_deck, _) = BENCHES[kind]
+    analog_text, analog_seconds = model.ngspice(folder, deck(analog_deck, folder, header, netlist))
+    digital_text, digital_seconds = model.ngspice(folder, deck(digital_deck, folder, header, netlist))
+    result = figures(analog_text, digital_text, kind)
     result.update(time_analog_s=analog_seconds, time_digital_s=digital_seconds)
     return result
 
 
 def main(arguments):
-    if arguments:
-        raise MeasureError("usage: power.py, run by signoff with its environment")
-    lines = [f"{name} = {value:.6g}" for name, value in bench().items()]
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        raise MeasureError(f"usage: power.py {'|'.join(BENCHES)}, run by signoff with its environment")
+    lines = [f"{name} = {value:.6g}" for name, value in bench(arguments[0]).items()]
     print("\n".join(lines))
 
 

@@ -1,6 +1,7 @@
 power_analog: supply power of the analog top in the ready step, digital top in d_cosim
 .include ../ip/alk_gmc_baseband.spice
 .param force_f=-1 force_q=-1 start_offset=0
+.option klu
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

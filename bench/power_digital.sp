@@ -1,6 +1,7 @@
 power_digital: supply power of the digital top as kit cells in transistors, clock running
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/logic/gmc_digital_gates.spice
+.option klu
 
 * SUPPLY
 vdd vdd 0 {vdd}

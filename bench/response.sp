@@ -1,6 +1,7 @@
 response: frequency response at the trimmed codes, for the datasheet
 .include ../ip/alk_gmc_baseband.spice
 .param force_f=-1 force_q=-1 start_offset=0
+.option klu
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 tune_ac: cutoff and passband gain at the loop's codes
 .include ../ip/alk_gmc_baseband.spice
 .param force_f=40 force_q=39 start_offset=0
+.option klu
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

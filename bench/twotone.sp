@@ -1,6 +1,7 @@
 twotone: IM3 at 4 and 5 MHz, 200 mVpp differential a tone
 .include ../ip/alk_gmc_baseband.spice
 .param force_f=-1 force_q=-1 start_offset=0 tone=0.05
+.option klu
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -63,7 +64,7 @@ echo "qtrim = $trim_q"
 
 * 0.2 us to settle from the operating point, then one coherent 1 us window
 save outp outn
-tran 0.1n 1.2u 0 0.1n
+tran 1n 1.2u 0 1n
 linearize
 let vout = v(outp) - v(outn)
 set wr_singlescale

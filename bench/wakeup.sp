@@ -1,6 +1,7 @@
 wakeup: power-down pin to ready, digital top in d_cosim, 5 MHz tone throughout
 .include ../ip/alk_gmc_baseband.spice
 .param force_f=-1 force_q=-1 start_offset=0 tone=0.05
+.option klu
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -92,7 +93,7 @@ echo "qtrim = $trim_q"
 * from power-down with the trimmed codes
 alter vwake dc = 0
 save pd ready outp outn
-tran 0.2n 3.6u
+tran 0.5n 3.6u
 linearize pd ready outp outn
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,7 @@
 wakeup_waves: wake-up waveforms for the datasheet, the wakeup bench with the rails and enables saved
 .include ../ip/alk_gmc_baseband.spice
 .param force_f=-1 force_q=-1 start_offset=0 tone=0.05
+.option klu
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

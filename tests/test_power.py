@@ -43,5 +43,43 @@ class Figures(unittest.TestCase):
             power.figures(ANALOG, "power_digital p_mw -0.06\n")
 
 
+PD_ANALOG = "pd_analog idd_ua 0.25 clamp_end 1.89 ready_end 0 master_en_end 0\n"
+PD_DIGITAL = "pd_digital idd_ua 0.0625 clamp_end 1.89\n"
+
+
+class PowerDown(unittest.TestCase):
+    def test_sum(self):
+        result = power.figures(PD_ANALOG, PD_DIGITAL, "pdcurrent")
+        self.assertAlmostEqual(result["idd_ua"], 0.3125, places=12)
+        self.assertAlmostEqual(result["idd_analog_ua"], 0.25, places=12)
+        self.assertAlmostEqual(result["idd_digital_ua"], 0.0625, places=12)
+        self.assertAlmostEqual(result["clamp_end"], 1.89, places=12)
+
+    def test_parts_not_swapped(self):
+        result = power.figures(PD_ANALOG, "pd_digital idd_ua 0.5 clamp_end 1.89\n", "pdcurrent")
+        self.assertAlmostEqual(result["idd_analog_ua"], 0.25, places=12)
+        self.assertAlmostEqual(result["idd_digital_ua"], 0.5, places=12)
+
+    def test_power_lines_not_taken(self):
+        with self.assertRaises(measure.MeasureError):
+            power.figures(ANALOG, DIGITAL, "pdcurrent")
+
+    def test_missing_or_garbled(self):
+        with self.assertRaises(measure.MeasureError):
+            power.figures(PD_ANALOG, "", "pdcurrent")
+        with self.assertRaises(measure.MeasureError):
+            power.figures(PD_ANALOG.replace("clamp_end 1.89 ", ""), PD_DIGITAL, "pdcurrent")
+        with self.assertRaises(measure.MeasureError):
+            power.figures(PD_ANALOG, "pd_digital idd_ua nan clamp_end 1.89\n", "pdcurrent")
+
+    def test_negative_current(self):
+        with self.assertRaises(measure.MeasureError):
+            power.figures(PD_ANALOG, "pd_digital idd_ua -0.01 clamp_end 1.89\n", "pdcurrent")
+
+    def test_unknown_bench(self):
+        with self.assertRaises(KeyError):
+            power.figures(PD_ANALOG, PD_DIGITAL, "standby")
+
+
 if __name__ == "__main__":
     unittest.main()

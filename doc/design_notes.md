@@ -147,6 +147,14 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 - **Power-down transient.** The 2 ns step of `pdcurrent` gave 5000 points of a circuit that is static once the supply is up. Fix: 20 ns. On the sequencer's netlist it gave 0.22172 uA at ff_hot in both runs and 0.0015494 against 0.0015507 uA at ss_cold (`signoff sim signoff/alk_gmc_baseband.toml pdcurrent --corner ff_hot,ss_cold`, step changed on a copy). With the digital top's netlist the bench takes 3 min 54 s at ff_hot and gives 0.308 uA.
 - **Memory of the gate-level runs.** With the tuner's refinement the gate netlist has 740 cells and 7920 MOSFETs, and each `pdcurrent` run held 5.3 GB and the `power` bench's digital deck 4.9 GB. In a CI run on a clean clone with eight simulations at a time, the three `pdcurrent` corners ran beside the three `wakeup` corners (1.1 to 1.5 GB each) and twotone samples, and the kernel ended the ss_cold run (ngspice exit code -9) as the digital deck of `power` grew, so that row had no figure. About 2.3 GB of the machine's 23.5 GB were held by paused runs outside CI then, but without them the sum still reaches about 25 GB. Cause: each kit transistor expands its device's binned model cards, about 0.67 MB a transistor, and sign-off starts the runs in the order of the rows, which puts the power-down corners and the power bench together. Fix: `.ci/run` runs six simulations at a time. The next CI run peaked at 20.1 GB with the three `pdcurrent` corners and the three `wakeup` corners together, 4.0 GB left. A larger digital top needs a leaner netlist of its cells.
 
+- **CI over its time.** A CI run on a clean clone took 255.8 CPU minutes and 53 minutes on 8 cores, so a machine with two cores could not finish it within the 120 minutes a run may take. The two-tone bench took 61 CPU minutes over 13 runs, `ac` 27 over 13, `wakeup` 20.5 over 3, `model` 19.4 over 3 and `pdcurrent` 18 over 3. Causes: every operating point of the whole macro falls back to dynamic gmin stepping (direct Newton did not converge in 2000 iterations either) and took 3.3 s with the default sparse solver, the transients stepped at 0.1 or 0.2 ns, and `pdcurrent` held the digital top's kit cells in the same deck as the analog top for 10 us. Fixes, each checked at the same corner against the slower bench on this revision (`signoff sim` of one bench at one corner, one run alone or beside one other):
+  - KLU in every deck but `noise`, where it breaks `.noise`. One operating point at tt takes 1.2 s against 3.3 s, and the search of `ac` at tt 28.9 s against 39.9 s, with the same probes, codes and figures (cutoff 20.26007 MHz, gain 0.25777 dB).
+  - The kick of `ac` at 0.5 ns: peak 0.83221 against 0.83206 mV, decay ratio 8.58e-7 against 8.59e-7. With KLU the bench takes 57 s against 70 s at tt.
+  - The two-tone transient at 1 ns: IM3 -55.055 against -55.054 dBc at tt (0.1 ns), -48.332 against -48.3 dBc at ff_hot and -51.118 against -51.1 dBc at ff, 0 C (the last CI run at 0.1 ns). A run takes 55 s against 194 s at 0.1 ns with KLU and about 280 s before.
+  - `wakeup` and `function` at 0.5 ns: at tt 1.5655 us, 0.00117 mV and 0.00012 dB against 1.57 us, 0.0012 mV and 0.0001 dB, and a selectivity of 18.99 against 18.95 dB, in 164 s and 140 s.
+  - `pdcurrent` sums the analog top with the digital top in d_cosim (10 us at 20 ns) and the digital top's kit cells alone (3 us at 20 ns), as `power` does. At ff_hot it gives 0.316 uA (0.242 analog, 0.074 digital) against 0.308 to 0.31 uA from the one deck, in 83 s against about 6 minutes. The parts differ from the one deck in the window of the digital part only.
+  - The model bench's wake-up at 0.5 ns with KLU: at tt every figure of `doc/records/model.txt` within its last digit (cutoff error 0.11 %, dynamic range 72.8 dB, transistor IM3 -55.0 dBc, rails settled in 349.8 and 321.3 ns against 351 and 322 ns), in 268 s against 639 s for the macro's runs alone.
+  - `power` with KLU: 1.4368 mW (1.3591 analog, 0.0777 digital) against 1.44 mW, in 245 s against 322 s.
 
 ## Master oscillator
 
