@@ -18,6 +18,7 @@ module gmc_tuner (
   // Cycles of the 50 MHz clock in each phase of a probe
   localparam int SETTLE_CYCLES  = 25;    // 0.5 us, master off, rails settle
   localparam int WATCH_CYCLES   = 100;   // 2.0 us wait for mlevel
+  localparam int EDGE_CYCLES    = 10;    // wait at the upper edge, mlevel due within 0.15 us
   localparam int START_CYCLES   = 25;    // 0.5 us from release to the window
   localparam int WINDOW_CYCLES  = 64;    // 1.28 us count window
   localparam int DRAIN_CYCLES   = 16;    // window closure reaches every counter above 6.25 MHz
@@ -31,6 +32,7 @@ module gmc_tuner (
   localparam int COUNT_TARGET = 102;     // four edges a period, 25.6 periods of 20 MHz
   localparam int OFFSET_LOW   = -12;
   localparam int OFFSET_HIGH  = 6;
+  localparam int MIDDLE_CODE  = 32;      // every corner's master oscillates here
   localparam int COUNT_BITS   = 5;
 
   localparam int WINDOW_OPEN  = START_CYCLES;
@@ -100,7 +102,11 @@ module gmc_tuner (
   (* fsm_encoding = "none" *) logic [2:0] state;
   logic [2:0]  state_next;
   logic [6:0]  timer, timer_next;
+  logic        edge_probe, edge_probe_next;  // first probe, at the upper edge
   logic        second, second_next;          // second threshold search
+  logic        walk_down, walk_down_next;    // second search stepping down
+  logic        walk_up, walk_up_next;
+  logic        rerun, rerun_next;            // frequency search at the second threshold
   logic        refine, refine_next;          // counts again at the second threshold
   logic [1:0]  refine_step, refine_step_next;
   logic signed [4:0] first_low, first_low_next;
@@ -120,6 +126,7 @@ module gmc_tuner (
   logic [5:0]        codes_f, codes_q, search_q;
   logic signed [5:0] pair_sum, offset;
   logic signed [4:0] middle;
+  logic [6:0]        watch_last;
   logic signed [7:0] q_sum;
   logic              bounds_lost;
 
@@ -130,10 +137,12 @@ module gmc_tuner (
   assign middle      = 5'(pair_sum >>> 1);
   assign bounds_lost = low > high || low < 5'(OFFSET_LOW) || high > 5'(OFFSET_HIGH);
 
+  assign watch_last = edge_probe ? 7'(EDGE_CYCLES - 1) : 7'(WATCH_CYCLES - 1);
+
   always_comb
     case (state)
       THRESHOLD_SETTLE, THRESHOLD_WATCH:
-        offset = 6'(middle);
+        offset = edge_probe ? 6'(OFFSET_HIGH) : 6'(middle);
       FREQUENCY_SETTLE, FREQUENCY_RUN, FREQUENCY_READ:
         offset = 6'(low) - 6'(OFFSET_BELOW);
       default:
@@ -165,11 +174,16 @@ module gmc_tuner (
   // which ends the calibration and leaves the last result on the outputs.
   always_comb begin
     logic signed [4:0] low_after, high_after;
+    logic signed [5:0] moved;
     logic [5:0]        kept;
 
     state_next         = IDLE;
     timer_next         = '0;
+    edge_probe_next    = edge_probe;
     second_next        = second;
+    walk_down_next     = walk_down;
+    walk_up_next       = walk_up;
+    rerun_next         = rerun;
     refine_next        = refine;
     refine_step_next   = refine_step;
     first_low_next     = first_low;
@@ -180,6 +194,7 @@ module gmc_tuner (
     best_distance_next = best_distance;
     low_after          = low;
     high_after         = high;
+    moved              = '0;
     kept               = search_f;
 
     // Search bounds outside the offset window would take the filter past its
@@ -189,7 +204,11 @@ module gmc_tuner (
       // outputs switch from the codes to the first probe without a glitch.
       IDLE: begin
         if (start) state_next = THRESHOLD_SETTLE;
+        edge_probe_next = 1'b1;
         second_next   = 1'b0;
+        walk_down_next = 1'b0;
+        walk_up_next  = 1'b0;
+        rerun_next    = 1'b0;
         refine_next   = 1'b0;
         low_next      = 5'(OFFSET_LOW);
         high_next     = 5'(OFFSET_HIGH);
@@ -204,15 +223,39 @@ module gmc_tuner (
           timer_next = timer + 1'b1;
         end
 
+      // A start code where the master cannot oscillate, or oscillates only
+      // slowly, misses the upper edge within its short wait, and the search
+      // moves to MIDDLE_CODE.
       THRESHOLD_WATCH:
-        if (seen || timer == 7'(WATCH_CYCLES - 1)) begin
+        if (edge_probe && (seen || timer == watch_last)) begin
+          state_next      = THRESHOLD_SETTLE;
+          edge_probe_next = 1'b0;
+          if (!seen) search_f_next = 6'(MIDDLE_CODE);
+        end else if (seen || timer == watch_last) begin
           if (seen) high_after = middle;
           else      low_after  = middle + 1'b1;
           low_next  = low_after;
           high_next = high_after;
+          moved     = 6'(low_after) - 6'(first_low);
           if (low_after != high_after) begin
             state_next = THRESHOLD_SETTLE;
-          end else if (second && low_after != first_low) begin
+          end else if (second && seen && !walk_up && low_after != 5'(OFFSET_LOW)) begin
+            // The second search steps down while the master fires and up while
+            // it does not, one code a probe, so it can reach the whole window.
+            state_next     = THRESHOLD_SETTLE;
+            walk_down_next = 1'b1;
+            low_next       = low_after - 1'b1;
+          end else if (second && !seen && !walk_down && low_after != 5'(OFFSET_HIGH)) begin
+            state_next   = THRESHOLD_SETTLE;
+            walk_up_next = 1'b1;
+            high_next    = high_after + 1'b1;
+          end else if (second && (moved > 1 || moved < -1)) begin
+            // The counts ran far from the new threshold, so search again
+            state_next    = FREQUENCY_SETTLE;
+            second_next   = 1'b0;
+            rerun_next    = 1'b1;
+            search_f_next = 6'(MIDDLE_CODE);
+          end else if (second && moved != '0) begin
             // The threshold moved with ftrim, so the counts sat at the wrong
             // distance from it. Above it the swing grows past the leg's hold
             // and the count reads fast. Count the result and its neighbours
@@ -227,10 +270,10 @@ module gmc_tuner (
             state_next = RELEASE;
           end else begin
             state_next     = FREQUENCY_SETTLE;
-            search_f_next  = 6'b100000;
+            search_f_next  = 6'(MIDDLE_CODE);
             first_low_next = low_after;
           end
-        end else if (timer < 7'(WATCH_CYCLES - 1)) begin
+        end else if (timer < watch_last) begin
           state_next = THRESHOLD_WATCH;
           timer_next = timer + 1'b1;
         end
@@ -260,7 +303,7 @@ module gmc_tuner (
       // again to the later probe, then releases at the threshold it found.
       FREQUENCY_READ:
         if (timer == 7'(READ_CYCLES - 1)) begin
-          if ((search_f == 6'b100000 && !refine) || distance <= best_distance) begin
+          if ((search_f == 6'(MIDDLE_CODE) && !refine) || distance <= best_distance) begin
             best_f_next        = search_f;
             best_distance_next = distance;
           end
@@ -281,12 +324,16 @@ module gmc_tuner (
           end else if (search_f != 6'd0 && kept == 6'd0) begin
             state_next    = FREQUENCY_SETTLE;
             search_f_next = 6'd0;
+          end else if (rerun) begin
+            state_next    = RELEASE;
+            search_f_next = best_f_next;
           end else begin
-            // the second threshold search spans the first result and its neighbours
+            // The second threshold search starts with a probe at the first
+            // threshold, or one below it at the upper edge.
             state_next    = THRESHOLD_SETTLE;
             second_next   = 1'b1;
             search_f_next = best_f_next;
-            low_next      = (low > 5'(OFFSET_LOW)) ? low - 1'b1 : low;
+            low_next      = (low < 5'(OFFSET_HIGH)) ? low : low - 1'b1;
             high_next     = (low < 5'(OFFSET_HIGH)) ? low + 1'b1 : low;
           end
         end else if (timer < 7'(READ_CYCLES - 1)) begin
@@ -355,7 +402,11 @@ module gmc_tuner (
 
   // Search registers take their start values while idle and need no clear
   always_ff @(posedge clk) begin
+    edge_probe    <= edge_probe_next;
     second        <= second_next;
+    walk_down     <= walk_down_next;
+    walk_up       <= walk_up_next;
+    rerun         <= rerun_next;
     refine        <= refine_next;
     refine_step   <= refine_step_next;
     first_low     <= first_low_next;

@@ -17,6 +17,8 @@ module gmc_tuner_tb;
   localparam int  STREAM_LIMIT  = 31;      // saturation of one edge counter
   localparam real WINDOW_S      = 1.28e-6;
   localparam real WATCH_NS      = 2000.0;
+  localparam real EDGE_NS       = 200.0;   // wait of the upper-edge probe
+  localparam int  MIDDLE_CODE   = 32;
   localparam real CAL_LIMIT_US  = 40.0;
   localparam real READY_AT      = 1580.0;  // ns after pd falls, worst phase
   localparam real DRAIN_NS      = 320.0;   // from the window's end to the master's stop
@@ -24,10 +26,14 @@ module gmc_tuner_tb;
 
   // A probe whose crossing lies this close to the end of the wait may go either way
   localparam real WATCH_MARGIN_NS = 100.0;
+  localparam real EDGE_MARGIN_NS  = 60.0;
   // Each of two counts may lie one edge from its ideal value
   localparam real COUNT_SLACK = 2.0;
 
   localparam int  RANDOM_STATES = 64;
+  // Every path from a random state ends within 4922 cycles, with both frequency
+  // searches and a second threshold search that walks the whole window
+  localparam real RANDOM_LIMIT_US = 100.0;
   localparam int  REPORT_LIMIT  = 40;
   localparam real TWO_PI = 6.283185307179586;
 
@@ -142,17 +148,19 @@ module gmc_tuner_tb;
   endfunction
 
   // 0 never, 1 surely, 2 too close to the end of the wait to say
-  function automatic int fires(input int ftrim_code, input int offset);
-    real f, rate, crossing;
+  function automatic int fires(input int ftrim_code, input int offset, input bit edge_wait = 1'b0);
+    real f, rate, crossing, wait_ns, margin_ns;
     int  qtrim_code;
+    wait_ns   = edge_wait ? EDGE_NS : WATCH_NS;
+    margin_ns = edge_wait ? EDGE_MARGIN_NS : WATCH_MARGIN_NS;
     qtrim_code = clip_code(ftrim_code + offset);
     f = master.frequency(ftrim_code);
     if (f <= 0.0) return 0;
     rate = -TWO_PI * f * master.residual(ftrim_code, qtrim_code);
     if (rate <= 0.0) return 0;
     crossing = master.start_ns + 1e9 * $ln(master.level / master.kick) / rate;
-    if (crossing + 1e9 / f < WATCH_NS - WATCH_MARGIN_NS) return 1;
-    if (crossing > WATCH_NS) return 0;
+    if (crossing + 1e9 / f < wait_ns - margin_ns) return 1;
+    if (crossing > wait_ns) return 0;
     return 2;
   endfunction
 
@@ -286,7 +294,7 @@ module gmc_tuner_tb;
   real worst_cal_us = 0.0;
 
   // Raises cal and waits for ready. started is low when no calibration began.
-  task automatic run_calibration(output bit started, output real cal_us);
+  task automatic run_calibration(output bit started, output real cal_us, input bit timed = 1'b1);
     real raised;
     probes.delete();
     recording = 1'b1;
@@ -298,8 +306,10 @@ module gmc_tuner_tb;
     if (started) begin
       while (!(ready === 1'b1 && cal_busy === 1'b0) && $realtime - raised < 2.0 * CAL_LIMIT_US * 1e3) #1;
       cal_us = ($realtime - raised) / 1e3;
-      if (cal_us > worst_cal_us) worst_cal_us = cal_us;
-      check(CAL_TIME, cal_us <= CAL_LIMIT_US, $sformatf("calibration took %.2f us", cal_us));
+      if (timed) begin
+        if (cal_us > worst_cal_us) worst_cal_us = cal_us;
+        check(CAL_TIME, cal_us <= CAL_LIMIT_US, $sformatf("calibration took %.2f us", cal_us));
+      end
     end else begin
       cal_us = 0.0;
     end
@@ -309,74 +319,40 @@ module gmc_tuner_tb;
   endtask
 
   // Splits the probes of one calibration into its three searches and the
-  // refinement, which counts again when the second threshold differs from the first
+  // counts that follow the second, a refinement or a second frequency search
   task automatic split_probes(output int first_count, output int frequency_count, output int second_count,
-                              output int refine_count);
+                              output int later_count);
     int index;
     index = 0;
     first_count = 0;
     frequency_count = 0;
     second_count = 0;
-    refine_count = 0;
+    later_count = 0;
     while (index < probes.size() && !probes[index].leg) begin first_count++; index++; end
     while (index < probes.size() && probes[index].leg) begin frequency_count++; index++; end
     while (index < probes.size() && !probes[index].leg) begin second_count++; index++; end
-    while (index < probes.size() && probes[index].leg) begin refine_count++; index++; end
+    while (index < probes.size() && probes[index].leg) begin later_count++; index++; end
     check(THRESHOLD, index == probes.size(),
-          $sformatf("%0d probes out of the order threshold, frequency, threshold, refinement",
+          $sformatf("%0d probes out of the order threshold, frequency, threshold, counts",
                     probes.size() - index));
   endtask
 
-  // Checks a completed calibration from start code start_f against the laws
-  task automatic check_calibration(input int start_f, input bit clipped_case = 1'b0);
-    int first_count, frequency_count, second_count, refine_count;
-    int t1_first, t1_last, t2_first, t2_last, a, b;
-    int target, expected_f, final_f, final_q, probe_offset, searched_f, t1_read, t2_read;
-    bit q_matches;
-    kind_t result_kind;
-
-    result_kind = clipped_case ? CLIPPING : RESULT;
-    split_probes(first_count, frequency_count, second_count, refine_count);
-    target = COUNT_TARGET + int'(signed'(fadj));
-
-    // first threshold search at the start code
-    threshold_range(start_f, OFFSET_LOW, OFFSET_HIGH, t1_first, t1_last);
-    check(THRESHOLD, first_count >= 1 && first_count <= 5,
-          $sformatf("%0d probes in the first threshold search", first_count));
-    for (int i = 0; i < first_count; i++) begin
-      probe_offset = probes[i].qtrim_code - probes[i].ftrim_code;
-      check(THRESHOLD, probes[i].ftrim_code == start_f
-                       && ((probe_offset >= OFFSET_LOW && probe_offset <= OFFSET_HIGH)
-                           || probes[i].qtrim_code == 0 || probes[i].qtrim_code == 63),
-            $sformatf("threshold probe %0d at %0d/%0d from start code %0d",
-                      i, probes[i].ftrim_code, probes[i].qtrim_code, start_f));
+  // Counts with the leg after the second threshold search
+  function automatic int counts_after_second();
+    int group, count;
+    group = 0;
+    count = 0;
+    foreach (probes[i]) begin
+      if (i == 0 || probes[i].leg != probes[i - 1].leg) group++;
+      if (group == 4) count++;
     end
+    return count;
+  endfunction
 
-    // The frequency probes sit OFFSET_BELOW under the first threshold, so
-    // their qtrim shows it unless clipped
-    for (int i = first_count; i < first_count + frequency_count; i++) begin
-      q_matches = 1'b0;
-      for (int t1 = t1_first; t1 <= t1_last; t1++)
-        if (probes[i].qtrim_code == clip_code(probes[i].ftrim_code + t1 - OFFSET_BELOW)) q_matches = 1'b1;
-      check(THRESHOLD, q_matches,
-            $sformatf("frequency probe at %0d/%0d, first threshold expected %0d to %0d",
-                      probes[i].ftrim_code, probes[i].qtrim_code, t1_first, t1_last));
-    end
-
-    // frequency search
-    check(FREQUENCY, frequency_count == 6 || frequency_count == 7,
-          $sformatf("%0d probes in the frequency search", frequency_count));
-    final_f = int'(ftrim);
-    final_q = int'(qtrim);
-    expected_f = nearest_code(target);
-    check(clipped_case ? CLIPPING : FREQUENCY,
-          count_error(final_f, target) <= count_error(expected_f, target) + COUNT_SLACK,
-          $sformatf("ftrim %0d (ideal count %.1f), expected %0d (%.1f) for target %0d",
-                    final_f, ideal_count(final_f), expected_f, ideal_count(expected_f), target));
-
-    // Counts of every frequency probe against the edges that the master gave.
-    // Below two edges of a stream in the drain the last edges can be lost.
-    for (int i = first_count; i < first_count + frequency_count; i++) begin
+  // Counts of the frequency probes from..to-1 against the edges that the master gave
+  task automatic check_counts(input int from, input int to);
+    for (int i = from; i < to; i++) begin
+      // Below two edges of a stream in the drain the last edges can be lost.
       if (master.frequency(probes[i].ftrim_code) * DRAIN_NS * 1e-9 >= 2.0)
         check(COUNT, probes[i].count >= 0 && probes[i].count == probes[i].stream_edges,
               $sformatf("count %0d at ftrim %0d, the streams gave %0d edges in the window",
@@ -391,38 +367,95 @@ module gmc_tuner_tb;
             $sformatf("the master gave %0d edges at ftrim %0d, its law %.1f",
                       probes[i].stream_edges, probes[i].ftrim_code, ideal_count(probes[i].ftrim_code)));
     end
+  endtask
 
-    // second threshold search, over the first result and its neighbours
-    check(THRESHOLD, second_count >= 1 && second_count <= 2,
+  // Checks a completed calibration from start code start_f against the laws
+  task automatic check_calibration(input int start_f, input bit clipped_case = 1'b0, input bit quiet = 1'b0);
+    int first_count, frequency_count, second_count, later_count;
+    int t1_first, t1_last, t2_first, t2_last, edge_outcome, first_f;
+    int target, expected_f, final_f, final_q, probe_offset, searched_f, t1_read, t2_read;
+    bit q_matches;
+    kind_t result_kind;
+
+    result_kind = clipped_case ? CLIPPING : RESULT;
+    split_probes(first_count, frequency_count, second_count, later_count);
+    target = COUNT_TARGET + int'(signed'(fadj));
+
+    // UPPER EDGE, THEN THE FIRST SEARCH
+    // The search stays at the start code where the upper edge fires within
+    // its short wait, and moves to mid-scale where it does not.
+    check(THRESHOLD, first_count >= 2 && first_count <= 6,
+          $sformatf("%0d probes in the first threshold search", first_count));
+    edge_outcome = fires(start_f, OFFSET_HIGH, 1'b1);
+    first_f = (first_count >= 2) ? probes[1].ftrim_code : start_f;
+    if (first_count >= 1)
+      check(THRESHOLD, probes[0].ftrim_code == start_f && probes[0].qtrim_code == clip_code(start_f + OFFSET_HIGH),
+            $sformatf("first probe at %0d/%0d from start code %0d, not at the upper edge",
+                      probes[0].ftrim_code, probes[0].qtrim_code, start_f));
+    check(THRESHOLD, (edge_outcome != 0 && first_f == start_f) || (edge_outcome != 1 && first_f == MIDDLE_CODE),
+          $sformatf("first search at ftrim %0d from start code %0d, upper edge %s", first_f, start_f,
+                    (edge_outcome == 1) ? "fires" : (edge_outcome == 0) ? "silent" : "at the end of its wait"));
+    threshold_range(first_f, OFFSET_LOW, OFFSET_HIGH, t1_first, t1_last);
+    for (int i = 1; i < first_count; i++) begin
+      probe_offset = probes[i].qtrim_code - probes[i].ftrim_code;
+      check(THRESHOLD, probes[i].ftrim_code == first_f
+                       && ((probe_offset >= OFFSET_LOW && probe_offset <= OFFSET_HIGH)
+                           || probes[i].qtrim_code == 0 || probes[i].qtrim_code == 63),
+            $sformatf("threshold probe %0d at %0d/%0d, search at %0d", i, probes[i].ftrim_code,
+                      probes[i].qtrim_code, first_f));
+    end
+
+    // The frequency probes sit OFFSET_BELOW under the first threshold, so
+    // their qtrim shows it unless clipped
+    for (int i = first_count; i < first_count + frequency_count; i++) begin
+      q_matches = 1'b0;
+      for (int t1 = t1_first; t1 <= t1_last; t1++)
+        if (probes[i].qtrim_code == clip_code(probes[i].ftrim_code + t1 - OFFSET_BELOW)) q_matches = 1'b1;
+      check(THRESHOLD, q_matches,
+            $sformatf("frequency probe at %0d/%0d, first threshold expected %0d to %0d",
+                      probes[i].ftrim_code, probes[i].qtrim_code, t1_first, t1_last));
+    end
+
+    // FREQUENCY SEARCH
+    check(FREQUENCY, frequency_count == 6 || frequency_count == 7,
+          $sformatf("%0d probes in the frequency search", frequency_count));
+    final_f = int'(ftrim);
+    final_q = int'(qtrim);
+    expected_f = nearest_code(target);
+    check(clipped_case ? CLIPPING : FREQUENCY,
+          count_error(final_f, target) <= count_error(expected_f, target) + COUNT_SLACK,
+          $sformatf("ftrim %0d (ideal count %.1f), expected %0d (%.1f) for target %0d",
+                    final_f, ideal_count(final_f), expected_f, ideal_count(expected_f), target));
+    check_counts(first_count, first_count + frequency_count);
+
+    // SECOND SEARCH
+    // A probe at the first threshold, then one code a probe down or up
+    check(THRESHOLD, second_count >= 1 && second_count <= OFFSET_HIGH - OFFSET_LOW + 1,
           $sformatf("%0d probes in the second threshold search", second_count));
     searched_f = (second_count > 0) ? probes[first_count + frequency_count].ftrim_code : final_f;
     for (int i = first_count + frequency_count; i < first_count + frequency_count + second_count; i++)
       check(THRESHOLD, probes[i].ftrim_code == searched_f,
             $sformatf("second threshold probe at ftrim %0d, first at %0d", probes[i].ftrim_code, searched_f));
-    t2_first = 99;
-    t2_last = -99;
-    for (int t1 = t1_first; t1 <= t1_last; t1++) begin
-      threshold_range(searched_f, (t1 > OFFSET_LOW) ? t1 - 1 : t1, (t1 < OFFSET_HIGH) ? t1 + 1 : t1, a, b);
-      if (a < t2_first) t2_first = a;
-      if (b > t2_last) t2_last = b;
-    end
+    threshold_range(searched_f, OFFSET_LOW, OFFSET_HIGH, t2_first, t2_last);
 
-    // Refinement: none when both thresholds agree, else up to three codes upwards
-    // from the frequency search's result less one, OFFSET_BELOW under the second
-    // threshold, ending on one of them. Clipped codes hide the thresholds.
+    // COUNTS AFTER THE SECOND SEARCH
+    // None when both thresholds agree. One code apart, up to three codes upwards
+    // from the frequency search's result less one. Further apart, a whole
+    // frequency search again. All OFFSET_BELOW under the second threshold.
+    // Clipped codes hide the thresholds.
     t1_read = (frequency_count > 0) ? probes[first_count].qtrim_code - probes[first_count].ftrim_code + OFFSET_BELOW
                                     : 99;
     t2_read = final_q - final_f - int'(signed'(qadj));
-    if (refine_count == 0) begin
+    if (later_count == 0) begin
       check(FREQUENCY, final_f == searched_f,
-            $sformatf("ftrim %0d without a refinement, the frequency search gave %0d", final_f, searched_f));
+            $sformatf("ftrim %0d with no counts after the second search, the frequency search gave %0d",
+                      final_f, searched_f));
       if (!clipped_case && final_q > 0 && final_q < 63 && frequency_count > 0
           && probes[first_count].qtrim_code > 0 && probes[first_count].qtrim_code < 63)
         check(THRESHOLD, t2_read == t1_read,
-              $sformatf("no refinement, but the thresholds read %0d and %0d", t1_read, t2_read));
-    end else begin
-      check(FREQUENCY, refine_count <= 3, $sformatf("%0d probes in the refinement", refine_count));
-      for (int k = 0; k < refine_count; k++) begin
+              $sformatf("no counts after the second search, but the thresholds read %0d and %0d", t1_read, t2_read));
+    end else if (later_count <= 3) begin
+      for (int k = 0; k < later_count; k++) begin
         int i;
         i = first_count + frequency_count + second_count + k;
         check(FREQUENCY, probes[i].ftrim_code == clip_code(((searched_f > 0) ? searched_f - 1 : 0) + k)
@@ -433,9 +466,25 @@ module gmc_tuner_tb;
       end
       check(FREQUENCY, final_f >= searched_f - 1 && final_f <= searched_f + 1,
             $sformatf("ftrim %0d after a refinement around %0d", final_f, searched_f));
+      check_counts(first_count + frequency_count + second_count, probes.size());
       if (!clipped_case && final_q > 0 && final_q < 63)
-        check(THRESHOLD, t2_read != t1_read,
-              $sformatf("a refinement, but both thresholds read %0d", t1_read));
+        check(THRESHOLD, t2_read == t1_read - 1 || t2_read == t1_read + 1,
+              $sformatf("a refinement, but the thresholds read %0d and %0d", t1_read, t2_read));
+    end else begin
+      check(FREQUENCY, later_count == 6 || later_count == 7,
+            $sformatf("%0d probes in the second frequency search", later_count));
+      for (int k = 0; k < later_count; k++) begin
+        int i;
+        i = first_count + frequency_count + second_count + k;
+        check(FREQUENCY, probes[i].qtrim_code == clip_code(probes[i].ftrim_code + t2_read - OFFSET_BELOW)
+                         || clipped_case,
+              $sformatf("second frequency probe %0d at %0d/%0d, second threshold %0d",
+                        k, probes[i].ftrim_code, probes[i].qtrim_code, t2_read));
+      end
+      check_counts(first_count + frequency_count + second_count, probes.size());
+      if (!clipped_case && final_q > 0 && final_q < 63)
+        check(THRESHOLD, t2_read > t1_read + 1 || t2_read < t1_read - 1,
+              $sformatf("a second frequency search, but the thresholds read %0d and %0d", t1_read, t2_read));
     end
 
     // result codes
@@ -445,9 +494,10 @@ module gmc_tuner_tb;
     check(result_kind, q_matches,
           $sformatf("qtrim %0d at ftrim %0d, threshold expected %0d to %0d, qadj %0d",
                     final_q, final_f, t2_first, t2_last, int'(signed'(qadj))));
-    $display("%s: %s: start %0d, threshold %0d..%0d, ftrim %0d (expected %0d), qtrim %0d, %0d+%0d+%0d+%0d probes",
-             CORNER, context_name, start_f, t1_first, t1_last, final_f, expected_f, final_q,
-             first_count, frequency_count, second_count, refine_count);
+    if (!quiet)
+      $display("%s: %s: start %0d, threshold %0d..%0d at %0d, ftrim %0d (expected %0d), qtrim %0d, %0d+%0d+%0d+%0d probes",
+               CORNER, context_name, start_f, t1_first, t1_last, first_f, final_f, expected_f, final_q,
+               first_count, frequency_count, second_count, later_count);
   endtask
 
   // Calibrates from the pins and checks the result
@@ -480,7 +530,8 @@ module gmc_tuner_tb;
     moved = 1'b0;
     for (int cycle = 0; cycle <= clock_cycles; cycle++) begin
       @(negedge clk);
-      flops = {dut.tuner.state, dut.tuner.timer, dut.tuner.second, dut.tuner.low, dut.tuner.high,
+      flops = {dut.tuner.state, dut.tuner.timer, dut.tuner.edge_probe, dut.tuner.second, dut.tuner.walk_down, dut.tuner.walk_up,
+               dut.tuner.rerun, dut.tuner.refine, dut.tuner.first_low, dut.tuner.low, dut.tuner.high,
                dut.tuner.search_f, dut.tuner.best_f, dut.tuner.best_distance, dut.tuner.leg_timer,
                dut.tuner.cal_sync, dut.tuner.cal_last, dut.tuner.level_sync, dut.tuner.level_seen,
                dut.tuner.window, dut.tuner.count_clear, dut.tuner.level_clear, dut.tuner.result_f,
@@ -509,10 +560,10 @@ module gmc_tuner_tb;
   // The search state is drawn at random between clock edges with pd low and
   // loop_on high. An unused state must return to IDLE at the next edge, and
   // a used one must end its calibration within the limit.
-  function automatic int last_count(input logic [2:0] state);
+  function automatic int last_count(input logic [2:0] state, input bit edge_probe);
     case (state)
       3'd1, 3'd3, 3'd6: return 24;   // settle and release
-      3'd2:             return 99;   // wait for mlevel
+      3'd2:             return edge_probe ? 9 : 99;   // wait for mlevel
       3'd4:             return 104;  // release, window and drain
       3'd5:             return 2;    // read
       default:          return -1;
@@ -544,7 +595,11 @@ module gmc_tuner_tb;
       dut.tuner.high     = high;
       dut.tuner.search_f = 6'($random(seed) >>> 20);
       dut.tuner.second   = 1'($random(seed) >>> 20);
-      used = state != 3'd0 && int'(timer) <= last_count(state)
+      dut.tuner.edge_probe = 1'($random(seed) >>> 20);
+      dut.tuner.walk_down = 1'($random(seed) >>> 20);
+      dut.tuner.walk_up  = 1'($random(seed) >>> 20);
+      dut.tuner.rerun    = 1'($random(seed) >>> 20);
+      used = state != 3'd0 && int'(timer) <= last_count(state, dut.tuner.edge_probe)
              && low <= high && low >= 5'(OFFSET_LOW) && high <= 5'(OFFSET_HIGH);
       @(posedge clk);
       #1;
@@ -555,7 +610,7 @@ module gmc_tuner_tb;
       end else begin
         used_count++;
         drawn = $realtime;
-        while (cal_busy !== 1'b0 && $realtime - drawn < CAL_LIMIT_US * 1e3) @(posedge clk);
+        while (cal_busy !== 1'b0 && $realtime - drawn < RANDOM_LIMIT_US * 1e3) @(posedge clk);
         #1;
         check(UNUSED_STATE, cal_busy === 1'b0 && ready === 1'b1,
               $sformatf("state %0d, timer %0d did not end its calibration", state, timer));
@@ -564,6 +619,106 @@ module gmc_tuner_tb;
     end
     check(UNUSED_STATE, used_count < RANDOM_STATES, "every random state was a used one");
     $display("%s: %0d of %0d random tuner states were used ones", CORNER, used_count, RANDOM_STATES);
+  endtask
+
+
+  // STARTS FROM EVERY PIN CODE
+  // Each corner's laws, fitted by the tune bench, from every ftrim pin with
+  // qtrim at the corner's static offset, and from 0/0 and 63/63. A start
+  // ends well when both codes lie within one step of the static start's.
+  typedef struct {
+    string corner;
+    int    static_f, static_q;
+    real   f_hz, f_code, f_slope, f_curve;
+    real   threshold, threshold_slope, residual_step;
+    real   leg, kick, start_ns, level, swing_max;
+  } corner_laws_t;
+
+`define CORNER_LAWS(P, F, Q) '{P::CORNER, F, Q, P::F_HZ, P::F_CODE, P::F_SLOPE, P::F_CURVE, \
+    P::THRESHOLD, P::THRESHOLD_SLOPE, P::RESIDUAL_STEP, P::LEG, P::KICK, P::START_NS, P::LEVEL, P::SWING_MAX}
+
+  // static codes of the trim search at each corner
+  function automatic corner_laws_t corner_laws(input int index);
+    corner_laws_t laws;
+    case (index)
+      0:       laws = `CORNER_LAWS(gmc_master_laws_tt, 40, 39);
+      1:       laws = `CORNER_LAWS(gmc_master_laws_ss_cold, 55, 54);
+      default: laws = `CORNER_LAWS(gmc_master_laws_ff_hot, 20, 19);
+    endcase
+    return laws;
+  endfunction
+
+  int    starts_off = 0;
+  real   longest_us = 0.0;
+  string longest_start = "none";
+
+  function automatic void apply_laws(input corner_laws_t laws);
+    master.f_hz            = laws.f_hz;
+    master.f_code          = laws.f_code;
+    master.f_slope         = laws.f_slope;
+    master.f_curve         = laws.f_curve;
+    master.threshold       = laws.threshold;
+    master.threshold_slope = laws.threshold_slope;
+    master.residual_step   = laws.residual_step;
+    master.leg             = laws.leg;
+    master.kick            = laws.kick;
+    master.start_ns        = laws.start_ns;
+    master.level           = laws.level;
+    master.swing_max       = laws.swing_max;
+  endfunction
+
+  task automatic sweep_starts(input corner_laws_t laws);
+    bit  started;
+    real cal_us, corner_longest;
+    int  start_f, start_q, static_result_f, static_result_q, ends_near, reruns;
+    string corner_longest_start;
+
+    apply_laws(laws);
+    fadj = '0;
+    qadj = '0;
+    corner_longest = 0.0;
+    ends_near = 0;
+    reruns = 0;
+
+    context_name = $sformatf("%s laws from the static start %0d/%0d", laws.corner, laws.static_f, laws.static_q);
+    from_pins(laws.static_f, laws.static_q);
+    run_calibration(started, cal_us, 1'b0);
+    check(RESULT, started, "cal in the ready step started no calibration");
+    if (started) check_calibration(laws.static_f);
+    static_result_f = int'(ftrim);
+    static_result_q = int'(qtrim);
+
+    for (int index = 0; index < 66; index++) begin
+      start_f = (index < 64) ? index : (index == 64) ? 0 : 63;
+      start_q = (index < 64) ? clip_code(index + laws.static_q - laws.static_f) : start_f;
+      context_name = $sformatf("%s laws from %0d/%0d", laws.corner, start_f, start_q);
+      from_pins(start_f, start_q);
+      run_calibration(started, cal_us, 1'b0);
+      check(RESULT, started, "cal in the ready step started no calibration");
+      if (!started) continue;
+      check_calibration(start_f, 1'b0, 1'b1);
+      if (counts_after_second() > 3) reruns++;
+      if (cal_us > corner_longest) begin
+        corner_longest = cal_us;
+        corner_longest_start = $sformatf("%0d/%0d", start_f, start_q);
+      end
+      if (int'(ftrim) >= static_result_f - 1 && int'(ftrim) <= static_result_f + 1
+          && int'(qtrim) >= static_result_q - 1 && int'(qtrim) <= static_result_q + 1) begin
+        ends_near++;
+      end else begin
+        starts_off++;
+        $display("%s: start %0d/%0d ended on %0d/%0d, the static start on %0d/%0d", laws.corner, start_f, start_q,
+                 ftrim, qtrim, static_result_f, static_result_q);
+      end
+    end
+
+    $display("%s: %0d of 66 starts within one step of %0d/%0d, %0d with a second frequency search, longest %.2f us from %s",
+             laws.corner, ends_near, static_result_f, static_result_q, reruns, corner_longest, corner_longest_start);
+    if (corner_longest > longest_us) begin
+      longest_us = corner_longest;
+      longest_start = $sformatf("%s from %s", laws.corner, corner_longest_start);
+    end
+    master.restore_laws();
   endtask
 
   // RUN
@@ -717,7 +872,14 @@ module gmc_tuner_tb;
     cal = 1'b0;
     while (cal_busy === 1'b1) @(posedge clk);
     recording = 1'b0;
-    check(CAL_IGNORED, probes.size() <= 17, $sformatf("%0d probes, a second cal restarted the search", probes.size()));
+    begin
+      int edge_probes;
+      edge_probes = 0;
+      foreach (probes[i])
+        if (!probes[i].leg && probes[i].qtrim_code == clip_code(probes[i].ftrim_code + OFFSET_HIGH)) edge_probes++;
+      check(CAL_IGNORED, edge_probes == 1, $sformatf("%0d probes at the upper edge, a second cal restarted the search",
+                                                     edge_probes));
+    end
     check_calibration(39);
     cycles(3);
 
@@ -808,6 +970,8 @@ module gmc_tuner_tb;
 
     random_states();
 
+    for (int index = 0; index < 3; index++) sweep_starts(corner_laws(index));
+
     watching = 1'b0;
     for (int kind = 0; kind < KINDS; kind++) begin
       $display("%s: %s, %0d of %0d checks failed", CORNER, kind_name(kind_t'(kind)),
@@ -819,7 +983,9 @@ module gmc_tuner_tb;
       end
     end
     $display("%s: longest calibration %.2f us", CORNER, worst_cal_us);
-    $display("cal_us = %.2f", worst_cal_us);
+    $display("longest calibration from any start, %s", longest_start);
+    $display("starts_off = %0d", starts_off);
+    $display("cal_us = %.2f", longest_us);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("end of run");

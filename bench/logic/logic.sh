@@ -62,9 +62,26 @@ for corner in $corners; do
 done
 
 # TUNER
+# Each corner's laws, as the tune bench writes them, become a package named
+# after the corner, so that one build holds all three.
 [ -f "$laws" ] || fail "no master laws $laws"
+corner_laws=
+for corner in tt ss_cold ff_hot; do
+  source=bench/logic/laws/$corner.svh
+  [ -f "$source" ] || fail "no master laws $source"
+  grep -q "^  localparam string CORNER = \"$corner\";\$" "$source" || fail "$source holds no laws of $corner"
+  sed "s/^package gmc_master_laws;\$/package gmc_master_laws_$corner;/" "$source" > "$work/laws_$corner.svh"
+  grep -q "^package gmc_master_laws_$corner;\$" "$work/laws_$corner.svh" || fail "$source holds no package gmc_master_laws"
+  corner_laws="$corner_laws $work/laws_$corner.svh"
+done
+
 plusargs=
-run tuner gmc_tuner_tb "$laws" bench/logic/gmc_master_model.sv $digital bench/logic/gmc_tuner_tb.sv
+run tuner gmc_tuner_tb "$laws" $corner_laws bench/logic/gmc_master_model.sv $digital bench/logic/gmc_tuner_tb.sv
 total=$((total + count))
+
+# Each figure of the starts from every pin code once
+for figure in starts_off cal_us; do
+  [ "$(grep -c "^$figure = [0-9][0-9.]*\$" "$work/tuner.log")" -eq 1 ] || fail "no single figure $figure from the tuner"
+done
 
 echo "failures = $total"

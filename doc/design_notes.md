@@ -76,27 +76,32 @@ Each entry is a failure that we met while designing, with its cause and the fix 
 
 ## Tuner
 
-The tuner (`rtl/gmc_tuner.sv`) sits beside the sequencer in the digital top `gmc_digital`. A rising edge of `cal`, taken through a two-flop synchroniser, starts one calibration when the sequencer is in its ready step, `loop_on` is high and no calibration runs. We chose an edge because a level left high would start a new calibration, with `ready` low for about 35 us, as soon as the last one ended, and a level raised before the ready step would start one later than it was asked for. The first threshold search holds `ftrim` at the start code, which is the last result once the tuner is calibrated and the pin code before that. The last result lies within a few codes of the new answer, so the first threshold is measured close to the `ftrim` where the second search, over three codes only, must find it again.
+The tuner (`rtl/gmc_tuner.sv`) sits beside the sequencer in the digital top `gmc_digital`. A rising edge of `cal`, taken through a two-flop synchroniser, starts one calibration when the sequencer is in its ready step, `loop_on` is high and no calibration runs. We chose an edge because a level left high would start a new calibration, with `ready` low for about 35 us, as soon as the last one ended, and a level raised before the ready step would start one later than it was asked for. The first threshold search holds `ftrim` at the start code, which is the last result once the tuner is calibrated and the pin code before that. Its first probe sits at the upper edge of the window (+6) with a wait of 10 cycles. Wherever the master can oscillate at a useful rate it fires there within about 0.15 us, so a start code where it does not fire is one where the master is stopped or slow, and the search moves to `ftrim` 32, where the master oscillates at every corner. The second threshold search starts at the first threshold and steps one code a probe, down while the master fires and up while it does not, so it reaches every code of the window and costs two probes when the threshold has not moved.
 
 | Phase | Cycles at 50 MHz | Master | Leg |
 |---|---|---|---|
 | settle, before every probe | 25 | off | off |
+| upper edge wait, first probe only | up to 10 | on | off |
 | threshold wait, ends when mlevel is seen | up to 100 | on | off |
 | frequency start, window, drain | 25, 64, 16 | on | held |
 | read | 3 | off | off |
 | release at the new codes | 25 | off | off |
 
-The frequency search is a successive approximation from code 32 that keeps the code whose count lies nearest the target on the way, with a seventh probe at code 0 when every bit was dropped. Where the second threshold differs from the first, three more counts refine the result (below). The longest calibration is 5 threshold probes, 7 frequency probes, 2 threshold probes, 3 refining counts and the release, 2233 cycles or 44.7 us; the laws of the three corners need 32 to 33 us. The result is stored as the release starts, so `pd` during the release keeps it. The codes on the pins reach the outputs while the calibrated flag is clear, and `loop_on` low clears that flag at once.
+The frequency search is a successive approximation from code 32 that keeps the code whose count lies nearest the target on the way, with a seventh probe at code 0 when every bit was dropped. Where the second threshold lies one code from the first, three more counts refine the result (below). Where it lies further away, the whole frequency search runs again at the second threshold less 2, and the release follows. The result is stored as the release starts, so `pd` during the release keeps it. The codes on the pins reach the outputs while the calibrated flag is clear, and `loop_on` low clears that flag at once.
 
 | Figure | Value | Run |
 |---|---|---|
-| Longest calibration in the tuner's testbench | 35.12 us | `sh bench/logic/logic.sh` |
+| Starts from every pin code that end more than one step from the static start's codes, tt, ss_cold, ff_hot laws | 0, 0, 0 of 66 each | `sh bench/logic/logic.sh` |
+| Longest calibration over those starts, tt, ss_cold, ff_hot laws (limit 40 us) | 29.28, 47.24 (from 0/0), 49.14 us (from 51/50) | same |
+| Starts that ran the frequency search again, tt, ss_cold, ff_hot laws | 0, 43, 14 of 66 | same |
+| Longest calibration of the nominal-law checks | 35.16 us | same |
 | Counts of a 20 MHz master at six start delays | 102, 102, 103, 102, 102, 103 | same |
-| Cells of the digital top, sky130_fd_sc_hd (sequencer alone) | 740 (58) | `make logic` |
-| MOSFETs of the gate netlist (sequencer alone) | 7920 (631) | same, counted from the cell subcircuits |
-| Flops, of which in the master's clock domains | 116, 29 | same |
-| Worst slack, slow and fast Liberty, 5% derate | 0.548 ns, 0.092 ns (both hold) | `sh flow/run.sh` |
-| Worst setup slack, slow and fast | 2.621 ns, 3.912 ns | same |
+| CPU time of the whole logic bench (sequencer and tuner) | 147 s, of which 74 s build the tuner's testbench | same, `/usr/bin/time` |
+| Cells of the digital top, sky130_fd_sc_hd (sequencer alone) | 830 (58) | `make logic` |
+| MOSFETs of the gate netlist (sequencer alone) | 8730 (631) | same, counted from the cell subcircuits |
+| Flops, of which in the master's clock domains | 120, 29 | same |
+| Worst slack, slow and fast Liberty, 5% derate | 0.583 ns, 0.095 ns (both hold) | `sh flow/run.sh` |
+| Worst setup slack, slow and fast | 2.888 ns, 4.014 ns | same |
 | Routing, DRC, antenna and electrical violations | 0 | same |
 
 - **Counts lost from a slow master.** With a drain of 8 cycles between the window's end and the master's stop, a master at 9.4 MHz read 48 where its streams gave 49 edges in the window. Cause: the end of the window reaches a counter only after two edges of its own stream, 212 ns at that frequency, and the master had stopped before then. Fix: a drain of 16 cycles, so every count is exact above 6.25 MHz. Below that a count can only fall short, and it lies far under the lowest target of 86.
@@ -105,7 +110,11 @@ The frequency search is a successive approximation from code 32 that keeps the c
 - **State machine recoded.** Yosys extracted the tuner's state machine and recoded it one-hot, which cost 4 flops and left the return of unused codes to IDLE to the tool. Fix: `fsm_encoding = "none"` on the state register, which keeps the 3-bit code and its unused value 7.
 - **Search bounds outside the offset window.** Random bounds past +6 would keep a threshold probe, and the filter that shares its codes, beyond the stable edge. Fix: bounds outside -12 to +6, or a lower bound above the upper one, send every state to IDLE at the next edge. On a copy of the project without that rule, 10 of the 64 random tuner states of the testbench failed.
 - **Clock root fanout.** The first routed digital top had one max fanout violation, the root buffer of `clk` driving all 16 leaf buffers against the limit of 10. Fix: `CTS_BUF_DISTANCE = 20`, which puts buffers on the branches of the tree.
-- **Start code where the master cannot oscillate.** From an `ftrim` pin of 0 with the nominal laws, no threshold probe fires, the first threshold stays at +6, and the second search can only reach +5, so the result is ftrim 39 with an offset of +5 where the laws give -3. On silicon the frequency probes at +4 would also count a master at full swing. Not mended. The pins must therefore hold the part's static codes from the bench search before the first calibration, and the tuner's testbench keeps this case as a run whose expected codes follow from the same laws.
+- **Start code where the master cannot oscillate.** From an `ftrim` pin of 0 with the nominal laws, no threshold probe fired, the first threshold stayed at +6, and the second search, over three codes, reached only +5, so the result was ftrim 39 with an offset of +5 where the laws give -3 (design review, R29). Fix: the first probe sits at the upper edge with a wait of 10 cycles, and where it does not fire the search moves to `ftrim` 32. That costs 0.7 us instead of four full waits (R32). The laws of all three corners now end within one step of the static start's codes from every pin code (table above).
+- **Slow master at a far start code.** At tt from `ftrim` 12 the master fired slowly at the first search's probes, which returned +3 where the answer's threshold is -1, and the second search over three codes around +3 could not reach it (R31). Fix: such a start code misses the upper edge's short wait and moves to 32, and the second search steps from the first threshold one code a probe until the master's answer changes, so it can reach the whole window. Where it ends more than one code from the first threshold, the frequency search runs again at the second threshold less 2.
+- **Second search widened by halves.** The first whole-window second search kept the three codes around the first threshold and continued with a binary search over the rest of the window where it ended on one side. At ss_cold from the pins 40/39 the first threshold is 0 and the second -2, and the binary search spent three full waits of 2.5 us on offsets far below. With the frequency search run again, the RTL run of the `tune` bench found no `ready` within its 50 us (`signoff sim signoff/alk_gmc_baseband.toml tune --corner ss_cold --samples 0 -j 1`, during this change). Fix: the second search steps one code a probe from the first threshold, which costs one full wait where the threshold moved down.
+- **Calibration too long where the frequency search runs again.** With the laws of ss_cold the first threshold, found at a start code well below 55 where the master runs slowly, lies two codes above the second (0 against -2), so 43 of the 66 starts run the frequency search twice, and the longest calibration is 47.24 us from 0/0. At ff_hot the threshold rises with falling `ftrim`, starts above about 50 give -3 against -1, and the longest is 49.14 us from 51/50. Two frequency searches take 32 us of the 40 us, and no order of the threshold probes brings such a calibration under 40 us. Not mended. A frequency search after the second threshold that is local to its first result (three counts over seven codes, as long as the refinement) would bring the longest to about 39 and 41 us, and a first search that starts at the pins' offset to about 36 and 38 us, by an estimate of the probe times from the same laws that was not run on the RTL.
+- **Verilator fault on a table of laws.** A localparam array of structs holding each corner's laws and name stopped Verilator 5.046 with an internal fault. Fix: a function returns each corner's laws.
 - **Count above the threshold near the answer.** At ss_cold the master's threshold falls from offset 0 at `ftrim` 40 to about -2 at 55, so the counts, which sat at the first threshold less 2 at every code of the frequency search, lay above the threshold near the answer. There the swing grows with the leg off as well. At 55/53 it passed 0.5 V within the window, and the frequency rose with it from 19.59 MHz at 0.3 us to 20.46 MHz at 1.4 us, so the transistors counted 103 where the behavioural master, held near the level, counted 100 (`tune` bench at ss_cold, a run before this fix). Cause: one count offset for the whole search, taken at the start code. Fix: when the second threshold search ends on another offset than the first, the tuner counts its result and the codes either side again, OFFSET_BELOW under the second threshold, and keeps the nearest, a tie to the later. That costs three probes, 8 us, and only where the threshold moved. The tuner's testbench checks the refinement's probes and that it runs exactly when the two thresholds differ, and its longest calibration is now 35.12 us.
 - **Run time of the flow.** The flow of the digital top took 316 s on one thread, against about 20 s for the sequencer alone. The router's pin access took 78 s in global routing and 79 s again inside the 164 s of detailed routing, and nearly all the rest of detailed routing went to its passes from 309 first violations down to none.
 - **Size of the gate netlist.** The first digital top, before the refinement, had 659 cells and 7216 MOSFETs against 58 cells and 631 MOSFETs for the sequencer alone, and 45% of them are in the 108 flops. The whole macro's power and power-down benches simulate this netlist in transistors, and ngspice loads it far more slowly than its size suggests. Scratch decks with the kit's tt models, one thread, gave 7.9 s to read the sequencer's netlist, 16.3, 32.8 and 178 s to read the first 100, 200 and 400 cells of the digital top's, and no end within 900 s for the whole netlist. A run of the whole netlist to its operating point, reading included, had not ended after 1200 s. The reading time grows faster than the cell count, roughly as its square between 200 and 400 cells, so any bench that includes this netlist needs a measured budget before it lands. Not mended.
