@@ -114,7 +114,7 @@ The frequency search is a successive approximation from code 32 that keeps the c
 - **Slow master at a far start code.** At tt from `ftrim` 12 the master fired slowly at the first search's probes, which returned +3 where the answer's threshold is -1, and the second search over three codes around +3 could not reach it (R31). Fix: such a start code misses the upper edge's short wait and moves to 32, and the second search steps from the first threshold one code a probe until the master's answer changes, so it can reach the whole window. Where it ends more than one code from the first threshold, the frequency search runs again at the second threshold less 2.
 - **Second search widened by halves.** The first whole-window second search kept the three codes around the first threshold and continued with a binary search over the rest of the window where it ended on one side. At ss_cold from the pins 40/39 the first threshold is 0 and the second -2, and the binary search spent three full waits of 2.5 us on offsets far below. With the frequency search run again, the RTL run of the `tune` bench found no `ready` within its 50 us (`signoff sim signoff/alk_gmc_baseband.toml tune --corner ss_cold --samples 0 -j 1`, during this change). Fix: the second search steps one code a probe from the first threshold, which costs one full wait where the threshold moved down.
 - **Calibration too long where the frequency search runs again.** With the laws of ss_cold the first threshold, found at a start code well below 55 where the master runs slowly, lies two codes above the second (0 against -2), so 43 of the 66 starts run the frequency search twice, and the longest calibration is 47.24 us from 0/0. At ff_hot the threshold rises with falling `ftrim`, starts above about 50 give -3 against -1, and the longest is 49.14 us from 51/50. Two frequency searches take 32 us of the 40 us, and no order of the threshold probes brings such a calibration under 40 us. Not mended. A frequency search after the second threshold that is local to its first result (three counts over seven codes, as long as the refinement) would bring the longest to about 39 and 41 us, and a first search that starts at the pins' offset to about 36 and 38 us, by an estimate of the probe times from the same laws that was not run on the RTL.
-- **Second threshold below the transistors' at ss_cold.** With the whole window open to the second search, the RTL against the ss_cold laws from 40/39 ends on 55/53 with threshold -2, after 45.70 us with the frequency search run twice. The laws put the residual at offset -2 and `ftrim` 55 at -0.0023 Gm, which reaches the level after about 1.5 us, but the master on transistors at 55/53 does not reach it within the 1.96 us wait, so the `tune` bench stops at its level check (`signoff sim signoff/alk_gmc_baseband.toml tune --corner ss_cold --samples 0 -j 1`). The old second search, held to the three codes around the first threshold (0), could only return -1, which hid the disagreement. Not mended. The threshold law is a tenth of a code off there, and a wait that ends this close to a crossing needs a law fitted at the answer's two offsets or a check that allows one code. At tt and ff_hot the bench passes with this RTL (27.26 and 34.82 us).
+- **Second threshold below the transistors' at ss_cold.** With the whole window open to the second search, the RTL against the ss_cold laws from 40/39 ends on 55/53 with threshold -2, after 45.70 us with the frequency search run twice. The laws put the residual at offset -2 and `ftrim` 55 at -0.0023 Gm, which reaches the level after about 1.5 us, but the master on transistors at 55/53 does not reach it within the 1.96 us wait, so the `tune` bench stops at its level check (`signoff sim signoff/alk_gmc_baseband.toml tune --corner ss_cold --samples 0 -j 1`). The old second search, held to the three codes around the first threshold (0), could only return -1, which hid the disagreement. Not mended. The threshold law is a tenth of a code off there, and a wait that ends this close to a crossing needs a law fitted at the answer's two offsets or a check that allows one code. At ff_hot the bench passed during this change (34.82 us), on an RTL whose second search had not yet become the walk, and tt has not been run again.
 - **Verilator fault on a table of laws.** A localparam array of structs holding each corner's laws and name stopped Verilator 5.046 with an internal fault. Fix: a function returns each corner's laws.
 - **Count above the threshold near the answer.** At ss_cold the master's threshold falls from offset 0 at `ftrim` 40 to about -2 at 55, so the counts, which sat at the first threshold less 2 at every code of the frequency search, lay above the threshold near the answer. There the swing grows with the leg off as well. At 55/53 it passed 0.5 V within the window, and the frequency rose with it from 19.59 MHz at 0.3 us to 20.46 MHz at 1.4 us, so the transistors counted 103 where the behavioural master, held near the level, counted 100 (`tune` bench at ss_cold, a run before this fix). Cause: one count offset for the whole search, taken at the start code. Fix: when the second threshold search ends on another offset than the first, the tuner counts its result and the codes either side again, OFFSET_BELOW under the second threshold, and keeps the nearest, a tie to the later. That costs three probes, 8 us, and only where the threshold moved. The tuner's testbench checks the refinement's probes and that it runs exactly when the two thresholds differ, and its longest calibration is now 35.12 us.
 - **Run time of the flow.** The flow of the digital top took 316 s on one thread, against about 20 s for the sequencer alone. The router's pin access took 78 s in global routing and 79 s again inside the 164 s of detailed routing, and nearly all the rest of detailed routing went to its passes from 309 first violations down to none.
