@@ -28,6 +28,7 @@ module gmc_tuner (
   // Swing hold during a count
   localparam int LEG_OFF_CYCLES    = 8;
   localparam int OFFSET_BELOW      = 2;  // frequency probes sit this far below the threshold
+  localparam int STEP_COUNTS       = 3;  // counts of a step search, the first at the result
 
   localparam int COUNT_TARGET = 102;     // four edges a period, 25.6 periods of 20 MHz
   localparam int OFFSET_LOW   = -12;
@@ -106,7 +107,8 @@ module gmc_tuner (
   logic        second, second_next;          // second threshold search
   logic        walk_down, walk_down_next;    // second search stepping down
   logic        walk_up, walk_up_next;
-  logic        rerun, rerun_next;            // frequency search at the second threshold
+  logic        step_search, step_search_next;  // counts stepped at the second threshold
+  logic        step_down, step_down_next;
   logic        refine, refine_next;          // counts again at the second threshold
   logic [1:0]  refine_step, refine_step_next;
   logic signed [4:0] first_low, first_low_next;
@@ -135,7 +137,8 @@ module gmc_tuner (
 
   assign pair_sum    = 6'(low) + 6'(high);
   assign middle      = 5'(pair_sum >>> 1);
-  assign bounds_lost = low > high || low < 5'(OFFSET_LOW) || high > 5'(OFFSET_HIGH);
+  assign bounds_lost = low > high || low < 5'(OFFSET_LOW) || high > 5'(OFFSET_HIGH)
+                     || refine_step > 2'(STEP_COUNTS - 1);
 
   assign watch_last = edge_probe ? 7'(EDGE_CYCLES - 1) : 7'(WATCH_CYCLES - 1);
 
@@ -183,7 +186,8 @@ module gmc_tuner (
     second_next        = second;
     walk_down_next     = walk_down;
     walk_up_next       = walk_up;
-    rerun_next         = rerun;
+    step_search_next   = step_search;
+    step_down_next     = step_down;
     refine_next        = refine;
     refine_step_next   = refine_step;
     first_low_next     = first_low;
@@ -198,21 +202,23 @@ module gmc_tuner (
     kept               = search_f;
 
     // Search bounds outside the offset window would take the filter past its
-    // stable edge, so they count as an unused state.
+    // stable edge, so they count as an unused state, and so does a step count
+    // past its bound.
     case (bounds_lost ? IDLE : state)
       // The search registers hold their start values before busy rises, so the
       // outputs switch from the codes to the first probe without a glitch.
       IDLE: begin
         if (start) state_next = THRESHOLD_SETTLE;
-        edge_probe_next = 1'b1;
-        second_next   = 1'b0;
-        walk_down_next = 1'b0;
-        walk_up_next  = 1'b0;
-        rerun_next    = 1'b0;
-        refine_next   = 1'b0;
-        low_next      = 5'(OFFSET_LOW);
-        high_next     = 5'(OFFSET_HIGH);
-        search_f_next = codes_f;
+        edge_probe_next  = 1'b1;
+        second_next      = 1'b0;
+        walk_down_next   = 1'b0;
+        walk_up_next     = 1'b0;
+        step_search_next = 1'b0;
+        refine_next      = 1'b0;
+        refine_step_next = 2'd0;
+        low_next         = 5'(OFFSET_LOW);
+        high_next        = 5'(OFFSET_HIGH);
+        search_f_next    = codes_f;
       end
 
       THRESHOLD_SETTLE:
@@ -250,11 +256,14 @@ module gmc_tuner (
             walk_up_next = 1'b1;
             high_next    = high_after + 1'b1;
           end else if (second && (moved > 1 || moved < -1)) begin
-            // The counts ran far from the new threshold, so search again
-            state_next    = FREQUENCY_SETTLE;
-            second_next   = 1'b0;
-            rerun_next    = 1'b1;
-            search_f_next = 6'(MIDDLE_CODE);
+            // The counts ran far from the new threshold. The offset moves Q,
+            // not Gm/C, so the count moves little, and steps from the result
+            // towards the target find the new nearest code.
+            state_next         = FREQUENCY_SETTLE;
+            second_next        = 1'b0;
+            step_search_next   = 1'b1;
+            refine_step_next   = 2'd0;
+            best_distance_next = '1;
           end else if (second && moved != '0) begin
             // The threshold moved with ftrim, so the counts sat at the wrong
             // distance from it. Above it the swing grows past the leg's hold
@@ -301,9 +310,12 @@ module gmc_tuner (
       // saturates or stays at zero.
       // The refinement counts three codes upwards and keeps the nearest, a tie
       // again to the later probe, then releases at the threshold it found.
+      // The step search goes the same way, one code a count, from the result
+      // towards the target until the count reaches or crosses it, for at most
+      // STEP_COUNTS counts.
       FREQUENCY_READ:
         if (timer == 7'(READ_CYCLES - 1)) begin
-          if ((search_f == 6'(MIDDLE_CODE) && !refine) || distance <= best_distance) begin
+          if ((search_f == 6'(MIDDLE_CODE) && !refine && !step_search) || distance <= best_distance) begin
             best_f_next        = search_f;
             best_distance_next = distance;
           end
@@ -318,15 +330,23 @@ module gmc_tuner (
               refine_step_next = refine_step + 1'b1;
               search_f_next    = search_f + 1'b1;
             end
+          end else if (step_search) begin
+            if (refine_step == 2'd0) step_down_next = over;
+            if (distance == '0 || over != step_down_next || refine_step == 2'(STEP_COUNTS - 1)
+                || (step_down_next ? search_f == 6'd0 : search_f == 6'd63)) begin
+              state_next    = RELEASE;
+              search_f_next = best_f_next;
+            end else begin
+              state_next       = FREQUENCY_SETTLE;
+              refine_step_next = refine_step + 1'b1;
+              search_f_next    = step_down_next ? search_f - 1'b1 : search_f + 1'b1;
+            end
           end else if (trial > 6'd1) begin
             state_next    = FREQUENCY_SETTLE;
             search_f_next = kept | (trial >> 1);
           end else if (search_f != 6'd0 && kept == 6'd0) begin
             state_next    = FREQUENCY_SETTLE;
             search_f_next = 6'd0;
-          end else if (rerun) begin
-            state_next    = RELEASE;
-            search_f_next = best_f_next;
           end else begin
             // The second threshold search starts with a probe at the first
             // threshold, or one below it at the upper edge.
@@ -406,7 +426,8 @@ module gmc_tuner (
     second        <= second_next;
     walk_down     <= walk_down_next;
     walk_up       <= walk_up_next;
-    rerun         <= rerun_next;
+    step_search   <= step_search_next;
+    step_down     <= step_down_next;
     refine        <= refine_next;
     refine_step   <= refine_step_next;
     first_low     <= first_low_next;

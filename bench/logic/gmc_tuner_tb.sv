@@ -13,6 +13,7 @@ module gmc_tuner_tb;
   localparam int  OFFSET_LOW    = -12;
   localparam int  OFFSET_HIGH   = 6;
   localparam int  OFFSET_BELOW  = 2;
+  localparam int  STEP_COUNTS   = 3;       // bound of the step search
   localparam int  COUNT_TARGET  = 102;
   localparam int  STREAM_LIMIT  = 31;      // saturation of one edge counter
   localparam real WINDOW_S      = 1.28e-6;
@@ -30,9 +31,10 @@ module gmc_tuner_tb;
   // Each of two counts may lie one edge from its ideal value
   localparam real COUNT_SLACK = 2.0;
 
-  localparam int  RANDOM_STATES = 64;
-  // Every path from a random state ends within 4922 cycles, with both frequency
-  // searches and a second threshold search that walks the whole window
+  localparam int  RANDOM_STATES = 128;
+  // Every path from a random state ends within 4390 cycles, with a frequency
+  // search, a second threshold search that walks the whole window and a step
+  // search
   localparam real RANDOM_LIMIT_US = 100.0;
   localparam int  REPORT_LIMIT  = 40;
   localparam real TWO_PI = 6.283185307179586;
@@ -337,18 +339,6 @@ module gmc_tuner_tb;
                     probes.size() - index));
   endtask
 
-  // Counts with the leg after the second threshold search
-  function automatic int counts_after_second();
-    int group, count;
-    group = 0;
-    count = 0;
-    foreach (probes[i]) begin
-      if (i == 0 || probes[i].leg != probes[i - 1].leg) group++;
-      if (group == 4) count++;
-    end
-    return count;
-  endfunction
-
   // Counts of the frequency probes from..to-1 against the edges that the master gave
   task automatic check_counts(input int from, input int to);
     for (int i = from; i < to; i++) begin
@@ -369,15 +359,56 @@ module gmc_tuner_tb;
     end
   endtask
 
+  // STEP SEARCH
+  // From the result one code a count towards the target, at most STEP_COUNTS
+  // counts, ending on the first count at or across the target or at a code
+  // edge. The code kept is the nearest counted, a tie to the later.
+  bit last_stepped;
+
+  task automatic check_steps(input int from, input int searched_f, input int target, input int threshold,
+                             input bit clipped_case);
+    int steps, direction, best_code, best_distance, distance;
+    bit down, ended;
+    steps = probes.size() - from;
+    check(FREQUENCY, steps >= 1 && steps <= STEP_COUNTS, $sformatf("%0d counts in the step search", steps));
+    if (steps < 1) return;
+    down = probes[from].count > target;
+    direction = down ? -1 : 1;
+    best_code = -1;
+    best_distance = 1000;
+    for (int k = 0; k < steps; k++) begin
+      int i;
+      i = from + k;
+      check(FREQUENCY, probes[i].ftrim_code == searched_f + direction * k
+                       && (probes[i].qtrim_code == clip_code(probes[i].ftrim_code + threshold - OFFSET_BELOW)
+                           || clipped_case),
+            $sformatf("step count %0d at %0d/%0d from %0d, second threshold %0d",
+                      k, probes[i].ftrim_code, probes[i].qtrim_code, searched_f, threshold));
+      distance = (probes[i].count > target) ? probes[i].count - target : target - probes[i].count;
+      if (distance <= best_distance) begin
+        best_distance = distance;
+        best_code = probes[i].ftrim_code;
+      end
+      ended = distance == 0 || (probes[i].count > target) != down || k == STEP_COUNTS - 1
+              || (down ? probes[i].ftrim_code == 0 : probes[i].ftrim_code == 63);
+      check(FREQUENCY, ended == (k == steps - 1),
+            $sformatf("step count %0d of %0d at %0d read %0d, target %0d", k, steps, probes[i].ftrim_code,
+                      probes[i].count, target));
+    end
+    check(FREQUENCY, int'(ftrim) == best_code,
+          $sformatf("ftrim %0d after a step search, nearest count at %0d", ftrim, best_code));
+  endtask
+
   // Checks a completed calibration from start code start_f against the laws
   task automatic check_calibration(input int start_f, input bit clipped_case = 1'b0, input bit quiet = 1'b0);
     int first_count, frequency_count, second_count, later_count;
     int t1_first, t1_last, t2_first, t2_last, edge_outcome, first_f;
     int target, expected_f, final_f, final_q, probe_offset, searched_f, t1_read, t2_read;
-    bit q_matches;
+    bit q_matches, readable, stepped;
     kind_t result_kind;
 
     result_kind = clipped_case ? CLIPPING : RESULT;
+    last_stepped = 1'b0;
     split_probes(first_count, frequency_count, second_count, later_count);
     target = COUNT_TARGET + int'(signed'(fadj));
 
@@ -440,12 +471,19 @@ module gmc_tuner_tb;
 
     // COUNTS AFTER THE SECOND SEARCH
     // None when both thresholds agree. One code apart, up to three codes upwards
-    // from the frequency search's result less one. Further apart, a whole
-    // frequency search again. All OFFSET_BELOW under the second threshold.
-    // Clipped codes hide the thresholds.
+    // from the frequency search's result less one. Further apart, a step search
+    // from the result towards the target. All OFFSET_BELOW under the second
+    // threshold. Clipped codes hide the thresholds, and then the first count
+    // tells a step search, which starts at the result.
     t1_read = (frequency_count > 0) ? probes[first_count].qtrim_code - probes[first_count].ftrim_code + OFFSET_BELOW
                                     : 99;
     t2_read = final_q - final_f - int'(signed'(qadj));
+    readable = !clipped_case && final_q > 0 && final_q < 63;
+    stepped = (later_count > 0)
+              && (readable ? (t2_read > t1_read + 1 || t2_read < t1_read - 1)
+                           : probes[first_count + frequency_count + second_count].ftrim_code == searched_f
+                             && searched_f != 0);
+    if (stepped) last_stepped = 1'b1;
     if (later_count == 0) begin
       check(FREQUENCY, final_f == searched_f,
             $sformatf("ftrim %0d with no counts after the second search, the frequency search gave %0d",
@@ -454,7 +492,13 @@ module gmc_tuner_tb;
           && probes[first_count].qtrim_code > 0 && probes[first_count].qtrim_code < 63)
         check(THRESHOLD, t2_read == t1_read,
               $sformatf("no counts after the second search, but the thresholds read %0d and %0d", t1_read, t2_read));
-    end else if (later_count <= 3) begin
+    end else if (stepped) begin
+      check_steps(first_count + frequency_count + second_count, searched_f, target, t2_read, clipped_case);
+      check(FREQUENCY, final_f >= searched_f - (STEP_COUNTS - 1) && final_f <= searched_f + (STEP_COUNTS - 1),
+            $sformatf("ftrim %0d after a step search from %0d", final_f, searched_f));
+      check_counts(first_count + frequency_count + second_count, probes.size());
+    end else begin
+      check(FREQUENCY, later_count <= 3, $sformatf("%0d probes in the refinement", later_count));
       for (int k = 0; k < later_count; k++) begin
         int i;
         i = first_count + frequency_count + second_count + k;
@@ -467,24 +511,9 @@ module gmc_tuner_tb;
       check(FREQUENCY, final_f >= searched_f - 1 && final_f <= searched_f + 1,
             $sformatf("ftrim %0d after a refinement around %0d", final_f, searched_f));
       check_counts(first_count + frequency_count + second_count, probes.size());
-      if (!clipped_case && final_q > 0 && final_q < 63)
+      if (readable)
         check(THRESHOLD, t2_read == t1_read - 1 || t2_read == t1_read + 1,
               $sformatf("a refinement, but the thresholds read %0d and %0d", t1_read, t2_read));
-    end else begin
-      check(FREQUENCY, later_count == 6 || later_count == 7,
-            $sformatf("%0d probes in the second frequency search", later_count));
-      for (int k = 0; k < later_count; k++) begin
-        int i;
-        i = first_count + frequency_count + second_count + k;
-        check(FREQUENCY, probes[i].qtrim_code == clip_code(probes[i].ftrim_code + t2_read - OFFSET_BELOW)
-                         || clipped_case,
-              $sformatf("second frequency probe %0d at %0d/%0d, second threshold %0d",
-                        k, probes[i].ftrim_code, probes[i].qtrim_code, t2_read));
-      end
-      check_counts(first_count + frequency_count + second_count, probes.size());
-      if (!clipped_case && final_q > 0 && final_q < 63)
-        check(THRESHOLD, t2_read > t1_read + 1 || t2_read < t1_read - 1,
-              $sformatf("a second frequency search, but the thresholds read %0d and %0d", t1_read, t2_read));
     end
 
     // result codes
@@ -531,7 +560,8 @@ module gmc_tuner_tb;
     for (int cycle = 0; cycle <= clock_cycles; cycle++) begin
       @(negedge clk);
       flops = {dut.tuner.state, dut.tuner.timer, dut.tuner.edge_probe, dut.tuner.second, dut.tuner.walk_down, dut.tuner.walk_up,
-               dut.tuner.rerun, dut.tuner.refine, dut.tuner.first_low, dut.tuner.low, dut.tuner.high,
+               dut.tuner.step_search, dut.tuner.step_down, dut.tuner.refine, dut.tuner.refine_step,
+               dut.tuner.first_low, dut.tuner.low, dut.tuner.high,
                dut.tuner.search_f, dut.tuner.best_f, dut.tuner.best_distance, dut.tuner.leg_timer,
                dut.tuner.cal_sync, dut.tuner.cal_last, dut.tuner.level_sync, dut.tuner.level_seen,
                dut.tuner.window, dut.tuner.count_clear, dut.tuner.level_clear, dut.tuner.result_f,
@@ -598,9 +628,13 @@ module gmc_tuner_tb;
       dut.tuner.edge_probe = 1'($random(seed) >>> 20);
       dut.tuner.walk_down = 1'($random(seed) >>> 20);
       dut.tuner.walk_up  = 1'($random(seed) >>> 20);
-      dut.tuner.rerun    = 1'($random(seed) >>> 20);
+      dut.tuner.step_search = 1'($random(seed) >>> 20);
+      dut.tuner.refine   = 1'($random(seed) >>> 20);
+      dut.tuner.refine_step = 2'($random(seed) >>> 20);
+      dut.tuner.step_down = 1'($random(seed) >>> 20);
       used = state != 3'd0 && int'(timer) <= last_count(state, dut.tuner.edge_probe)
-             && low <= high && low >= 5'(OFFSET_LOW) && high <= 5'(OFFSET_HIGH);
+             && low <= high && low >= 5'(OFFSET_LOW) && high <= 5'(OFFSET_HIGH)
+             && int'(dut.tuner.refine_step) < STEP_COUNTS;
       @(posedge clk);
       #1;
       if (!used) begin
@@ -670,7 +704,7 @@ module gmc_tuner_tb;
   task automatic sweep_starts(input corner_laws_t laws);
     bit  started;
     real cal_us, corner_longest;
-    int  start_f, start_q, static_result_f, static_result_q, ends_near, reruns;
+    int  start_f, start_q, static_result_f, static_result_q, ends_near, step_searches;
     string corner_longest_start;
 
     apply_laws(laws);
@@ -678,7 +712,7 @@ module gmc_tuner_tb;
     qadj = '0;
     corner_longest = 0.0;
     ends_near = 0;
-    reruns = 0;
+    step_searches = 0;
 
     context_name = $sformatf("%s laws from the static start %0d/%0d", laws.corner, laws.static_f, laws.static_q);
     from_pins(laws.static_f, laws.static_q);
@@ -697,7 +731,7 @@ module gmc_tuner_tb;
       check(RESULT, started, "cal in the ready step started no calibration");
       if (!started) continue;
       check_calibration(start_f, 1'b0, 1'b1);
-      if (counts_after_second() > 3) reruns++;
+      if (last_stepped) step_searches++;
       if (cal_us > corner_longest) begin
         corner_longest = cal_us;
         corner_longest_start = $sformatf("%0d/%0d", start_f, start_q);
@@ -712,8 +746,8 @@ module gmc_tuner_tb;
       end
     end
 
-    $display("%s: %0d of 66 starts within one step of %0d/%0d, %0d with a second frequency search, longest %.2f us from %s",
-             laws.corner, ends_near, static_result_f, static_result_q, reruns, corner_longest, corner_longest_start);
+    $display("%s: %0d of 66 starts within one step of %0d/%0d, %0d with a step search, longest %.2f us from %s",
+             laws.corner, ends_near, static_result_f, static_result_q, step_searches, corner_longest, corner_longest_start);
     if (corner_longest > longest_us) begin
       longest_us = corner_longest;
       longest_start = $sformatf("%s from %s", laws.corner, corner_longest_start);

@@ -87,21 +87,21 @@ The tuner (`rtl/gmc_tuner.sv`) sits beside the sequencer in the digital top `gmc
 | read | 3 | off | off |
 | release at the new codes | 25 | off | off |
 
-The frequency search is a successive approximation from code 32 that keeps the code whose count lies nearest the target on the way, with a seventh probe at code 0 when every bit was dropped. Where the second threshold lies one code from the first, three more counts refine the result (below). Where it lies further away, the whole frequency search runs again at the second threshold less 2, and the release follows. The result is stored as the release starts, so `pd` during the release keeps it. The codes on the pins reach the outputs while the calibrated flag is clear, and `loop_on` low clears that flag at once.
+The frequency search is a successive approximation from code 32 that keeps the code whose count lies nearest the target on the way, with a seventh probe at code 0 when every bit was dropped. Where the second threshold lies one code from the first, three more counts refine the result (below). Where it lies further away, a step search follows at the second threshold less 2. It counts the result first and then moves one code a count towards the target, until a count reaches the target or lies across it, and keeps the nearest code, a tie to the later. It stops after three counts (STEP_COUNTS) or at a code edge, so it costs at most 8 us. A local search is enough because the offset sets Q and leaves Gm/C alone, so the count at a code moves little with the threshold (3 counts at 55/53 at ss_cold, below, against about 4 a code), while the whole successive approximation again took 16 to 18.6 us. A step count at or past its bound counts as an unused state and sends the tuner to IDLE. The result is stored as the release starts, so `pd` during the release keeps it. The codes on the pins reach the outputs while the calibrated flag is clear, and `loop_on` low clears that flag at once.
 
 | Figure | Value | Run |
 |---|---|---|
 | Starts from every pin code that end more than one step from the static start's codes, tt, ss_cold, ff_hot laws | 0, 0, 0 of 66 each | `sh bench/logic/logic.sh` |
-| Longest calibration over those starts, tt, ss_cold, ff_hot laws (limit 40 us) | 29.28, 47.24 (from 0/0), 49.14 us (from 51/50) | same |
-| Starts that ran the frequency search again, tt, ss_cold, ff_hot laws | 0, 43, 14 of 66 | same |
+| Longest calibration over those starts, tt, ss_cold, ff_hot laws (limit 40 us) | 29.28, 39.00 (from 42/41), 38.50 us (from 51/50) | same |
+| Starts with a step search, tt, ss_cold, ff_hot laws | 0, 43, 14 of 66 | same |
 | Longest calibration of the nominal-law checks | 35.16 us | same |
 | Counts of a 20 MHz master at six start delays | 102, 102, 103, 102, 102, 103 | same |
-| CPU time of the whole logic bench (sequencer and tuner) | 147 s, of which 74 s build the tuner's testbench | same, `/usr/bin/time` |
-| Cells of the digital top, sky130_fd_sc_hd (sequencer alone) | 830 (58) | `make logic` |
-| MOSFETs of the gate netlist (sequencer alone) | 8730 (631) | same, counted from the cell subcircuits |
-| Flops, of which in the master's clock domains | 120, 29 | same |
-| Worst slack, slow and fast Liberty, 5% derate | 0.583 ns, 0.095 ns (both hold) | `sh flow/run.sh` |
-| Worst setup slack, slow and fast | 2.888 ns, 4.014 ns | same |
+| CPU time of the whole logic bench (sequencer and tuner) | 148 s, of which 78 s build the tuner's testbench | same, `/usr/bin/time` |
+| Cells of the digital top, sky130_fd_sc_hd (sequencer alone) | 831 (58) | `make logic` |
+| MOSFETs of the gate netlist (sequencer alone) | 8719 (631) | same, counted from the cell subcircuits |
+| Flops, of which in the master's clock domains | 121, 29 | same |
+| Worst slack, slow and fast Liberty, 5% derate | 0.567 ns, 0.098 ns (both hold) | `sh flow/run.sh` |
+| Worst setup slack, slow and fast | 2.894 ns, 4.015 ns | same |
 | Routing, DRC, antenna and electrical violations | 0 | same |
 
 - **Counts lost from a slow master.** With a drain of 8 cycles between the window's end and the master's stop, a master at 9.4 MHz read 48 where its streams gave 49 edges in the window. Cause: the end of the window reaches a counter only after two edges of its own stream, 212 ns at that frequency, and the master had stopped before then. Fix: a drain of 16 cycles, so every count is exact above 6.25 MHz. Below that a count can only fall short, and it lies far under the lowest target of 86.
@@ -111,9 +111,9 @@ The frequency search is a successive approximation from code 32 that keeps the c
 - **Search bounds outside the offset window.** Random bounds past +6 would keep a threshold probe, and the filter that shares its codes, beyond the stable edge. Fix: bounds outside -12 to +6, or a lower bound above the upper one, send every state to IDLE at the next edge. On a copy of the project without that rule, 10 of the 64 random tuner states of the testbench failed.
 - **Clock root fanout.** The first routed digital top had one max fanout violation, the root buffer of `clk` driving all 16 leaf buffers against the limit of 10. Fix: `CTS_BUF_DISTANCE = 20`, which puts buffers on the branches of the tree.
 - **Start code where the master cannot oscillate.** From an `ftrim` pin of 0 with the nominal laws, no threshold probe fired, the first threshold stayed at +6, and the second search, over three codes, reached only +5, so the result was ftrim 39 with an offset of +5 where the laws give -3 (design review, R29). Fix: the first probe sits at the upper edge with a wait of 10 cycles, and where it does not fire the search moves to `ftrim` 32. That costs 0.7 us instead of four full waits (R32). The laws of all three corners now end within one step of the static start's codes from every pin code (table above).
-- **Slow master at a far start code.** At tt from `ftrim` 12 the master fired slowly at the first search's probes, which returned +3 where the answer's threshold is -1, and the second search over three codes around +3 could not reach it (R31). Fix: such a start code misses the upper edge's short wait and moves to 32, and the second search steps from the first threshold one code a probe until the master's answer changes, so it can reach the whole window. Where it ends more than one code from the first threshold, the frequency search runs again at the second threshold less 2.
+- **Slow master at a far start code.** At tt from `ftrim` 12 the master fired slowly at the first search's probes, which returned +3 where the answer's threshold is -1, and the second search over three codes around +3 could not reach it (R31). Fix: such a start code misses the upper edge's short wait and moves to 32, and the second search steps from the first threshold one code a probe until the master's answer changes, so it can reach the whole window. Where it ends more than one code from the first threshold, the counts are taken again at the second threshold less 2, now by the step search (above).
 - **Second search widened by halves.** The first whole-window second search kept the three codes around the first threshold and continued with a binary search over the rest of the window where it ended on one side. At ss_cold from the pins 40/39 the first threshold is 0 and the second -2, and the binary search spent three full waits of 2.5 us on offsets far below. With the frequency search run again, the RTL run of the `tune` bench found no `ready` within its 50 us (`signoff sim signoff/alk_gmc_baseband.toml tune --corner ss_cold --samples 0 -j 1`, during this change). Fix: the second search steps one code a probe from the first threshold, which costs one full wait where the threshold moved down.
-- **Calibration too long where the frequency search runs again.** With the laws of ss_cold the first threshold, found at a start code well below 55 where the master runs slowly, lies two codes above the second (0 against -2), so 43 of the 66 starts run the frequency search twice, and the longest calibration is 47.24 us from 0/0. At ff_hot the threshold rises with falling `ftrim`, starts above about 50 give -3 against -1, and the longest is 49.14 us from 51/50. Two frequency searches take 32 us of the 40 us, and no order of the threshold probes brings such a calibration under 40 us. Not mended. A frequency search after the second threshold that is local to its first result (three counts over seven codes, as long as the refinement) would bring the longest to about 39 and 41 us, and a first search that starts at the pins' offset to about 36 and 38 us, by an estimate of the probe times from the same laws that was not run on the RTL.
+- **Calibration too long where the frequency search runs again.** With the laws of ss_cold the first threshold, found at a start code well below 55 where the master runs slowly, lies two codes above the second (0 against -2), so 43 of the 66 starts ran the frequency search twice, and the longest calibration was 47.24 us from 0/0. At ff_hot the threshold rises with falling `ftrim`, starts above about 50 gave -3 against -1, and the longest was 49.14 us from 51/50. Two frequency searches take 32 us of the 40 us. Fix: the step search from the result (above). The longest calibrations are now 39.00 us at ss_cold from 42/41 and 38.50 us at ff_hot from 51/50 (`sh bench/logic/logic.sh`). The margin of 1 us is less than one count (2.66 us), so a step search that needs its third count on transistors would pass 40 us. A first threshold search that starts at the pins' offset would save about 3 us more, by an estimate of the probe times from the same laws that was not run on the RTL.
 - **Second threshold below the transistors' at ss_cold.** With the whole window open to the second search, the RTL against the ss_cold laws from 40/39 ends on 55/53 with threshold -2, after 45.70 us with the frequency search run twice. The laws put the residual at offset -2 and `ftrim` 55 at -0.0023 Gm, which reaches the level after about 1.5 us, but the master on transistors at 55/53 does not reach it within the 1.96 us wait, so the `tune` bench stops at its level check (`signoff sim signoff/alk_gmc_baseband.toml tune --corner ss_cold --samples 0 -j 1`). The old second search, held to the three codes around the first threshold (0), could only return -1, which hid the disagreement. Not mended. The threshold law is a tenth of a code off there, and a wait that ends this close to a crossing needs a law fitted at the answer's two offsets or a check that allows one code. At ff_hot the bench passed during this change (34.82 us), on an RTL whose second search had not yet become the walk, and tt has not been run again.
 - **Verilator fault on a table of laws.** A localparam array of structs holding each corner's laws and name stopped Verilator 5.046 with an internal fault. Fix: a function returns each corner's laws.
 - **Count above the threshold near the answer.** At ss_cold the master's threshold falls from offset 0 at `ftrim` 40 to about -2 at 55, so the counts, which sat at the first threshold less 2 at every code of the frequency search, lay above the threshold near the answer. There the swing grows with the leg off as well. At 55/53 it passed 0.5 V within the window, and the frequency rose with it from 19.59 MHz at 0.3 us to 20.46 MHz at 1.4 us, so the transistors counted 103 where the behavioural master, held near the level, counted 100 (`tune` bench at ss_cold, a run before this fix). Cause: one count offset for the whole search, taken at the start code. Fix: when the second threshold search ends on another offset than the first, the tuner counts its result and the codes either side again, OFFSET_BELOW under the second threshold, and keeps the nearest, a tie to the later. That costs three probes, 8 us, and only where the threshold moved. The tuner's testbench checks the refinement's probes and that it runs exactly when the two thresholds differ, and its longest calibration is now 35.12 us.
