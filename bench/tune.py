@@ -50,6 +50,7 @@ THRESHOLD_SCATTER = 0.1      # rms of a code's residual about its line, in offse
 # much. Each count lies within one edge of four times the frequency over the window,
 # so two exact laws can still read two counts apart.
 COUNT_TOLERANCE = 2
+LEVEL_FITS = 3               # RTL runs, each after the law's threshold is set by the level checks
 
 
 # TUNER PARAMETERS
@@ -303,6 +304,33 @@ def threshold_code(law, ftrim, low, high, deadline):
         else:
             break
     return found
+
+
+def threshold_through(law, ftrim, found, deadline, start):
+    """The law with its threshold at ftrim moved so that the model's first offset there that
+    reaches the level within the deadline is found, a tenth of a code inside that offset's
+    span. The threshold at the start code stays where it was, unless ftrim is the start code."""
+    f = law_frequency(law["f_hz"], law["f_slope"], law["f_curve"], law["f_code"], ftrim)
+    wait = deadline - 1e-9 * law["start_ns"]
+    if f <= 0 or law["residual_step"] <= 0 or wait <= 0 or law["level"] <= law["kick"]:
+        raise MeasureError("the law gives no growth to fit the threshold to")
+    margin = math.log(law["level"] / law["kick"]) / (2 * math.pi * f * law["residual_step"] * wait)
+    reference = law["f_code"]
+    onset = law["threshold"] + law["threshold_slope"] * (ftrim - reference)
+    if onset + margin >= found:
+        onset = found - 0.1 - margin
+    elif onset + margin < found - 1:
+        onset = found - 0.9 - margin
+    else:
+        return dict(law)
+    moved = dict(law)
+    if ftrim == start:
+        moved["threshold"] = onset - law["threshold_slope"] * (ftrim - reference)
+    else:
+        at_start = law["threshold"] + law["threshold_slope"] * (start - reference)
+        moved["threshold_slope"] = (at_start - onset) / (start - ftrim)
+        moved["threshold"] = onset - moved["threshold_slope"] * (ftrim - reference)
+    return moved
 
 
 def nearest_code(frequencies, target):
@@ -722,67 +750,93 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
     else:
         raise MeasureError("the first threshold moves with each set of held releases")
     laws_path = os.path.join(folder, "gmc_master_laws.svh")
-    with open(laws_path, "w") as handle:
-        handle.write(law_file(corner, law))
-
-    # TUNER RTL AGAINST THE LAWS
     work = os.path.join(folder, "verilator")
-    shutil.rmtree(work, ignore_errors=True)
     sources = [laws_path] + [os.path.join(ROOT, path) for path in (
         "bench/logic/gmc_master_model.sv", "rtl/gmc_sequencer.sv", "rtl/gmc_tuner.sv", "rtl/gmc_digital.sv",
         "bench/tune_tb.sv")]
-    status = run.child("rtl", ["verilator", "--binary", "--timing", "-Wno-fatal", "-j", "1", "--top-module", "tune_tb",
-                               "-Mdir", work, "-o", "tune_tb"] + sources, "verilator.log")
-    binary = os.path.join(work, "tune_tb")
-    if status != 0 or not os.path.isfile(binary):
-        raise MeasureError("Verilator did not build the tuner's run, see verilator.log")
-    status = run.child("rtl", [binary, f"+ftrim_pin={START_FTRIM}", f"+qtrim_pin={START_QTRIM}", f"+fadj={fadj}",
-                               f"+qadj={qadj}"], "tune_tb.log")
-    with open(os.path.join(folder, "tune_tb.log")) as handle:
-        text = handle.read()
-    if status != 0:
-        raise MeasureError(f"the RTL run stopped with status {status}, see tune_tb.log")
-    _, counts, result = rtl_result(text)
-    ftrim, qtrim = int(result["ftrim"]), int(result["qtrim"])
-    loop_threshold = int(result["threshold"])
-    if int(result["first_threshold"]) != first_threshold:
-        raise MeasureError(f"the loop's first threshold is {int(result['first_threshold'])}, the held releases ran "
-                           f"at {first_threshold} less {tuner['OFFSET_BELOW']}")
+
+    # A release's own outcome up to the level, taken from a release of the laws where
+    # it settles the answer: one that reached the level, or one whose envelope decays
+    # and so never can. Otherwise the check runs for the whole wait, or up to the level.
+    checked = {}
+
+    def fires(ftrim, offset):
+        if (ftrim, offset) in checked:
+            return checked[ftrim, offset]
+        known = envelopes.get((ftrim, offset))
+        if known and known["fired_s"] is not None:
+            outcome = known["fired_s"]
+        elif known and known["g"] > 0:
+            outcome = None
+        else:
+            table = run.release("checks", f"tune_level_{ftrim}_{offset}", ftrim, clip_code(ftrim + offset), False,
+                                deadline + 2 * CLOCK, until_level=True)
+            released = released_at(table, supply)
+            rises = level_rises(table, supply, released)
+            outcome = rises[0] - released if rises else None
+        checked[ftrim, offset] = outcome
+        return outcome
+
+    def reaches(ftrim, offset):
+        return 0 <= ftrim + offset <= 63 and (fires(ftrim, offset) or deadline) < deadline
+
+    for fit in range(LEVEL_FITS):
+        with open(laws_path, "w") as handle:
+            handle.write(law_file(corner, law))
+
+        # TUNER RTL AGAINST THE LAWS
+        shutil.rmtree(work, ignore_errors=True)
+        status = run.child("rtl", ["verilator", "--binary", "--timing", "-Wno-fatal", "-j", "1", "--top-module",
+                                   "tune_tb", "-Mdir", work, "-o", "tune_tb"] + sources, "verilator.log")
+        binary = os.path.join(work, "tune_tb")
+        if status != 0 or not os.path.isfile(binary):
+            raise MeasureError("Verilator did not build the tuner's run, see verilator.log")
+        status = run.child("rtl", [binary, f"+ftrim_pin={START_FTRIM}", f"+qtrim_pin={START_QTRIM}", f"+fadj={fadj}",
+                                   f"+qadj={qadj}"], "tune_tb.log")
+        with open(os.path.join(folder, "tune_tb.log")) as handle:
+            text = handle.read()
+        if status != 0:
+            raise MeasureError(f"the RTL run stopped with status {status}, see tune_tb.log")
+        _, counts, result = rtl_result(text)
+        ftrim, qtrim = int(result["ftrim"]), int(result["qtrim"])
+        loop_threshold = int(result["threshold"])
+        if int(result["first_threshold"]) != first_threshold:
+            raise MeasureError(f"the loop's first threshold is {int(result['first_threshold'])}, the held releases "
+                               f"ran at {first_threshold} less {tuner['OFFSET_BELOW']}")
+
+        # TRANSISTORS AT THE LOOP'S THRESHOLD
+        # The level checks run where the loop found its threshold, at the ftrim of its
+        # last threshold probe. After a refinement the loop's ftrim can lie one code
+        # from it, and the threshold carries over to that code, as on silicon. The code
+        # below gets its envelope first, since it nearly always decays.
+        level_f = int(result["threshold_ftrim"])
+        if 0 <= level_f + loop_threshold - 1 <= 63:
+            envelope(level_f, loop_threshold - 1, "checks")
+        if reaches(level_f, loop_threshold) and not reaches(level_f, loop_threshold - 1):
+            break
+
+        # The threshold sits where the master's growth is slow, so that a tenth of a
+        # code in the law moves the first offset that reaches the level within the
+        # wait. The transistors' own first offset at this ftrim then sets the law's
+        # threshold there, and the RTL runs again.
+        found = loop_threshold
+        while found < high and not reaches(level_f, found):
+            found += 1
+        while found > low and reaches(level_f, found - 1):
+            found -= 1
+        if fit == LEVEL_FITS - 1 or not reaches(level_f, found):
+            break
+        law = threshold_through(law, level_f, found, deadline, START_FTRIM)
+
     # The last count at the loop's ftrim decided it: the frequency search's, or the
     # refinement's at the second threshold where that differs from the first.
     model_counts = [c for c in counts if int(c["ftrim"]) == ftrim]
     if not model_counts:
         raise MeasureError(f"no count of the RTL run at ftrim {ftrim}")
     model_count = model_counts[-1]
-
-    # TRANSISTORS AT THE LOOP'S CODES
-    # The level checks run where the loop found its threshold, at the ftrim of its
-    # last threshold probe. After a refinement the loop's ftrim can lie one code
-    # from it, and the threshold carries over to that code, as on silicon.
-    level_f = int(result["threshold_ftrim"])
-    # A release of the laws at the same codes is the same run as a level check, so
-    # it stands in where it settles the answer: it reached the level, or for the
-    # code below, its envelope decays and so never can. The code below gets such a
-    # release first, since it nearly always decays. Otherwise the check runs for the
-    # whole wait, or up to the level.
-    fired, reused = {}, 0
-    for name, offset in (("at", loop_threshold), ("below", loop_threshold - 1)):
-        inside = 0 <= level_f + offset <= 63
-        if name == "below" and inside:
-            envelope(level_f, offset, "checks")
-        known = envelopes.get((level_f, offset)) if inside else None
-        if known and known["fired_s"] is not None:
-            fired[name] = known["fired_s"]
-            reused += 1
-        elif known and name == "below" and known["g"] > 0:
-            fired[name] = None
-            reused += 1
-        else:
-            table = run.release("checks", f"tune_level_{name}", level_f, clip_code(level_f + offset), False,
-                                deadline + 2 * CLOCK, until_level=True)
-            released = released_at(table, supply)
-            rises = level_rises(table, supply, released)
-            fired[name] = rises[0] - released if rises else None
+    fired = {name: fires(level_f, offset) if 0 <= level_f + offset <= 63 else None
+             for name, offset in (("at", loop_threshold), ("below", loop_threshold - 1))}
+    reused = sum(1 for key in checked if key in envelopes)
     start = tuner["START_CYCLES"] * CLOCK
     table = run.release("checks", "tune_count", ftrim, int(model_count["qtrim"]), True, start + window + CLOCK)
     released = released_at(table, supply)
@@ -819,7 +873,8 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
         "count_transistors_mhz": count_frequency / 1e6,
         "count_law_mhz": law_frequency(f_hz, f_slope, f_curve, answer, ftrim) / 1e6,
         "law_f_mhz": f_hz / 1e6, "law_f_code": answer, "law_f_slope": f_slope, "law_f_curve": f_curve,
-        "law_f_worst_pct": 100 * f_worst, "law_threshold": threshold, "law_threshold_slope": threshold_slope,
+        "law_f_worst_pct": 100 * f_worst, "law_threshold": law["threshold"],
+        "law_threshold_slope": law["threshold_slope"], "law_threshold_envelopes": threshold, "level_fits": fit + 1,
         "law_residual_step": step, "law_threshold_scatter": t_scatter, "law_leg": law["leg"],
         "law_leg_releases": law["leg_releases"],
         "law_kick_mv": 1e3 * law["kick"], "law_start_ns": law["start_ns"], "law_level_mv": 1e3 * law["level"],

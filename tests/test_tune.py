@@ -256,6 +256,30 @@ class Laws(unittest.TestCase):
         # no offset fires: the upper edge, as the tuner leaves it
         self.assertEqual(tune.threshold_code(nominal_law(threshold=9.0), 40, -12, 6, 1.96e-6), 6)
 
+    def test_threshold_through_level_checks(self):
+        # the law puts the first offset that reaches the level at -3 at ftrim 48, a
+        # code below where the transistors found it, and then a code above
+        law = nominal_law(f_code=48, threshold_slope=-0.05)
+        self.assertEqual(tune.threshold_code(law, 48, -12, 6, 1.96e-6), -3)
+        start_threshold = law["threshold"] + law["threshold_slope"] * (40 - 48)
+        for found in (-2, -4, -1):
+            moved = tune.threshold_through(law, 48, found, 1.96e-6, 40)
+            self.assertEqual(tune.threshold_code(moved, 48, -12, 6, 1.96e-6), found)
+            self.assertAlmostEqual(moved["threshold"] + moved["threshold_slope"] * (40 - 48), start_threshold)
+        # a law that already agrees is left alone
+        self.assertEqual(tune.threshold_through(law, 48, -3, 1.96e-6, 40), law)
+
+    def test_threshold_through_start_code(self):
+        law = nominal_law()
+        moved = tune.threshold_through(law, 40, -1, 1.96e-6, 40)
+        self.assertEqual(tune.threshold_code(moved, 40, -12, 6, 1.96e-6), -1)
+        self.assertEqual(moved["threshold_slope"], law["threshold_slope"])
+
+    def test_threshold_through_refusals(self):
+        for change in ({"level": 10e-3}, {"residual_step": 0.0}, {"start_ns": 3000.0}):
+            with self.assertRaises(measure.MeasureError):
+                tune.threshold_through(nominal_law(**change), 40, -2, 1.96e-6, 40)
+
     def test_nearest_code_in_both_orders(self):
         self.assertEqual(tune.nearest_code({38: 19.2e6, 39: 20.1e6}, 19.92e6), 39)
         self.assertEqual(tune.nearest_code({39: 20.1e6, 38: 19.2e6}, 19.92e6), 39)
