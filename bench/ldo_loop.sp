@@ -52,13 +52,39 @@ cinject_q inject_q fb_q 1e-21
 vinject_q inject_q 0 dc 0 ac 1
 
 * REPLICA INPUT DEVICES ON THE RETURNED SIDE
-* Biased at the amplifier's own tail and drain voltages after each operating point.
-xreplica_f replica_drain_f tap_f replica_tail_f replica_tail_f sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vreplica_tail_f replica_tail_f 0 1.2
-vreplica_drain_f replica_drain_f 0 0.6
-xreplica_q replica_drain_q tap_q replica_tail_q replica_tail_q sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vreplica_tail_q replica_tail_q 0 1.2
-vreplica_drain_q replica_drain_q 0 0.6
+* Sized as the amplifier's input pair. Tail and drain copy the amplifier's own through a
+* 1 MOhm, 1 F low-pass, so they sit at its operating point without an op of their own
+* and stay quiet over the sweep.
+xreplica_f replica_drain_f tap_f replica_tail_f replica_tail_f sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+ecopy_tail_f copy_tail_f 0 xldo_f.tail 0 1
+rcopy_tail_f copy_tail_f held_tail_f 1e6
+ccopy_tail_f held_tail_f 0 1
+ereplica_tail_f replica_tail_f 0 held_tail_f 0 1
+ecopy_drain_f copy_drain_f 0 xldo_f.dfb 0 1
+rcopy_drain_f copy_drain_f held_drain_f 1e6
+ccopy_drain_f held_drain_f 0 1
+ereplica_drain_f replica_drain_f 0 held_drain_f 0 1
+xreplica_q replica_drain_q tap_q replica_tail_q replica_tail_q sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+ecopy_tail_q copy_tail_q 0 xldo_q.tail 0 1
+rcopy_tail_q copy_tail_q held_tail_q 1e6
+ccopy_tail_q held_tail_q 0 1
+ereplica_tail_q replica_tail_q 0 held_tail_q 0 1
+ecopy_drain_q copy_drain_q 0 xldo_q.dfb 0 1
+rcopy_drain_q copy_drain_q held_drain_q 1e6
+ccopy_drain_q held_drain_q 0 1
+ereplica_drain_q replica_drain_q 0 held_drain_q 0 1
+
+* OPERATING POINT GUESS
+* Each op starts from the bias and regulator amplifier nodes of the tt operating point.
+* Without them most ops of this macro fall back to gmin stepping, about 2.5 s each.
+.nodeset v(xbias.gate_p)=1.066 v(xbias.gate_n)=0.686 v(xbias.degen)=0.102
+.nodeset v(xbias.held)=1.8 v(xbias.idle)=0 v(xbias.kick)=0
+.nodeset v(xldo_f.pbias)=1.131 v(xldo_f.nbias)=0.613 v(xldo_f.vbn)=0.796
+.nodeset v(xldo_f.tail)=1.154 v(xldo_f.dfb)=0.756 v(xldo_f.dref)=0.756
+.nodeset v(xldo_f.sfb)=0.235 v(xldo_f.sref)=0.235 v(xldo_f.sout)=0.238 v(xldo_f.smir)=0.236
+.nodeset v(xldo_q.pbias)=1.131 v(xldo_q.nbias)=0.613 v(xldo_q.vbn)=0.796
+.nodeset v(xldo_q.tail)=1.154 v(xldo_q.dfb)=0.756 v(xldo_q.dref)=0.756
+.nodeset v(xldo_q.sfb)=0.235 v(xldo_q.sref)=0.235 v(xldo_q.sout)=0.238 v(xldo_q.smir)=0.236
 
 .control
 set wr_singlescale
@@ -75,6 +101,13 @@ dowhile code_high < 2
     set load = heavy
   end
 
+  * the breaks leave the operating point alone, so one op serves both rails
+  op
+  let f_rail_v = v(vdd_f)
+  let q_rail_v = v(vdd_q)
+  echo "f_{$load}_rail_v = $&f_rail_v"
+  echo "q_{$load}_rail_v = $&q_rail_v"
+
   foreach rail f q
     alter lbreak_f = 1e-12
     alter cinject_f = 1e-21
@@ -82,14 +115,6 @@ dowhile code_high < 2
     alter cinject_q = 1e-21
     alter lbreak_{$rail} = 1e9
     alter cinject_{$rail} = 1
-    op
-    let tail = v(xldo_{$rail}.tail)
-    let drain = v(xldo_{$rail}.dfb)
-    alter vreplica_tail_{$rail} dc = $&tail
-    alter vreplica_drain_{$rail} dc = $&drain
-    op
-    let rail_v = v(vdd_{$rail})
-    echo "{$rail}_{$load}_rail_v = $&rail_v"
     ac dec 40 1e3 1e9
     let return = -v(tap_{$rail})/v(fb_{$rail})
     let re = real(return)

@@ -9,7 +9,7 @@ xp1 in1 sel_b out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 
 
 * SETPOINTS
 * The regulator holds tap at vref, so the resistance below tap k is rbelow(k).
-.param vref=0.6 vlow=0.8 vstep={0.71/63}
+.param vref=0.6 vlow=0.8 vstep={0.745/63} $ top at 1.545 V leaves 3 sigma of amplifier offset above 1.5 V
 .param rtot=180k $ shortest segment 1.1 um, where 120 kOhm leaves 0.35 um
 .func vset(k) {vlow + k*vstep}
 .func rbelow(k) {vref*rtot/vset(k)}

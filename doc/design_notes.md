@@ -46,8 +46,11 @@ Each entry is a failure that we met while designing, with its cause and the fix 
 - **Code inverter leakage.** The trim inverters' pfets at L = 0.35 um leaked 0.36 uA each at ff_hot. Fix: L = 1 um.
 - **Light-load margin.** With the ladder alone as load the margin was 51 to 54 degrees at 5 pF on the rail. Fix: a 30 uA minimum-load sink mirrored from the bias, off in power-down, and a 23 kOhm nulling resistor.
 - **Feedforward capacitor across the ladder.** It evened out the unity-gain frequency over the codes, but start-up took 1.6 to 2.4 us because the rising rail coupled straight into the feedback node. Removed.
-- **Unity-gain window.** The pass stage gains about 1 into the 12 mS filter load at 1.8 mA, and the feedback fraction differs 1.89 times between code 0 and code 63, so one Miller capacitor cannot hold both ends inside 2 to 4 MHz. The loop crosses at 1.2 to 1.5 MHz at code 63 and 5 to 6.5 MHz at code 0, with at least 63 degrees of margin. This is left as it is, since the margin is the figure that matters.
+- **Unity-gain window.** The pass stage gains about 1 into the 12 mS filter load at 1.8 mA, and the feedback fraction differs 1.89 times between code 0 and code 63, so one Miller capacitor cannot hold both ends inside 2 to 4 MHz. With the amplifier of the entry on gate area below, the loop crosses at 1.7 to 2.5 MHz at code 63 and 5.1 to 8.1 MHz at code 0, with at least 63 degrees of margin. This is left as it is, since the margin is the figure that matters.
 - **Ladder minimum segment.** At the budget's 120 kOhm the segment between codes 62 and 63 (0.30% of the total) needs 0.35 um of body, under the 0.5 um minimum. Fix: 180 kOhm, which gives it 1.1 um.
+- **Top setpoint over mismatch.** Over 10 fixed-seed samples at tt and 1.71 V the cutoff rail at code 63 spread from 1.4605 to 1.5421 V (sigma 21.8 mV) and the Q rail with a sigma of 12.9 mV, so about a third of parts could not reach 1.5 V (design review, R26). Block runs of one regulator and its ladder over the same 10 seeds (scratch), each with the mismatch of one group of devices kept and the draws of the others scaled away through the kit's `mult`, put 15.4 mV of the output sigma on the 4/1 input pair, 16.5 mV on the 4/2 nfet mirrors, 5.4 mV on the pfet mirror, 0.7 mV on the cascodes and 1.3 mV on the ladder. Cause: the nfet mirrors sit in weak inversion with more gm than the input pair, so their offset reaches the input at about 1.7 times its own size, and the top code multiplies the input offset by 2.5.
+- **Gate area against the light-load margin.** Every step of gate area in the amplifier cost phase margin at code 0, where the loop crosses highest (`ldo_loop` at tt on copies of the project). A 16/2 pair took the cutoff regulator from 86.8 to 67.0 degrees, 4/8 nfet mirrors to 64.1 and a 4/16 pfet mirror to 71.7, and the three together with 8/2 cascodes left 37.4 degrees (23.8 with a 32/2 pair). Cause: the pair's gate capacitance meets the ladder and the selection tree, about 50 kOhm, at fb, and long mirrors lower the poles at dfb and pmir. A nulling resistor of 11.5 to 46 kOhm instead of 23 kOhm gave 31 to 62 degrees, so it did not win the margin back. Fix: a 16/1 pair (four times the area, in weak inversion for more gm), nfet mirrors of 2/4 instead of 4/2 (the same area with less gm), 8/1 cascodes and the pfet mirror as it was. The block runs split the output sigma into 8.6, 5.0, 3.9, 0.9 and 1.3 mV, about 10.8 mV in all, and the margin at code 0 is 66.5 degrees at tt.
+- **Top code.** At the old top of 1.509 V the rails would need a sigma of 2.4 mV, about 20 times this gate area, which the margin cannot give. The ladder now reaches 1.545 V in 63 steps of 11.83 mV from 0.80 V (11.27 mV before). The shortest segment keeps 1.1 um of body. The ftrim half-step and the threshold residue of the loop budget grow with the step, which takes its worst sum from 6.0 to about 6.2 %. Over 10 samples at tt and 1.71 V the cutoff rail at code 63 has a mean of 1.5429 V, a sigma of 10.5 mV and a 3-sigma low end of 1.5114 V, and the Q rail 1.5447 V, 6.4 mV and 1.5256 V (`signoff sim signoff/alk_gmc_baseband.toml ldo --corner tt --samples 10 -j 2 --at vdd=1.71 --out build/try/ldo_mc`). The corners at 1.71 V lie at most 2.1 mV below tt (ff_hot), so both rails keep at least 9 mV above 1.5 V at 3 sigma. Code 0 stays at 0.800 V with a sigma of 5.6 mV. The higher setpoint and its larger load raise the dropout at ff_hot from 77.7 to 88.2 mV.
 
 ## Trim search
 
@@ -146,6 +149,19 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 - **Kit cells in transistors.** The digital top's gate netlist of that time (659 cells, 7216 MOSFETs) alone took 9.5 CPU minutes for 0.6 us with the clock running, and 6.3 min for 3 us in power-down at a 2 ns step (scratch decks with the kit's tt models, one thread). Each transistor of the kit's cells expands the whole set of binned model cards of its device, so a run that holds the netlist takes about 45 s to read it and 4.5 to 5 GB of memory. With the search's AC probes on the same netlist the `power` bench had not finished after 21 minutes and held 9.1 GB. Fix: `power` became a command bench with two decks, the analog top woken up to its ready step with the digital top in d_cosim, and the digital top's kit cells alone in transistors over ten clock periods while the sequencer counts its first steps, which switches more flops than the ready step. The sum is the row's figure: 1.41 mW at tt, 1.34 mW analog and 0.071 mW digital, in 5 min 22 s and 4.5 GB (`signoff sim signoff/alk_gmc_baseband.toml power --corner tt`).
 - **Power-down transient.** The 2 ns step of `pdcurrent` gave 5000 points of a circuit that is static once the supply is up. Fix: 20 ns. On the sequencer's netlist it gave 0.22172 uA at ff_hot in both runs and 0.0015494 against 0.0015507 uA at ss_cold (`signoff sim signoff/alk_gmc_baseband.toml pdcurrent --corner ff_hot,ss_cold`, step changed on a copy). With the digital top's netlist the bench takes 3 min 54 s at ff_hot and gives 0.308 uA.
 - **Memory of the gate-level runs.** With the tuner's refinement the gate netlist has 740 cells and 7920 MOSFETs, and each `pdcurrent` run held 5.3 GB and the `power` bench's digital deck 4.9 GB. In a CI run on a clean clone with eight simulations at a time, the three `pdcurrent` corners ran beside the three `wakeup` corners (1.1 to 1.5 GB each) and twotone samples, and the kernel ended the ss_cold run (ngspice exit code -9) as the digital deck of `power` grew, so that row had no figure. About 2.3 GB of the machine's 23.5 GB were held by paused runs outside CI then, but without them the sum still reaches about 25 GB. Cause: each kit transistor expands its device's binned model cards, about 0.67 MB a transistor, and sign-off starts the runs in the order of the rows, which puts the power-down corners and the power bench together. Fix: `.ci/run` runs six simulations at a time. The next CI run peaked at 20.1 GB with the three `pdcurrent` corners and the three `wakeup` corners together, 4.0 GB left. A larger digital top needs a leaner netlist of its cells.
+
+- **Regulator operating points.** `ldo` took 165 s a run at tt and 190 s at ss_cold, and `ldo_loop` 55 s at tt, which made 10 mismatch samples of `ldo` about 30 CPU minutes. Every op of the macro fell back to gmin stepping, about 700 iterations and 2.5 s each, and the supply sweep of `ldo` did so at every one of its 60 points, even from the point before and with 500 iterations allowed. Block runs of one regulator with an ideal divider do the same with a pfet_01v8 or a pfet_01v8_lvt pass device, and the cause is not found. Fix: a `.nodeset` of the bias and amplifier nodes from the tt operating point, one op a supply step in place of the dc sweep, and in `ldo_loop` one op a load, with the replica's tail and drain copied from the amplifier through a low-pass rather than set by two more ops a rail. The supply falls in 40 mV steps and the 10 mV steps are filled in only where each rail crosses its 1 % point, so the dropout is that of a 10 mV sweep. Old and new decks on the same netlists (the design before the entry on gate area, `signoff sim signoff/alk_gmc_baseband.toml ldo --corner C --samples 0 -j 1` and likewise `ldo_loop`, CPU from `/usr/bin/time` over the corner's runs):
+
+  | Figure | tt, old deck | tt, new deck | ss_cold, old | ss_cold, new | ff_hot, old | ff_hot, new |
+  |---|---|---|---|---|---|---|
+  | Cutoff rail at code 0 / 63 from 1.71 V (V) | 0.8008 / 1.5092 | 0.8008 / 1.5092 | 0.8004 / 1.5097 | 0.8004 / 1.5097 | 0.8032 / 1.5078 | 0.8032 / 1.5078 |
+  | Q rail at code 0 / 63 from 1.71 V (V) | 0.8008 / 1.5098 | 0.8008 / 1.5098 | 0.8004 / 1.5101 | 0.8004 / 1.5101 | 0.8046 / 1.5094 | 0.8046 / 1.5094 |
+  | Dropout, cutoff / Q (mV) | 48.704 / 21.604 | 48.705 / 21.610 | 28.285 / 12.740 | 28.289 / 12.745 | 77.695 / 34.441 | 77.683 / 34.436 |
+  | Phase margin, cutoff / Q (deg) | 86.764 / 86.900 | 86.766 / 86.900 | 84.425 / 88.745 | 84.425 / 88.745 | 85.480 / 85.342 | 85.479 / 85.342 |
+  | `ldo` CPU a run (s) | 165 | 37 | 190 | 36 | 86 | 13 |
+  | `ldo_loop` CPU a run (s) | 54.5 | 9.8 | 38.4 | 29.9 | 32.8 | 15.1 |
+
+  The dropout moves by up to 0.012 mV, because an op converges only to within reltol and the value at 1.89 V that sets the 1 % level moves with the path. The `.nodeset` values belong to the present amplifier, which converges more often, so on the present design `ldo` takes 13.5, 32.2 and 11.6 s a run at tt, ss_cold and ff_hot, 22.8 s a mismatch sample at tt, and `ldo_loop` 9.8, 24.4 and 14.6 s. The values need updating when the amplifier's sizes change. A node that no longer exists only draws a warning.
 
 
 ## Master oscillator
