@@ -161,7 +161,7 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
   | `ldo` CPU a run (s) | 165 | 37 | 190 | 36 | 86 | 13 |
   | `ldo_loop` CPU a run (s) | 54.5 | 9.8 | 38.4 | 29.9 | 32.8 | 15.1 |
 
-  The dropout moves by up to 0.012 mV, because an op converges only to within reltol and the value at 1.89 V that sets the 1 % level moves with the path. The `.nodeset` values belong to the present amplifier, which converges more often, so on the present design `ldo` takes 13.5, 32.2 and 11.6 s a run at tt, ss_cold and ff_hot, 22.8 s a mismatch sample at tt, and `ldo_loop` 9.8, 24.4 and 14.6 s. The values need updating when the amplifier's sizes change. A node that no longer exists only draws a warning.
+  The dropout moves by up to 0.012 mV, because an op converges only to within reltol and the value at 1.89 V that sets the 1 % level moves with the path. The `.nodeset` values belong to the present amplifier, which converges more often, so on the present design `ldo` takes 13.5, 32.2 and 11.6 s a run at tt, ss_cold and ff_hot, 22.8 s a mismatch sample at tt, and `ldo_loop` 9.8, 24.4 and 14.6 s. The guess lets most ops converge directly at tt and ff_hot, but at ss_cold every op and on most mismatch samples about three ops in four still gmin-step, which is why those runs cost more. The values need updating when the amplifier's sizes change. A node that no longer exists only draws a warning.
 
 
 ## Master oscillator
