@@ -126,12 +126,13 @@ $(DIGITAL_GATES): $(DIGITAL_JSON) scripts/gates_to_spice.py
 	  --ports "$(DIGITAL_PORTS)" --supplies "vdd vss" --output $@
 
 # TUNING LOOP RECORDS
-# One calibration on transistors with the digital top in d_cosim at tt, at the
-# other corners too when tt takes under 40 CPU minutes, and beside them the
-# per-part trims over TUNE_SAMPLES mismatch samples, TUNE_JOBS at a time,
-# outside CI.
+# Whole calibrations on transistors with the digital top in d_cosim at tt, from
+# the static codes and from pins 0/0, and at the corners of TUNE_CORNERS, the
+# tune bench at each corner, and the per-part trims over TUNE_SAMPLES mismatch
+# samples, TUNE_JOBS at a time, outside CI.
 TUNE_SAMPLES ?= 10
 TUNE_JOBS ?= 4
+TUNE_CORNERS ?=
 .PHONY: tune
 tune: logic layout
-	TUNE_SAMPLES=$(TUNE_SAMPLES) TUNE_JOBS=$(TUNE_JOBS) bash scripts/tune.sh
+	TUNE_SAMPLES=$(TUNE_SAMPLES) TUNE_JOBS=$(TUNE_JOBS) TUNE_CORNERS="$(TUNE_CORNERS)" bash scripts/tune.sh

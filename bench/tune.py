@@ -17,8 +17,8 @@ TUNER = os.path.join(ROOT, "rtl", "gmc_tuner.sv")
 # Codes on the pins before the first calibration. A chip carries the static codes of
 # its trim at 27 C, and these are the codes that the bench search finds on the
 # nominal part at tt (ac bench, extracted core), so every corner starts from them.
-START_FTRIM = 40
-START_QTRIM = 39
+START_FTRIM = 38
+START_QTRIM = 37
 
 CLOCK = 20e-9
 
@@ -988,7 +988,7 @@ def part():
         header = header_at(settings["SIGNOFF_HEADER"], temperature, os.path.join(folder, f"header_{temperature}.spice"))
         result = calibrate(sub, header, netlist, corner, supply, fadj, qadj)
         for name in ("ftrim", "qtrim", "threshold", "fc_mhz", "gain_1m_db", "cal_us", "level_at_threshold",
-                     "level_below", "count_error"):
+                     "level_below", "count_transistors", "count_model", "count_error"):
             figures[f"{name}_{temperature}"] = result[name]
         cpu += result["cpu_total_s"]
     figures["cpu_total_s"] = cpu

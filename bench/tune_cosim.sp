@@ -1,6 +1,6 @@
 tune_cosim: one calibration on transistors, digital top in d_cosim, from power-down to ready
 .include ../ip/alk_gmc_baseband.spice
-.param ftrim_pin=40 qtrim_pin=39 fadj=0 qadj=0 cal_at=1.8u stop=40u
+.param ftrim_pin=38 qtrim_pin=37 fadj=0 qadj=0 cal_at=1.8u stop=40u
 .csparam stop={stop}
 .option klu
 

@@ -67,41 +67,56 @@ def number(value, form="{:.2f}"):
 
 
 # CALIBRATION ON TRANSISTORS
+# Each whole calibration: its tag in the work folder, its corner and its start pins
+CALIBRATIONS = (("tt", "tt", "38/37"), ("tt_pins0", "tt", "0/0"), ("ss_cold", "ss_cold", "38/37"),
+                ("ff_hot", "ff_hot", "38/37"))
+
 
 def calibration_rows(work):
-    rows = ["| Corner | Codes, cosim (offset) | Cutoff (MHz) | Gain at 1 MHz (dB) | Calibration (us) | Probes | "
-            "CPU (min) | Codes, bench | Bench cutoff (MHz) | Bench gain (dB) | Bench calibration (us) | Bench CPU (min) |",
-            "|---" * 12 + "|"]
-    notes = []
-    for corner in CORNERS:
-        cosim_folder = run_folder(work, f"cosim_{corner}", "tune_cosim", corner)
+    rows = ["| Corner | Pins | Codes, cosim (offset) | Cutoff (MHz) | Gain at 1 MHz (dB) | Calibration (us) | Probes | "
+            "CPU (min) |", "|---" * 8 + "|"]
+    notes, missing = [], []
+    for tag, corner, pins in CALIBRATIONS:
+        cosim_folder = run_folder(work, f"cosim_{tag}", "tune_cosim", corner)
         if not os.path.isdir(cosim_folder):
+            missing.append(f"{corner} from {pins}")
             continue
         cosim = run_figures(cosim_folder)
-        ac = run_figures(run_folder(work, f"ac_{corner}", "tune_ac", corner))
-        bench_folder = run_folder(work, f"bench_{corner}", "tune", corner)
-        bench = run_figures(bench_folder)
-        cells = [corner]
+        ac = run_figures(run_folder(work, f"ac_{tag}", "tune_ac", corner))
+        cells = [corner, pins]
         if "ftrim" in cosim:
             cells += [f"{cosim['ftrim']:.0f}/{cosim['qtrim']:.0f} ({cosim['offset']:+.0f})", number(ac.get("fc_mhz")),
                       number(ac.get("gain_1m_db")), number(cosim.get("cal_us")), number(cosim.get("probes"), "{:.0f}")]
         else:
             cells += ["", "", "", "", ""]
-            notes.append(f"The calibration on transistors at {corner} gave no codes: {failure(cosim_folder)}")
-        cells.append(number(cpu_minutes(os.path.join(work, f"cosim_{corner}.time")), "{:.1f}"))
-        if "ftrim" in bench:
-            cells += [f"{bench['ftrim']:.0f}/{bench['qtrim']:.0f}", number(bench["fc_mhz"]),
-                      number(bench["gain_1m_db"]), number(bench["cal_us"]),
-                      number(bench["cpu_total_s"] / 60, "{:.1f}")]
-        else:
-            cells += ["", "", "", "", ""]
-            notes.append(f"The tune bench at {corner} gave no figures: {failure(bench_folder)}")
+            notes.append(f"The calibration on transistors at {corner} from {pins} gave no codes: {failure(cosim_folder)}")
+        cells.append(number(cpu_minutes(os.path.join(work, f"cosim_{tag}.time")), "{:.1f}"))
         rows.append("| " + " | ".join(cells) + " |")
+    return rows, notes, missing
+
+
+def bench_rows(work):
+    rows = ["| Corner | Codes (threshold) | Cutoff (MHz) | Gain at 1 MHz (dB) | Calibration (us) | "
+            "Count, transistors and model | CPU (min) |", "|---" * 7 + "|"]
+    notes = []
+    for corner in CORNERS:
+        folder = run_folder(work, f"bench_{corner}", "tune", corner)
+        if not os.path.isdir(folder):
+            continue
+        bench = run_figures(folder)
+        if "ftrim" in bench:
+            rows.append(f"| {corner} | {bench['ftrim']:.0f}/{bench['qtrim']:.0f} ({bench['threshold']:+.0f}) | "
+                        f"{number(bench['fc_mhz'])} | {number(bench['gain_1m_db'])} | {number(bench['cal_us'])} | "
+                        f"{bench['count_transistors']:.0f}, {bench['count_model']:.0f} | "
+                        f"{number(bench['cpu_total_s'] / 60, '{:.1f}')} |")
+        else:
+            rows.append(f"| {corner} |" + " |" * 6)
+            notes.append(f"The tune bench at {corner} gave no figures: {failure(folder)}")
     return rows, notes
 
 
-def probe_lines(work, corner):
-    folder = run_folder(work, f"cosim_{corner}", "tune_cosim", corner)
+def probe_lines(work, tag, corner):
+    folder = run_folder(work, f"cosim_{tag}", "tune_cosim", corner)
     text = read(os.path.join(folder, "post.log")) + read(os.path.join(folder, "run.log"))
     probes = re.findall(r"^probe (\d+) ftrim (\d+) qtrim (\d+) leg (\d)$", text, re.M)
     seen, lines = set(), []
@@ -123,8 +138,10 @@ PART_COLUMNS = (
     ("fadj, qadj", lambda f: f"{f['fadj']:+.0f}, {f['qadj']:+.0f}"),
     ("0 C: codes, cutoff (MHz), gain (dB)",
      lambda f: f"{f['ftrim_0']:.0f}/{f['qtrim_0']:.0f}, {f['fc_mhz_0']:.2f}, {f['gain_1m_db_0']:+.2f}"),
+    ("0 C: count, transistors and model", lambda f: f"{f['count_transistors_0']:.0f}, {f['count_model_0']:.0f}"),
     ("85 C: codes, cutoff (MHz), gain (dB)",
      lambda f: f"{f['ftrim_85']:.0f}/{f['qtrim_85']:.0f}, {f['fc_mhz_85']:.2f}, {f['gain_1m_db_85']:+.2f}"),
+    ("85 C: count, transistors and model", lambda f: f"{f['count_transistors_85']:.0f}, {f['count_model_85']:.0f}"),
 )
 
 
@@ -150,10 +167,9 @@ def part_rows(work, samples):
 
 
 def write(work, record, samples):
-    calibration, notes = calibration_rows(work)
+    calibration, notes, missing = calibration_rows(work)
+    benches, bench_notes = bench_rows(work)
     parts, misses, failed, decks = part_rows(work, samples)
-    tt_minutes = cpu_minutes(os.path.join(work, "cosim_tt.time"))
-    short = cpu_minutes(os.path.join(work, "cosim_tt_3us.time"))
     text = [
         "# Generated by make tune (scripts/tune.sh, scripts/tune_records.py) from signoff sim",
         f"# doc/records/tune.toml tune, tune_cosim, tune_ac and tune_part in {work}.",
@@ -161,21 +177,22 @@ def write(work, record, samples):
         "## Calibration on transistors",
         "",
         "The whole macro with the extracted core, the digital top in d_cosim, pd falling at 0.1 us, cal at",
-        "1.8 us, pins 40/39, fadj and qadj 0. The cutoff and gain come from one AC of the whole macro at the",
-        "codes that the calibration left. The bench columns are the tune bench at the same corner.",
+        "1.8 us, fadj and qadj 0, from the static codes of the nominal part at tt (38/37) or from pins 0/0.",
+        "The cutoff and gain come from one AC of the whole macro at the codes that the calibration left.",
         "",
         *calibration,
         "",
     ]
-    if short is not None:
-        text.append(f"The first 3 us of the calibration at tt took {short:.1f} CPU minutes (cosim_tt_3us).")
-    for corner in CORNERS:
-        lines = probe_lines(work, corner)
-        if lines:
-            text.append(f"Probes at {corner}, in order: {', '.join(lines)}.")
-    if tt_minutes is None or tt_minutes >= 40:
-        shown = "did not finish" if tt_minutes is None else f"took {tt_minutes:.0f} CPU minutes"
-        text.append(f"ss_cold and ff_hot were not run, because the calibration at tt {shown}, against 40.")
+    for tag, corner, pins in CALIBRATIONS:
+        if os.path.isdir(run_folder(work, f"cosim_{tag}", "tune_cosim", corner)):
+            lines = probe_lines(work, tag, corner)
+            if lines:
+                text.append(f"Probes at {corner} from {pins}, in order: {', '.join(lines)}.")
+    if missing:
+        text.append(f"Not run in this record: {', '.join(missing)}.")
+    text += [*notes, "", "## The tune bench", "",
+             "The tune bench of the sign-off configuration at each corner, from pins 38/37.", "", *benches, "",
+             *bench_notes]
     text += [*notes, "", f"## Per-part trims over {samples} mismatch samples at tt", "",
              "On each sample the bench search at 27 C gives the static codes. The loop at 27 C with no trims gives",
              "its threshold and count law, from which qadj is the search's offset less the threshold and fadj the",
@@ -198,9 +215,12 @@ def write(work, record, samples):
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        raise RecordError("usage: tune_records.py WORK RECORD SAMPLES")
-    write(arguments[0], arguments[1], int(arguments[2]))
+    if len(arguments) == 5 and arguments[0] == "folder":
+        print(run_folder(*arguments[1:]))
+    elif len(arguments) == 3:
+        write(arguments[0], arguments[1], int(arguments[2]))
+    else:
+        raise RecordError("usage: tune_records.py WORK RECORD SAMPLES | folder WORK TAG BENCH CORNER")
 
 
 if __name__ == "__main__":

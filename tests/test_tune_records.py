@@ -12,7 +12,8 @@ import tune_records  # noqa: E402
 PART = {"search_ftrim": 40, "search_qtrim": 38, "search_offset": -2, "search_fc_mhz": 19.8157,
         "same_pair_fc_mhz": 19.8157, "trim_ftrim": 37, "trim_threshold": -2, "fadj": 10, "qadj": 0,
         "ftrim_0": 41, "qtrim_0": 39, "fc_mhz_0": 19.91, "gain_1m_db_0": -0.05,
-        "ftrim_85": 33, "qtrim_85": 31, "fc_mhz_85": 21.3, "gain_1m_db_85": 0.02}
+        "ftrim_85": 33, "qtrim_85": 31, "fc_mhz_85": 21.3, "gain_1m_db_85": 0.02,
+        "count_transistors_0": 101, "count_model_0": 102, "count_transistors_85": 104, "count_model_85": 103}
 
 
 def write(path, text):
@@ -39,11 +40,25 @@ class Record(unittest.TestCase):
             tune_records.write(work, record, 2)
             with open(record) as handle:
                 text = handle.read()
-        self.assertIn("| tt | 37/35 (-2) | 17.39 | -0.07 | 25.80 | 2 | 41.7 |", text)
-        self.assertIn("Probes at tt, in order: 40/37, 32/28 held.", text)
+        self.assertIn("| tt | 38/37 | 37/35 (-2) | 17.39 | -0.07 | 25.80 | 2 | 41.7 |", text)
+        self.assertIn("Probes at tt from 38/37, in order: 40/37, 32/28 held.", text)
+        self.assertIn("| 101, 102 |", text)
+        self.assertIn("| 104, 103 |", text)
         self.assertIn("- sample 1 at 85 C: 21.30 MHz", text)
         self.assertIn("- sample 2: tune.py: the transistors count 89 at 36/34, the model 102", text)
-        self.assertIn("ss_cold and ff_hot were not run", text)
+        self.assertIn("Not run in this record: tt from 0/0, ss_cold from 38/37, ff_hot from 38/37.", text)
+
+    def test_bench_rows(self):
+        with tempfile.TemporaryDirectory() as work:
+            write(os.path.join(work, "bench_ss_cold", "spec", "tune", "ss_cold", "figures.txt"),
+                  "ftrim = 53\nqtrim = 52\nthreshold = -1\nfc_mhz = 20.43\ngain_1m_db = 0.361\n"
+                  "cal_us = 35.64\ncount_transistors = 105\ncount_model = 104\ncpu_total_s = 456\n")
+            write(os.path.join(work, "bench_tt", "spec", "tune", "tt", "command.log"),
+                  "tune.py: the master at 38/36 does not reach the level within 1.96 us\n")
+            rows, notes = tune_records.bench_rows(work)
+        self.assertIn("| ss_cold | 53/52 (-1) | 20.43 | 0.36 | 35.64 | 105, 104 | 7.6 |", rows)
+        self.assertEqual(notes, ["The tune bench at tt gave no figures: tune.py: the master at 38/36 does not "
+                                 "reach the level within 1.96 us"])
 
     def test_two_runs_of_one_corner(self):
         with tempfile.TemporaryDirectory() as work:
