@@ -29,6 +29,8 @@ cmclk_a mclk_a 0 10f
 cmclk_b mclk_b 0 10f
 cmlevel mlevel 0 10f
 xmaster vdd 0 vdd_f vdd_q vcm master_en master_leg mclk_a mclk_b mlevel gmc_master
+* The leg latch is bistable at the operating point. Cleared, as the tuner leaves it.
+.nodeset v(xmaster.tripped)=0
 
 * DRIVES
 * Each node pair is held at vcm by a drive on a copy of vcm, as in the model's core

@@ -466,13 +466,22 @@ class Runner:
         self.ngspice(part, name, interrupted=until_level)
         path = os.path.join(self.folder, name + ".dat")
         shutil.move(os.path.join(self.folder, "tune_master.dat"), path)
-        return read_table(path, ["time", "va", "vb", "mclk_a", "mclk_b", "mlevel", "leg", "en", "rail_f", "rail_q"])
+        return read_table(path, ["time", "va", "vb", "mclk_a", "mclk_b", "mlevel", "leg", "en", "rail_f", "rail_q",
+                                 "settle"])
 
 
 # RELEASE MEASURES
 
 def released_at(table, supply):
     return crossing(table["time"], table["en"], supply / 2, rising=True)
+
+
+def opened_at(table, supply, released):
+    """Time at which the master's clamps open, the first fall of settle after the release."""
+    falls = [t for t, rising in crossings(table["time"], table["settle"], supply / 2) if not rising and t > released]
+    if not falls:
+        raise MeasureError("the master's clamps never open after the release")
+    return falls[0]
 
 
 def level_rises(table, supply, after):
@@ -492,7 +501,10 @@ def envelope_run(table, supply):
     rises = level_rises(table, supply, released)
     level = level_estimate(times, table["va"], rises[0]) if rises else None
     frequency = oscillation_frequency(times, table["va"], released + 0.1e-6, times[-1])
-    delay = kick_start(times, table["va"], released)
+    # The nodes come up from ground with a few mV of differential ripple while the
+    # comparators store their offsets, so the kick is sought after the clamps open.
+    opened = opened_at(table, supply, released)
+    delay = opened - released + kick_start(times, table["va"], opened)
     high = PEAK_HIGH * level if level else max(abs(v) for v in table["va"])
     try:
         rate, at_start, scatter = envelope_fit(times, table["va"], start, stop, PEAK_LOW, high)
@@ -500,7 +512,7 @@ def envelope_run(table, supply):
         if not rises or rises[0] > start:
             raise
         # from the first peak above a quarter of the level, past the clamps' ripple
-        first = [t for t, a in half_cycle_peaks(times, table["va"], released, rises[0]) if a >= level / 4]
+        first = [t for t, a in half_cycle_peaks(times, table["va"], opened, rises[0]) if a >= level / 4]
         if not first:
             raise
         rate, _, _ = envelope_fit(times, table["va"], first[0], rises[0], PEAK_LOW, high, least=2)

@@ -65,7 +65,7 @@ rleg leg_src master_leg 50
 
 .control
 save xdut.xmaster.a_p xdut.xmaster.a_n xdut.xmaster.b_p xdut.xmaster.b_n
-save mclk_a mclk_b mlevel master_leg master_en xdut.vdd_f xdut.vdd_q
+save mclk_a mclk_b mlevel master_leg master_en xdut.vdd_f xdut.vdd_q xdut.xmaster.settle
 let x = const.stop
 set stop = "$&x"
 let x = const.step
@@ -87,8 +87,11 @@ let leg = v(master_leg)
 let en = v(master_en)
 let rail_f = v(xdut.vdd_f)
 let rail_q = v(xdut.vdd_q)
+* The master's clamps open where settle falls, once the comparators have stored
+* their offsets.
+let settle = v(xdut.xmaster.settle)
 set wr_singlescale
 set wr_vecnames
-wrdata tune_master.dat va vb mclk_a mclk_b mlevel leg en rail_f rail_q
+wrdata tune_master.dat va vb mclk_a mclk_b mlevel leg en rail_f rail_q settle
 .endc
 .end

@@ -16,11 +16,14 @@ SUPPLY = 1.8
 
 
 def release(frequency=20e6, kick=15e-3, rate=0.0, delay=12e-9, released=25e-9, stop=0.8e-6, step=0.2e-9,
-            level=None, leg=None, offset=0.0, limit=None):
+            level=None, leg=None, offset=0.0, limit=None, opened=None):
     """A released master as the block runs write it: quadrature nodes whose envelope grows at
-    `rate` from `kick` at released + delay, mlevel rising where va passes `level`, and the leg
-    given as a function of time."""
-    names = ("time", "va", "vb", "mclk_a", "mclk_b", "mlevel", "leg", "en", "rail_f", "rail_q")
+    `rate` from `kick` at released + delay, mlevel rising where va passes `level`, the leg
+    given as a function of time, and the clamps open from `opened` (2 ns before the kick
+    unless given)."""
+    if opened is None:
+        opened = released + delay - 2e-9
+    names = ("time", "va", "vb", "mclk_a", "mclk_b", "mlevel", "leg", "en", "rail_f", "rail_q", "settle")
     table = {name: [] for name in names}
     omega = 2 * math.pi * frequency
     high = False
@@ -43,6 +46,7 @@ def release(frequency=20e6, kick=15e-3, rate=0.0, delay=12e-9, released=25e-9, s
         table["en"].append(SUPPLY if t >= released else 0.0)
         table["rail_f"].append(1.2)
         table["rail_q"].append(1.17)
+        table["settle"].append(SUPPLY if released <= t < opened else 0.0)
     return table
 
 
@@ -90,6 +94,22 @@ class Envelope(unittest.TestCase):
     def test_kick_delay(self):
         table = release(delay=12e-9, released=25e-9)
         self.assertAlmostEqual(tune.kick_start(table["time"], table["va"], 25e-9), 12e-9, delta=0.3e-9)
+
+    def test_kick_after_the_clamps(self):
+        # 8 mV of ripple while the nodes come up must not pass for the kick 147 ns later
+        table = release(delay=147e-9, released=25e-9, opened=170e-9, rate=-2e6)
+        for index, t in enumerate(table["time"]):
+            if 27e-9 <= t < 33e-9:
+                table["va"][index] = 8e-3 * math.sin(2 * math.pi * (t - 27e-9) / 12e-9)
+        found = tune.envelope_run(table, SUPPLY)
+        self.assertAlmostEqual(found["start_s"], 147e-9, delta=0.5e-9)
+        self.assertAlmostEqual(math.exp(found["ln_kick"]), 15e-3, delta=0.3e-3)
+
+    def test_clamps_that_never_open(self):
+        table = release(rate=-2e6)
+        table["settle"] = [SUPPLY if t >= 25e-9 else 0.0 for t in table["time"]]
+        with self.assertRaises(measure.MeasureError):
+            tune.envelope_run(table, SUPPLY)
 
     def test_level_between_peaks(self):
         # the swing grows about 12 % a half cycle and passes 40 mV once

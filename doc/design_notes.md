@@ -150,7 +150,23 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 
 ## Master oscillator
 
-`gmc_master` is the two-integrator loop of two `gmc_nauta_unit` cells with no damping cell, on pfet switches from `vdd_f` and `vdd_q`. A small cross-coupled leg on each node adds about -0.065 Gm when `master_leg` is high, three comparators with pfet input pairs give `mclk_a`, `mclk_b` and `mlevel`, and a res_high_po reference biases them while `master_en` is high. Its capacitor halves (24.23 um at A, 24.3 um at B) give both nodes 5.06 pF at the tt rails, 1.8 % above the filter's, read from the AC admittance of each node with the others held (`master_cap`). Figures below come from scratch runs of the comparator or the master alone on ideal rails, unless they name a bench.
+`gmc_master` is the two-integrator loop of two `gmc_nauta_unit` cells with no damping cell, on pfet switches from `vdd_f` and `vdd_q`. A small cross-coupled leg on each node adds about -0.065 Gm while `master_leg` is high and the leg latch is clear. Its capacitor halves (24.21 um at A, 24.29 um at B) give both nodes 5.06 pF at the tt rails, 1.8 % above the filter's, read from the AC admittance of each node with the others held (`master_cap`). Figures below come from scratch runs of the comparator or the master alone on ideal rails, unless they name a bench.
+
+The comparators store their offsets. `gmc_master_sense` holds the three comparators, their res_high_po reference and the storage sequence, which five delay cells time from the rise of `master_en` with copies of the reference current. Each comparator is three gain stages, each a pfet pair on diode and cross-coupled loads with a gain near 3.5, and a mirror output. Every stage takes its input through MIM capacitors (297 fF from the master's nodes, 35 fF between stages) and is closed in unity feedback while its reset is high, which biases it at its own output common mode and stores its offset. The resets open in signal order, so each stage's offset and its switches' charge are stored by the next stage. What is left is the third stage's share divided by the gain of the first two. The master's clamps hold both node pairs at vcm from `master_en` until the release, where the kick lines switch, and the outputs and the hysteresis (about 2 mV) are switched in 20 ns later. Since the first stage's gates sit behind capacitors, the comparators do not see the nodes' common mode, which runs from 0.40 V at ff_hot to 0.75 V at ss_cold.
+
+The level comparator is the same circuit. A 4.7 fF capacitor from `kick_p` to its first stage's negative gate raises its trip point at the release by vdd times its ratio to the 297 fF input capacitor, 28 mV. The kick and the level are both charge steps from vdd, so their ratio is a ratio of capacitors. On a 20 MHz burst the level fires 8 to 16 mV above that reference, over the comparator's delay.
+
+`mlevel` sets the leg latch, which takes the leg off at once, and `master_leg` low clears it. The tuner still catches `mlevel`, takes `master_leg` low after its synchroniser and raises it 8 cycles later, which arms the leg again. The held swing therefore ends within one cycle's growth of the level, at most 1.35 times it.
+
+The `master_cmp` bench drives the comparators through 200 Ohm a side with the nodes grounded until `master_en` rises, as the master does. A ramp of 20 mV/us each way gives the trip points, and a 20 MHz burst rising from 10 to 70 mV over 1.6 us gives the level, each at node common modes of 0.40 and 0.75 V. A trip point of either comparator must lie within 6.5 mV of zero, a third of the 19.5 mV that the held swing keeps at least, and the level between 23 mV (1.5 times the largest kick, 15.3 mV) and 50 mV, so that the held swing's top stays below 70 mV. There the swing moves the master's frequency by at most 0.1 % (`master_swing`, below).
+
+| Figure (mV) | tt | ss_cold | ff_hot | tt, 10 samples, mean - 3 sigma to mean + 3 sigma |
+|---|---|---|---|---|
+| A rising / falling trip | 1.98 / -0.51 | 1.66 / -0.65 | 2.86 / -0.25 | 0.09 to 3.71 / -2.45 to 0.93 |
+| B rising / falling trip | 1.98 / -0.51 | 1.66 / -0.65 | 2.86 / -0.25 | -0.58 to 4.41 / -2.61 to 1.37 |
+| level on the burst, lower / higher common-mode end | 38.28 / 38.29 | 43.87 / 43.87 | 36.41 / 36.43 | 36.15 to 41.53 |
+
+The corners come from `signoff sim signoff/alk_gmc_baseband.toml master_cmp --corner tt,ss_cold,ff_hot --samples 0 -j 1`, 63 CPU s for the three runs, and the samples from the same command at `--corner tt --samples 10 -j 2`, 225 CPU s for eleven runs.
 
 - **Nodes held at vcm while off.** With the cells cut off their rails and both nodes clamped to vcm, the macro's vcm fell from 0.645 to 0.571 V at tt, and the trimmed codes of the filter moved. Cause: the unpowered cells' nfets still conduct from nodes at vcm to vss, so the clamps fed them from vcm. Fix: nfets ground all four node sides while `master_en` is low, and the vcm clamps close only for the few ns between the rails coming on and the release. The nodes then settle to the cells' own common mode, and the kick follows the clamps. The kick is 13.6 mV at tt.
 - **Latch loads in the comparator.** The first comparator had diode loads with cross-coupled devices at 1.2 times their width and a current-mirror output. It switched at +7.7 and -7.5 mV on a slow ramp at tt, and at +23 and +15 mV with the nodes at 0.40 V at ff_hot. Cause: the latch sets the hysteresis, and the output inverter switches far below the mirror's balance point (1.57 V at ff_hot), so a small imbalance does not move it. A second try with a mirror-loaded first stage and a common-source second stage gave edges 10 to 17 ns late and none below 40 mV of swing at 20 MHz, because the first stage's output swung to 0.88 V and slewed back through the gate of the second stage at a fraction of a uA. Fix: two linear stages with diode loads and cross-coupled devices at 0.75 of their width, then the mirror output, with the hysteresis from a 2 % copy of the diode current that the output switches in.
@@ -163,6 +179,13 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 - **Held swing.** The swing in the count window runs from 30 to 53, 29 to 47 and 36 to 63 mV at tt, ss_cold and ff_hot, above the 20 to 40 mV aimed at. mlevel fires near 40 mV, and the leg at about -0.065 Gm keeps the swing growing for the two to three cycles that the tuner's synchroniser takes. The frequency at that swing lies within 0.3 % of the leg-off threshold probes at 8 to 17 mV, which step at 1 ns against 0.5 ns for the count. The code below the threshold leaves -0.0013 and -0.0018 Gm at tt and ss_cold, so the count must stay at threshold - 2, where the swing decays with the leg off.
 - **Cost of a release.** One release of 2.5 us at the ss_cold count codes, with the leg rule in XSPICE and a 0.5 ns step, takes 2.2 CPU minutes on the regulators and ladders alone and 3.2 with the filter core (`master_release` and `master_release_core`). The master alone on ideal rails ran 0.6 us in 3.7 s against 49 s on its regulators and ladders, so those blocks set the cost, and the XSPICE rule adds about 30 %. The whole ratio bench takes 7 to 11 CPU minutes a corner, most of it in two or three 2 us threshold probes.
 
+- **Offsets of the first comparators.** The first comparators had first pairs of 4/0.35 um and no storage. Twenty samples of one alone at tt gave trip points with a sigma of 13.9 mV (-27.7 to +26.1 mV) and 4.8 mV of hysteresis, against a held swing of 21 to 67 mV, and two samples of the loop's record dropped edges. The level comparator, set by a width ratio of 7.2 to 4, had a DC trip with a sigma of 12.6 mV and a low end of 2.2 mV, below the kick. On a 20 MHz swing it fired 9 to 19 mV above its DC trip, and the leg stayed on for the tuner's synchroniser, so the held swing reached 47 to 67 mV (design review, R27, R28 and R34). Fix: the stored comparators, the level as a charge step and the leg latch above.
+- **One reference for every reset.** The first stored comparator held each stage's inputs at a shared diode reference, vr, while its reset was high. vr carried about 2.6 pF of storage capacitors and was still near 0.04 V when the first resets opened 90 ns after `master_en`, so the stages were stored far from their operating points and neither comparator switched on the ramps (scratch `master_cmp` at tt). At 10 uA vr still reached only 0.18 V by then, limited by slew. Fix: each stage is closed in unity feedback, so it biases itself at its own output common mode from its own current and no shared reference is needed.
+- **Two stored stages.** With two stored stages and the mirror output on the second, the trip points at tt were +2.98 and +0.31 mV, an offset of 1.6 mV (1.1 and 2.6 mV at ss_cold and ff_hot), and 10 samples gave a sigma of 1.1 mV on A and 2.0 mV on B. At 3 sigma that reaches about 7.4 mV against 6.5 mV. Cause: the mirror output switches at its inverter's threshold, some 15 mV of stage output away from balance, and that and the second stage's offset were divided by the first stage's gain alone. Fix: a third stored stage. The offsets are now 0.5 to 1.3 mV at the corners and the sigma 0.55 to 0.83 mV.
+- **Level above its reference on the burst.** With a 6.3 fF step capacitor, 38 mV of reference, the level fired on the burst at 49.4 mV at tt and 55.0 mV at ss_cold, because the three stages and the output delay the comparator by about 10 ns near the swing's peak. Fix: 4.7 fF, 28 mV, which fires at 36.4 to 43.9 mV over the corners.
+- **Leakage of the storage sequence.** The first storage sequence drew 427 nA at ff_hot with `master_en` low, against 17.6 nA of the first cut (scratch, the master alone on the ff_hot rails). Cause: the inverter that drives live had a pfet of L = 0.35 um that is off with its drain low. Fix: L = 2 um there, on the pull-up of settle and on the comparators' `high` pfets, 15.9 nA.
+- **Leg latch at an operating point.** `master_cap` read the node conductance with the leg on as +3.18 uS instead of -38.4 uS, because the latch is bistable at an operating point and came up tripped. Fix: a nodeset clears it, as the tuner leaves it.
+- **Ramp of the comparator bench.** The first ramp of `master_cmp` peaked at 0.7 us while the falling trip was sought from 1.1 us, so the 3 of 10 samples whose falling trip lies above zero gave no figure. Fix: the ramp peaks at 1.1 us.
 
 ## Tuning loop
 
