@@ -23,7 +23,7 @@ vmode mode 0 0
 bramp ramp_wave 0 v = time < 0.25u ? 0 : (time < 0.3u ? -{ramp} : {ramp} - 2*{ramp}*abs(time - 1.1u)/0.8u)
 bamp amp 0 v = time < 0.3u ? 0 : {burst_from} + ({burst_to} - {burst_from})*(time - 0.3u)/1.6u
 bda a_wave 0 v = v(mode) < 0.5 ? v(ramp_wave) : v(amp)*sin(2*pi*20meg*(time - 0.3u))
-bdb b_wave 0 v = v(mode) < 0.5 ? v(ramp_wave) : -v(amp)*cos(2*pi*20meg*(time - 0.3u)) + v(amp)*(time > 0.3u)
+bdb b_wave 0 v = v(mode) < 0.5 ? v(ramp_wave) : -v(amp)*cos(2*pi*20meg*(time - 0.3u))*(time > 0.3u)
 eap ap_src cm a_wave 0 0.5
 ean an_src cm a_wave 0 -0.5
 ebp bp_src cm b_wave 0 0.5

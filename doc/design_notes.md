@@ -154,11 +154,19 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 
 The comparators store their offsets. `gmc_master_sense` holds the three comparators, their res_high_po reference and the storage sequence, which five delay cells time from the rise of `master_en` with copies of the reference current. Each comparator is three gain stages, each a pfet pair on diode and cross-coupled loads with a gain near 3.5, and a mirror output. Every stage takes its input through MIM capacitors (297 fF from the master's nodes, 35 fF between stages) and is closed in unity feedback while its reset is high, which biases it at its own output common mode and stores its offset. The resets open in signal order, so each stage's offset and its switches' charge are stored by the next stage. What is left is the third stage's share divided by the gain of the first two. The master's clamps hold both node pairs at vcm from `master_en` until the release, where the kick lines switch, and the outputs and the hysteresis (about 2 mV) are switched in 20 ns later. Since the first stage's gates sit behind capacitors, the comparators do not see the nodes' common mode, which runs from 0.40 V at ff_hot to 0.75 V at ss_cold.
 
+| Step, time after `master_en` rises (ns) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| first, second and third resets open | 87, 105, 123 | 135, 164, 193 | 59, 72, 84 |
+| release: clamps open, kick and level step | 141 | 223 | 97 |
+| outputs live | 161 | 253 | 111 |
+
+The times come from scratch runs of the `master_cmp` deck at each corner. At tt the nodes settle from ground to within 0.05 mV of each other about 80 ns after `master_en` (scratch release of the master on ideal rails), before the third reset opens, and the release at ss_cold still leaves 0.28 us before the count window opens.
+
 The level comparator is the same circuit. A 4.7 fF capacitor from `kick_p` to its first stage's negative gate raises its trip point at the release by vdd times its ratio to the 297 fF input capacitor, 28 mV. The kick and the level are both charge steps from vdd, so their ratio is a ratio of capacitors. On a 20 MHz burst the level fires 8 to 16 mV above that reference, over the comparator's delay.
 
 `mlevel` sets the leg latch, which takes the leg off at once, and `master_leg` low clears it. The tuner still catches `mlevel`, takes `master_leg` low after its synchroniser and raises it 8 cycles later, which arms the leg again. The held swing therefore ends within one cycle's growth of the level, at most 1.35 times it.
 
-The `master_cmp` bench drives the comparators through 200 Ohm a side with the nodes grounded until `master_en` rises, as the master does. A ramp of 20 mV/us each way gives the trip points, and a 20 MHz burst rising from 10 to 70 mV over 1.6 us gives the level, each at node common modes of 0.40 and 0.75 V. A trip point of either comparator must lie within 6.5 mV of zero, a third of the 19.5 mV that the held swing keeps at least, and the level between 23 mV (1.5 times the largest kick, 15.3 mV) and 50 mV, so that the held swing's top stays below 70 mV. There the swing moves the master's frequency by at most 0.1 % (`master_swing`, below).
+The `master_cmp` bench drives the comparators through 200 Ohm a side with the nodes grounded until `master_en` rises, as the master does. A ramp of 20 mV/us each way gives the trip points, and a 20 MHz burst rising from 10 to 70 mV over 1.6 us gives the level, each at node common modes of 0.40 and 0.75 V. A trip point of either comparator must lie within 6.5 mV of zero. That is a third of the 22.5 mV that the held swing keeps at ff_hot with the level at its 3-sigma low end, less about 1 mV for the offset of the master's own cells, which moves the oscillation's centre away from the stored zero. The level must lie between 23 mV (1.5 times the largest kick, 15.3 mV) and 50 mV, so that the held swing's top, at most 1.35 times the level, stays below 70 mV. At 70 mV the swing moves the free master's frequency by 0.069, 0.079 and -0.011 % at tt, ss_cold and ff_hot (`master_swing` on ideal rails at the threshold codes, `bash scripts/master_ratio.sh`, doc/records/master_ratio.txt).
 
 | Figure (mV) | tt | ss_cold | ff_hot | tt, 10 samples, mean - 3 sigma to mean + 3 sigma |
 |---|---|---|---|---|
@@ -186,6 +194,7 @@ The corners come from `signoff sim signoff/alk_gmc_baseband.toml master_cmp --co
 - **Leakage of the storage sequence.** The first storage sequence drew 427 nA at ff_hot with `master_en` low, against 17.6 nA of the first cut (scratch, the master alone on the ff_hot rails). Cause: the inverter that drives live had a pfet of L = 0.35 um that is off with its drain low. Fix: L = 2 um there, on the pull-up of settle and on the comparators' `high` pfets, 15.9 nA.
 - **Leg latch at an operating point.** `master_cap` read the node conductance with the leg on as +3.18 uS instead of -38.4 uS, because the latch is bistable at an operating point and came up tripped. Fix: a nodeset clears it, as the tuner leaves it.
 - **Ramp of the comparator bench.** The first ramp of `master_cmp` peaked at 0.7 us while the falling trip was sought from 1.1 us, so the 3 of 10 samples whose falling trip lies above zero gave no figure. Fix: the ramp peaks at 1.1 us.
+- **Held swing with the latch.** On the stored comparators and the latch, the swing in the count window runs from 28.4 to 48.8, 28.9 to 53.0 and 24.3 to 43.6 mV at tt, ss_cold and ff_hot, against 30 to 53, 29 to 47 and 36 to 63 mV before. The top now ends within a cycle of the level, and the bottom is lower because the leg stays off through the tuner's synchroniser as well as its 8 cycles. The master counts 103, 100 and 101 as before, its frequency lies 0.10, -0.04 and 0.22 % from the filter's w0 at the same codes, and it draws 15.9 nA from vdd at ff_hot while off, against 17.6 nA (`bash scripts/master_ratio.sh`, doc/records/master_ratio.txt, 16.1, 16.7 and 14.5 CPU minutes a corner against 11.9 to 12.2 before). The rising edges of the clocks come 0.9 to 1.3 ns after the falling ones, from the L = 2 um pfet of `high`, which skews them by about a tenth of their spacing, as an offset of 3 mV would at that swing.
 
 ## Tuning loop
 
