@@ -31,9 +31,14 @@ RELEASE = 25.5e-9
 SYNC_CYCLES = 2              # mlevel's two-flop synchroniser in the tuner
 
 # Releases, from master_en. The rails dip when the master's switches close and
-# recover within about 0.2 us, so the laws come from the envelope after that.
+# recover within about 0.2 us, so the laws come from the envelope after that. The
+# clamps open 0.1 to 0.25 us after master_en, once the comparators have stored their
+# offsets, and the envelope also starts a half cycle after the kick at the slowest
+# start code (10 MHz at ss_cold).
 SETTLED = 0.2e-6
-ENVELOPE_STOP = 0.5e-6
+KICK_SETTLE = 30e-9
+ENVELOPE_SPAN = 0.3e-6
+ENVELOPE_STOP = 0.6e-6
 FREQUENCY_WINDOW = (0.35e-6, 0.6e-6)
 FREQUENCY_PERIODS = 5        # least periods in the window of a held release
 PEAK_LOW = 0.2e-3            # V, half-cycle peaks kept in an envelope fit
@@ -497,13 +502,14 @@ def envelope_run(table, supply):
     """
     times = table["time"]
     released = released_at(table, supply)
-    start, stop = released + SETTLED, min(released + ENVELOPE_STOP, times[-1])
-    rises = level_rises(table, supply, released)
-    level = level_estimate(times, table["va"], rises[0]) if rises else None
-    frequency = oscillation_frequency(times, table["va"], released + 0.1e-6, times[-1])
     # The nodes come up from ground with a few mV of differential ripple while the
     # comparators store their offsets, so the kick is sought after the clamps open.
     opened = opened_at(table, supply, released)
+    start = max(released + SETTLED, opened + KICK_SETTLE)
+    stop = min(start + ENVELOPE_SPAN, times[-1])
+    rises = level_rises(table, supply, released)
+    level = level_estimate(times, table["va"], rises[0]) if rises else None
+    frequency = oscillation_frequency(times, table["va"], opened, times[-1])
     delay = opened - released + kick_start(times, table["va"], opened)
     high = PEAK_HIGH * level if level else max(abs(v) for v in table["va"])
     try:

@@ -105,6 +105,19 @@ class Envelope(unittest.TestCase):
         self.assertAlmostEqual(found["start_s"], 147e-9, delta=0.5e-9)
         self.assertAlmostEqual(math.exp(found["ln_kick"]), 15e-3, delta=0.3e-3)
 
+    def test_envelope_after_a_late_kick(self):
+        # clamps open 0.22 us after master_en at 9 MHz, with 20 uV of ripple before the
+        # kick, which must not pair with the first peaks
+        rate = -2 * math.pi * 9e6 * 0.01
+        table = release(frequency=9e6, rate=rate, delay=227e-9, released=25e-9, opened=248e-9, stop=0.6e-6)
+        for index, t in enumerate(table["time"]):
+            if 150e-9 <= t < 248e-9:
+                table["va"][index] = 20e-6 * math.sin(2 * math.pi * 9e6 * t)
+        found = tune.envelope_run(table, SUPPLY)
+        self.assertAlmostEqual(found["g"], 0.01, delta=0.0005)
+        self.assertAlmostEqual(found["start_s"], 227e-9, delta=0.5e-9)
+        self.assertAlmostEqual(math.exp(found["ln_kick"]), 15e-3, delta=0.3e-3)
+
     def test_clamps_that_never_open(self):
         table = release(rate=-2e6)
         table["settle"] = [SUPPLY if t >= 25e-9 else 0.0 for t in table["time"]]

@@ -172,9 +172,9 @@ The `master_cmp` bench drives the comparators through 200 Ohm a side with the no
 |---|---|---|---|---|
 | A rising / falling trip | 1.98 / -0.51 | 1.66 / -0.65 | 2.86 / -0.25 | 0.09 to 3.71 / -2.45 to 0.93 |
 | B rising / falling trip | 1.98 / -0.51 | 1.66 / -0.65 | 2.86 / -0.25 | -0.58 to 4.41 / -2.61 to 1.37 |
-| level on the burst, lower / higher common-mode end | 38.28 / 38.29 | 43.87 / 43.87 | 36.41 / 36.43 | 36.15 to 41.53 |
+| level on the burst, lower / higher common-mode end | 38.28 / 38.29 | 43.87 / 43.87 | 36.42 / 36.43 | 36.14 to 41.55 |
 
-The corners come from `signoff sim signoff/alk_gmc_baseband.toml master_cmp --corner tt,ss_cold,ff_hot --samples 0 -j 1`, 63 CPU s for the three runs, and the samples from the same command at `--corner tt --samples 10 -j 2`, 225 CPU s for eleven runs.
+The corners come from `signoff sim signoff/alk_gmc_baseband.toml master_cmp --corner tt,ss_cold,ff_hot --samples 0 -j 1`, 67 CPU s for the three runs, and the samples from the same command at `--corner tt --samples 10`, 268 CPU s for eleven runs, each beside one other simulation.
 
 - **Nodes held at vcm while off.** With the cells cut off their rails and both nodes clamped to vcm, the macro's vcm fell from 0.645 to 0.571 V at tt, and the trimmed codes of the filter moved. Cause: the unpowered cells' nfets still conduct from nodes at vcm to vss, so the clamps fed them from vcm. Fix: nfets ground all four node sides while `master_en` is low, and the vcm clamps close only for the few ns between the rails coming on and the release. The nodes then settle to the cells' own common mode, and the kick follows the clamps. The kick is 13.6 mV at tt.
 - **Latch loads in the comparator.** The first comparator had diode loads with cross-coupled devices at 1.2 times their width and a current-mirror output. It switched at +7.7 and -7.5 mV on a slow ramp at tt, and at +23 and +15 mV with the nodes at 0.40 V at ff_hot. Cause: the latch sets the hysteresis, and the output inverter switches far below the mirror's balance point (1.57 V at ff_hot), so a small imbalance does not move it. A second try with a mirror-loaded first stage and a common-source second stage gave edges 10 to 17 ns late and none below 40 mV of swing at 20 MHz, because the first stage's output swung to 0.88 V and slewed back through the gate of the second stage at a fraction of a uA. Fix: two linear stages with diode loads and cross-coupled devices at 0.75 of their width, then the mirror output, with the hysteresis from a 2 % copy of the diode current that the output switches in.
@@ -216,19 +216,19 @@ The level checks run at the `ftrim` of the loop's last threshold probe, where it
 | Loop's codes ftrim / qtrim (threshold) | 40 / 39 (-1) | 56 / 55 (-1) | 20 / 19 (-1) |
 | Cutoff, limit 19 to 21 (MHz) | 20.26 | 20.43 | 19.94 |
 | Gain at 1 MHz, limit -1 to 1 (dB) | +0.26 | +0.36 | +0.11 |
-| Calibration, cal to ready, limit 40 (us) | 27.26 | 32.46 | 32.78 |
+| Calibration, cal to ready, limit 40 (us) | 27.94 | 33.94 | 33.08 |
 | First threshold at the start code, threshold probes at ftrim | -1, 40 | 0, 55 | -2, 20 |
-| Level at the threshold on transistors (us) | 0.37 | 0.28 | 0.73 |
-| Count, transistors and model | 103, 103 | 105, 104 | 101, 101 |
-| Frequency law at F_CODE (MHz), F_CODE | 20.05, 40 | 19.59, 55 | 19.68, 20 |
+| Level at the threshold on transistors (us) | 0.55 | 0.65 | 0.72 |
+| Count, transistors and model | 103, 103 | 104, 104 | 101, 101 |
+| Frequency law at F_CODE (MHz), F_CODE | 20.04, 40 | 19.58, 55 | 19.68, 20 |
 | F_SLOPE, F_CURVE | 0.0384, 1.5e-4 | 0.0411, 2.8e-4 | 0.0346, -1.8e-5 |
-| Worst frequency point off the law (%) | 0.010 | 0.064 | 0.019 |
-| THRESHOLD, THRESHOLD_SLOPE, RESIDUAL_STEP | -2.07, 0, 0.0209 | -2.10, -0.069, 0.0231 | -1.78, -0.046, 0.0173 |
-| LEG, KICK (mV), START_NS, LEVEL (mV) | 0.059, 14.8, 8.3, 37.4 | 0.056, 15.3, 9.6, 23.2 | 0.068, 13.9, 7.8, 54.9 |
+| Worst frequency point off the law (%) | 0.004 | 0.062 | 0.005 |
+| THRESHOLD, THRESHOLD_SLOPE, RESIDUAL_STEP | -2.07, 0, 0.0209 | -2.09, -0.069, 0.0230 | -1.79, -0.046, 0.0173 |
+| LEG, KICK (mV), START_NS, LEVEL (mV) | 0.068, 13.5, 145, 37.1 | 0.073, 13.5, 228, 29.1 | 0.067, 13.4, 100, 47.8 |
 | Releases | 10 | 13 | 12 |
-| CPU: laws, RTL, checks, AC, total (s) | 263, 11, 129, 10, 413 | 230, 11, 118, 11, 370 | 281, 11, 96, 9, 397 |
+| CPU: laws, RTL, checks, AC, total (s) | 208, 10, 185, 19, 423 | 289, 9, 162, 17, 476 | 303, 10, 115, 13, 441 |
 
-Each column comes from `signoff sim signoff/alk_gmc_baseband.toml tune --corner C --samples 0 -j 1` on the final design, tt and ff_hot side by side with two other simulations and ss_cold beside one. The CPU time is the bench's own count of its children and itself. It moved by about 10 % between runs with the load of the machine: tt took 412 to 450 s over four runs with the same figures.
+Each column comes from `signoff sim signoff/alk_gmc_baseband.toml tune --corner C --samples 0 -j 1` on the stored comparators, ss_cold and ff_hot side by side and tt beside the comparators' bench. The CPU time is the bench's own count of its children and itself. It moved by about 10 % between runs with the load of the machine: tt took 412 to 450 s over four runs with the same figures on the first comparators, and 405 to 452 s over three runs on the stored ones.
 
 - **Core left out of the releases.** Without the filter core on the rails, a release at ss_cold and 55/52 dipped vdd_f from 1.42 V to 0.34 V for about 2 ns and left it 53 mV low at 40 ns, against 0.97 V and 13 mV with the core (scratch releases of both). The residual over the first 0.3 us came out 0.0044 against 0.0091, and the settled frequency 0.13 % apart. Cause: the master's 1000 um supply switch charges the cells' supply node from the rail at every release, and the core's capacitance holds the rail. Fix: the releases keep the whole analog top, which costs about a fifth more time a release than the rails alone.
 - **Rails recovering after a release.** At ss_cold and 55/50 the frequency read 21.86 MHz between 0.1 and 0.4 us after the release, 21.967 MHz between 0.3 and 0.6 us and 21.984 MHz in the count's window, and the residual rose by a fifth over the first 0.3 us (scratch). Cause: the dip above, which recovers with the regulator's loop. Fix: the envelope is fitted from 0.2 us and the frequency taken from 0.35 us, which leaves the residual within 0.7 % and the frequency within 0.05 % of later windows. The residual of the model is therefore the settled one, and its kick is the settled envelope's line taken back to the release.
@@ -244,3 +244,4 @@ Each column comes from `signoff sim signoff/alk_gmc_baseband.toml tune --corner 
 - **Master fast against the filter.** On the revision before the master's cells were fingered and its capacitors raised, the loop ended 1 to 2 `ftrim` codes below the bench search, and the cutoff missed the row at every corner (17.4 to 18.9 MHz). At tt the master counted 21.91 MHz at `ftrim` 40 and offset -4, where the search put the filter's cutoff at 19.82 MHz. The counts and thresholds of the model agreed with the transistors, so the loop did what its master told it. Cause and fix: those under Master oscillator, "Master against the drawn filter" and "Residual at the threshold code". On the final design the loop ends on the search's own codes at tt, and the cutoff lies between 19.94 and 20.43 MHz at the three corners (table above).
 - **Count above the threshold at ss_cold.** With the final master the first calibration at ss_cold ended on 55/53, where the transistors counted 103 and the model 100, and the bench stopped. The master's threshold falls from offset 0 at `ftrim` 40 to about -2 at 55, so the count at the first threshold less 2 lay above it, and the swing grew past 0.5 V within the window. Fix: the tuner's refinement (Tuner). The bench then stopped once more, on the level one code below the threshold at 56/54, which fired after 1.84 us of the 1.96 us wait. The loop had found that threshold at 55, before the refinement moved to 56, and the threshold law there came from releases at 55. Fix: the level checks run at the code where the loop found its threshold.
 - **Leg of a master that grows with the leg off.** At ss_cold the hold at 56 grew with the leg off too, and its leg came on for stretches of 80 ns, which hold fewer than three peaks, so the bench stopped for want of a leg. Fix: such a release gives no leg, and the leg is the mean of the releases that do (two of four at ss_cold).
+- **Kick after the storage sequence.** With the master's clamps held until the comparators have stored their offsets, the first run at tt took the nodes' ripple as they come up from ground, 8 mV within 10 ns of `master_en`, for the kick, and START_NS read 4.68 ns where the clamps open at 145 ns. At ss_cold, where they open at 224 ns, the envelope window from 0.2 us paired the clamped nodes' last peak with the kick's first, and the bench stopped on a scatter of 0.22 about the envelope's line. Fix: each release saves the master's `settle`, the kick is sought after it falls, and the envelope window starts 30 ns after that or 0.2 us after `master_en`, whichever is later, and spans 0.3 us. The envelope releases last 0.6 us instead of 0.5 us. The codes, cutoffs, gains and counts at the three corners are those of the first comparators but for the count at ss_cold (104 against 105), and the bench took 7.1, 7.9 and 7.4 CPU minutes (table above).
