@@ -176,6 +176,8 @@ The `master_cmp` bench drives the comparators through 200 Ohm a side with the no
 
 The corners come from `signoff sim signoff/alk_gmc_baseband.toml master_cmp --corner tt,ss_cold,ff_hot --samples 0 -j 1`, 67 CPU s for the three runs, and the samples from the same command at `--corner tt --samples 10`, 268 CPU s for eleven runs, each beside one other simulation.
 
+Outside CI the bench ran once at the six crossings. The trip points lie between -0.66 and +2.85 mV, and the level between 32.7 mV (tt, res and cap low) and 45.7 mV (ss at 85 C, res and cap high). The level follows the MIM corner, by about 15 % each way at tt, because the step capacitor is small and its edges weigh more than the input capacitor's (`signoff sim doc/records/master.toml master_cmp --corner ss_cold_typ,ss_hot,ff_hot_1v71,ff_cold,tt_rc_high,tt_rc_low --samples 0 -j 2`, 129 CPU s for the six runs).
+
 - **Nodes held at vcm while off.** With the cells cut off their rails and both nodes clamped to vcm, the macro's vcm fell from 0.645 to 0.571 V at tt, and the trimmed codes of the filter moved. Cause: the unpowered cells' nfets still conduct from nodes at vcm to vss, so the clamps fed them from vcm. Fix: nfets ground all four node sides while `master_en` is low, and the vcm clamps close only for the few ns between the rails coming on and the release. The nodes then settle to the cells' own common mode, and the kick follows the clamps. The kick is 13.6 mV at tt.
 - **Latch loads in the comparator.** The first comparator had diode loads with cross-coupled devices at 1.2 times their width and a current-mirror output. It switched at +7.7 and -7.5 mV on a slow ramp at tt, and at +23 and +15 mV with the nodes at 0.40 V at ff_hot. Cause: the latch sets the hysteresis, and the output inverter switches far below the mirror's balance point (1.57 V at ff_hot), so a small imbalance does not move it. A second try with a mirror-loaded first stage and a common-source second stage gave edges 10 to 17 ns late and none below 40 mV of swing at 20 MHz, because the first stage's output swung to 0.88 V and slewed back through the gate of the second stage at a fraction of a uA. Fix: two linear stages with diode loads and cross-coupled devices at 0.75 of their width, then the mirror output, with the hysteresis from a 2 % copy of the diode current that the output switches in.
 - **Input pair in triode at ff_hot.** With the input pfets' wells at their sources and the nodes at 0.40 V, the tail sat at 0.63 V against loads at 0.49 V, and at 20 mV of swing the rising edges came 12.8 ns and the falling edges 7.4 ns after the crossings. Fix: the input pfets' wells are at vdd. Their body effect lifts the tail by about 0.2 V at low input and fades near 0.75 V, where the tail needs the headroom. At 20 and 40 mV of swing the delays now lie within 0.9 ns of each other at tt, ss_cold and ff_hot (nodes at 0.40 V there), and the rising and falling edges within 0.7 ns.
