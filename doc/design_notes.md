@@ -184,7 +184,33 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 
 ## Master oscillator
 
-`gmc_master` is the two-integrator loop of two `gmc_nauta_unit` cells with no damping cell, on pfet switches from `vdd_f` and `vdd_q`. A small cross-coupled leg on each node adds about -0.065 Gm when `master_leg` is high, three comparators with pfet input pairs give `mclk_a`, `mclk_b` and `mlevel`, and a res_high_po reference biases them while `master_en` is high. Its capacitor halves (24.23 um at A, 24.3 um at B) give both nodes 5.06 pF at the tt rails, 1.8 % above the filter's, read from the AC admittance of each node with the others held (`master_cap`). Figures below come from scratch runs of the comparator or the master alone on ideal rails, unless they name a bench.
+`gmc_master` is the two-integrator loop of two `gmc_nauta_unit` cells with no damping cell, on pfet switches from `vdd_f` and `vdd_q`. A small cross-coupled leg on each node adds about -0.065 Gm while `master_leg` is high and the leg latch is clear. Its capacitor halves (24.21 um at A, 24.29 um at B) give both nodes 5.06 pF at the tt rails, 1.8 % above the filter's, read from the AC admittance of each node with the others held (`master_cap`). Figures below come from scratch runs of the comparator or the master alone on ideal rails, unless they name a bench.
+
+The comparators store their offsets. `gmc_master_sense` holds the three comparators, their res_high_po reference and the storage sequence, which five delay cells time from the rise of `master_en` with copies of the reference current. Each comparator is three gain stages, each a pfet pair on diode and cross-coupled loads with a gain near 3.5, and a mirror output. Every stage takes its input through MIM capacitors (297 fF from the master's nodes, 35 fF between stages) and is closed in unity feedback while its reset is high, which biases it at its own output common mode and stores its offset. The resets open in signal order, so each stage's offset and its switches' charge are stored by the next stage. What is left is the third stage's share divided by the gain of the first two. The master's clamps hold both node pairs at vcm from `master_en` until the release, where the kick lines switch, and the outputs and the hysteresis (about 2 mV) are switched in 20 ns later. Since the first stage's gates sit behind capacitors, the comparators do not see the nodes' common mode, which runs from 0.40 V at ff_hot to 0.75 V at ss_cold.
+
+| Step, time after `master_en` rises (ns) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| first, second and third resets open | 87, 105, 123 | 135, 164, 193 | 59, 72, 84 |
+| release: clamps open, kick and level step | 141 | 223 | 97 |
+| outputs live | 161 | 253 | 111 |
+
+The times come from scratch runs of the `master_cmp` deck at each corner. At tt the nodes settle from ground to within 0.05 mV of each other about 80 ns after `master_en` (scratch release of the master on ideal rails), before the third reset opens, and the release at ss_cold still leaves 0.28 us before the count window opens.
+
+The level comparator is the same circuit. A 4.7 fF capacitor from `kick_p` to its first stage's negative gate raises its trip point at the release by vdd times its ratio to the 297 fF input capacitor, 28 mV. The kick and the level are both charge steps from vdd, so their ratio is a ratio of capacitors. On a 20 MHz burst the level fires 8 to 16 mV above that reference, over the comparator's delay.
+
+`mlevel` sets the leg latch, which takes the leg off at once, and `master_leg` low clears it. The tuner still catches `mlevel`, takes `master_leg` low after its synchroniser and raises it 8 cycles later, which arms the leg again. The held swing therefore ends within one cycle's growth of the level, at most 1.35 times it.
+
+The `master_cmp` bench drives the comparators through 200 Ohm a side with the nodes grounded until `master_en` rises, as the master does. A ramp of 20 mV/us each way gives the trip points, and a 20 MHz burst rising from 10 to 70 mV over 1.6 us gives the level, each at node common modes of 0.40 and 0.75 V. A trip point of either comparator must lie within 6.5 mV of zero. That is a third of the 22.5 mV that the held swing keeps at ff_hot with the level at its 3-sigma low end, less about 1 mV for the offset of the master's own cells, which moves the oscillation's centre away from the stored zero. The level must lie between 23 mV (1.5 times the largest kick, 15.3 mV) and 50 mV, so that the held swing's top, at most 1.35 times the level, stays below 70 mV. At 70 mV the swing moves the free master's frequency by 0.069, 0.079 and -0.011 % at tt, ss_cold and ff_hot (`master_swing` on ideal rails at the threshold codes, `bash scripts/master_ratio.sh`, doc/records/master_ratio.txt).
+
+| Figure (mV) | tt | ss_cold | ff_hot | tt, 10 samples, mean - 3 sigma to mean + 3 sigma |
+|---|---|---|---|---|
+| A rising / falling trip | 1.98 / -0.51 | 1.66 / -0.65 | 2.86 / -0.25 | 0.09 to 3.71 / -2.45 to 0.93 |
+| B rising / falling trip | 1.98 / -0.51 | 1.66 / -0.65 | 2.86 / -0.25 | -0.58 to 4.41 / -2.61 to 1.37 |
+| level on the burst, lower / higher common-mode end | 38.28 / 38.29 | 43.87 / 43.87 | 36.42 / 36.43 | 36.14 to 41.55 |
+
+The corners come from `signoff sim signoff/alk_gmc_baseband.toml master_cmp --corner tt,ss_cold,ff_hot --samples 0 -j 1`, 67 CPU s for the three runs, and the samples from the same command at `--corner tt --samples 10`, 268 CPU s for eleven runs, each beside one other simulation.
+
+Outside CI the bench ran once at the six crossings. The trip points lie between -0.66 and +2.85 mV, and the level between 32.7 mV (tt, res and cap low) and 45.7 mV (ss at 85 C, res and cap high). The level follows the MIM corner, by about 15 % each way at tt, because the step capacitor is small and its edges weigh more than the input capacitor's (`signoff sim doc/records/master.toml master_cmp --corner ss_cold_typ,ss_hot,ff_hot_1v71,ff_cold,tt_rc_high,tt_rc_low --samples 0 -j 2`, 129 CPU s for the six runs).
 
 - **Nodes held at vcm while off.** With the cells cut off their rails and both nodes clamped to vcm, the macro's vcm fell from 0.645 to 0.571 V at tt, and the trimmed codes of the filter moved. Cause: the unpowered cells' nfets still conduct from nodes at vcm to vss, so the clamps fed them from vcm. Fix: nfets ground all four node sides while `master_en` is low, and the vcm clamps close only for the few ns between the rails coming on and the release. The nodes then settle to the cells' own common mode, and the kick follows the clamps. The kick is 13.6 mV at tt.
 - **Latch loads in the comparator.** The first comparator had diode loads with cross-coupled devices at 1.2 times their width and a current-mirror output. It switched at +7.7 and -7.5 mV on a slow ramp at tt, and at +23 and +15 mV with the nodes at 0.40 V at ff_hot. Cause: the latch sets the hysteresis, and the output inverter switches far below the mirror's balance point (1.57 V at ff_hot), so a small imbalance does not move it. A second try with a mirror-loaded first stage and a common-source second stage gave edges 10 to 17 ns late and none below 40 mV of swing at 20 MHz, because the first stage's output swung to 0.88 V and slewed back through the gate of the second stage at a fraction of a uA. Fix: two linear stages with diode loads and cross-coupled devices at 0.75 of their width, then the mirror output, with the hysteresis from a 2 % copy of the diode current that the output switches in.
@@ -197,6 +223,14 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 - **Held swing.** The swing in the count window runs from 30 to 53, 29 to 47 and 36 to 63 mV at tt, ss_cold and ff_hot, above the 20 to 40 mV aimed at. mlevel fires near 40 mV, and the leg at about -0.065 Gm keeps the swing growing for the two to three cycles that the tuner's synchroniser takes. The frequency at that swing lies within 0.3 % of the leg-off threshold probes at 8 to 17 mV, which step at 1 ns against 0.5 ns for the count. The code below the threshold leaves -0.0013 and -0.0018 Gm at tt and ss_cold, so the count must stay at threshold - 2, where the swing decays with the leg off.
 - **Cost of a release.** One release of 2.5 us at the ss_cold count codes, with the leg rule in XSPICE and a 0.5 ns step, takes 2.2 CPU minutes on the regulators and ladders alone and 3.2 with the filter core (`master_release` and `master_release_core`). The master alone on ideal rails ran 0.6 us in 3.7 s against 49 s on its regulators and ladders, so those blocks set the cost, and the XSPICE rule adds about 30 %. The whole ratio bench takes 7 to 11 CPU minutes a corner, most of it in two or three 2 us threshold probes.
 
+- **Offsets of the first comparators.** The first comparators had first pairs of 4/0.35 um and no storage. Twenty samples of one alone at tt gave trip points with a sigma of 13.9 mV (-27.7 to +26.1 mV) and 4.8 mV of hysteresis, against a held swing of 21 to 67 mV, and two samples of the loop's record dropped edges. The level comparator, set by a width ratio of 7.2 to 4, had a DC trip with a sigma of 12.6 mV and a low end of 2.2 mV, below the kick. On a 20 MHz swing it fired 9 to 19 mV above its DC trip, and the leg stayed on for the tuner's synchroniser, so the held swing reached 47 to 67 mV (design review, R27, R28 and R34). Fix: the stored comparators, the level as a charge step and the leg latch above.
+- **One reference for every reset.** The first stored comparator held each stage's inputs at a shared diode reference, vr, while its reset was high. vr carried about 2.6 pF of storage capacitors and was still near 0.04 V when the first resets opened 90 ns after `master_en`, so the stages were stored far from their operating points and neither comparator switched on the ramps (scratch `master_cmp` at tt). At 10 uA vr still reached only 0.18 V by then, limited by slew. Fix: each stage is closed in unity feedback, so it biases itself at its own output common mode from its own current and no shared reference is needed.
+- **Two stored stages.** With two stored stages and the mirror output on the second, the trip points at tt were +2.98 and +0.31 mV, an offset of 1.6 mV (1.1 and 2.6 mV at ss_cold and ff_hot), and 10 samples gave a sigma of 1.1 mV on A and 2.0 mV on B. At 3 sigma that reaches about 7.4 mV against 6.5 mV. Cause: the mirror output switches at its inverter's threshold, some 15 mV of stage output away from balance, and that and the second stage's offset were divided by the first stage's gain alone. Fix: a third stored stage. The offsets are now 0.5 to 1.3 mV at the corners and the sigma 0.55 to 0.83 mV.
+- **Level above its reference on the burst.** With a 6.3 fF step capacitor, 38 mV of reference, the level fired on the burst at 49.4 mV at tt and 55.0 mV at ss_cold, because the three stages and the output delay the comparator by about 10 ns near the swing's peak. Fix: 4.7 fF, 28 mV, which fires at 36.4 to 43.9 mV over the corners.
+- **Leakage of the storage sequence.** The first storage sequence drew 427 nA at ff_hot with `master_en` low, against 17.6 nA of the first cut (scratch, the master alone on the ff_hot rails). Cause: the inverter that drives live had a pfet of L = 0.35 um that is off with its drain low. Fix: L = 2 um there, on the pull-up of settle and on the comparators' `high` pfets, 15.9 nA.
+- **Leg latch at an operating point.** `master_cap` read the node conductance with the leg on as +3.18 uS instead of -38.4 uS, because the latch is bistable at an operating point and came up tripped. Fix: a nodeset clears it, as the tuner leaves it.
+- **Ramp of the comparator bench.** The first ramp of `master_cmp` peaked at 0.7 us while the falling trip was sought from 1.1 us, so the 3 of 10 samples whose falling trip lies above zero gave no figure. Fix: the ramp peaks at 1.1 us.
+- **Held swing with the latch.** On the stored comparators and the latch, the swing in the count window runs from 28.4 to 48.8, 28.9 to 53.0 and 24.3 to 43.6 mV at tt, ss_cold and ff_hot, against 30 to 53, 29 to 47 and 36 to 63 mV before. The top now ends within a cycle of the level, and the bottom is lower because the leg stays off through the tuner's synchroniser as well as its 8 cycles. The master counts 103, 100 and 101 as before, its frequency lies 0.10, -0.04 and 0.22 % from the filter's w0 at the same codes, and it draws 15.9 nA from vdd at ff_hot while off, against 17.6 nA (`bash scripts/master_ratio.sh`, doc/records/master_ratio.txt, 16.1, 16.7 and 14.5 CPU minutes a corner against 11.9 to 12.2 before). The rising edges of the clocks come 0.9 to 1.3 ns after the falling ones, from the L = 2 um pfet of `high`, which skews them by about a tenth of their spacing, as an offset of 3 mV would at that swing.
 
 ## Tuning loop
 
@@ -218,19 +252,19 @@ The level checks run at the `ftrim` of the loop's last threshold probe, where it
 | Loop's codes ftrim / qtrim (threshold) | 40 / 39 (-1) | 56 / 55 (-1) | 20 / 19 (-1) |
 | Cutoff, limit 19 to 21 (MHz) | 20.26 | 20.43 | 19.94 |
 | Gain at 1 MHz, limit -1 to 1 (dB) | +0.26 | +0.36 | +0.11 |
-| Calibration, cal to ready, limit 40 (us) | 27.26 | 32.46 | 32.78 |
+| Calibration, cal to ready, limit 40 (us) | 27.94 | 33.94 | 33.08 |
 | First threshold at the start code, threshold probes at ftrim | -1, 40 | 0, 55 | -2, 20 |
-| Level at the threshold on transistors (us) | 0.37 | 0.28 | 0.73 |
-| Count, transistors and model | 103, 103 | 105, 104 | 101, 101 |
-| Frequency law at F_CODE (MHz), F_CODE | 20.05, 40 | 19.59, 55 | 19.68, 20 |
+| Level at the threshold on transistors (us) | 0.55 | 0.65 | 0.72 |
+| Count, transistors and model | 103, 103 | 104, 104 | 101, 101 |
+| Frequency law at F_CODE (MHz), F_CODE | 20.04, 40 | 19.58, 55 | 19.68, 20 |
 | F_SLOPE, F_CURVE | 0.0384, 1.5e-4 | 0.0411, 2.8e-4 | 0.0346, -1.8e-5 |
-| Worst frequency point off the law (%) | 0.010 | 0.064 | 0.019 |
-| THRESHOLD, THRESHOLD_SLOPE, RESIDUAL_STEP | -2.07, 0, 0.0209 | -2.10, -0.069, 0.0231 | -1.78, -0.046, 0.0173 |
-| LEG, KICK (mV), START_NS, LEVEL (mV) | 0.059, 14.8, 8.3, 37.4 | 0.056, 15.3, 9.6, 23.2 | 0.068, 13.9, 7.8, 54.9 |
+| Worst frequency point off the law (%) | 0.004 | 0.062 | 0.005 |
+| THRESHOLD, THRESHOLD_SLOPE, RESIDUAL_STEP | -2.07, 0, 0.0209 | -2.09, -0.069, 0.0230 | -1.79, -0.046, 0.0173 |
+| LEG, KICK (mV), START_NS, LEVEL (mV) | 0.068, 13.5, 145, 37.1 | 0.073, 13.5, 228, 29.1 | 0.067, 13.4, 100, 47.8 |
 | Releases | 10 | 13 | 12 |
-| CPU: laws, RTL, checks, AC, total (s) | 263, 11, 129, 10, 413 | 230, 11, 118, 11, 370 | 281, 11, 96, 9, 397 |
+| CPU: laws, RTL, checks, AC, total (s) | 208, 10, 185, 19, 423 | 289, 9, 162, 17, 476 | 303, 10, 115, 13, 441 |
 
-Each column comes from `signoff sim signoff/alk_gmc_baseband.toml tune --corner C --samples 0 -j 1` on the final design, tt and ff_hot side by side with two other simulations and ss_cold beside one. The CPU time is the bench's own count of its children and itself. It moved by about 10 % between runs with the load of the machine: tt took 412 to 450 s over four runs with the same figures.
+Each column comes from `signoff sim signoff/alk_gmc_baseband.toml tune --corner C --samples 0 -j 1` on the stored comparators, ss_cold and ff_hot side by side and tt beside the comparators' bench. The CPU time is the bench's own count of its children and itself. It moved by about 10 % between runs with the load of the machine: tt took 412 to 450 s over four runs with the same figures on the first comparators, and 405 to 452 s over three runs on the stored ones.
 
 - **Core left out of the releases.** Without the filter core on the rails, a release at ss_cold and 55/52 dipped vdd_f from 1.42 V to 0.34 V for about 2 ns and left it 53 mV low at 40 ns, against 0.97 V and 13 mV with the core (scratch releases of both). The residual over the first 0.3 us came out 0.0044 against 0.0091, and the settled frequency 0.13 % apart. Cause: the master's 1000 um supply switch charges the cells' supply node from the rail at every release, and the core's capacitance holds the rail. Fix: the releases keep the whole analog top, which costs about a fifth more time a release than the rails alone.
 - **Rails recovering after a release.** At ss_cold and 55/50 the frequency read 21.86 MHz between 0.1 and 0.4 us after the release, 21.967 MHz between 0.3 and 0.6 us and 21.984 MHz in the count's window, and the residual rose by a fifth over the first 0.3 us (scratch). Cause: the dip above, which recovers with the regulator's loop. Fix: the envelope is fitted from 0.2 us and the frequency taken from 0.35 us, which leaves the residual within 0.7 % and the frequency within 0.05 % of later windows. The residual of the model is therefore the settled one, and its kick is the settled envelope's line taken back to the release.
@@ -246,3 +280,4 @@ Each column comes from `signoff sim signoff/alk_gmc_baseband.toml tune --corner 
 - **Master fast against the filter.** On the revision before the master's cells were fingered and its capacitors raised, the loop ended 1 to 2 `ftrim` codes below the bench search, and the cutoff missed the row at every corner (17.4 to 18.9 MHz). At tt the master counted 21.91 MHz at `ftrim` 40 and offset -4, where the search put the filter's cutoff at 19.82 MHz. The counts and thresholds of the model agreed with the transistors, so the loop did what its master told it. Cause and fix: those under Master oscillator, "Master against the drawn filter" and "Residual at the threshold code". On the final design the loop ends on the search's own codes at tt, and the cutoff lies between 19.94 and 20.43 MHz at the three corners (table above).
 - **Count above the threshold at ss_cold.** With the final master the first calibration at ss_cold ended on 55/53, where the transistors counted 103 and the model 100, and the bench stopped. The master's threshold falls from offset 0 at `ftrim` 40 to about -2 at 55, so the count at the first threshold less 2 lay above it, and the swing grew past 0.5 V within the window. Fix: the tuner's refinement (Tuner). The bench then stopped once more, on the level one code below the threshold at 56/54, which fired after 1.84 us of the 1.96 us wait. The loop had found that threshold at 55, before the refinement moved to 56, and the threshold law there came from releases at 55. Fix: the level checks run at the code where the loop found its threshold.
 - **Leg of a master that grows with the leg off.** At ss_cold the hold at 56 grew with the leg off too, and its leg came on for stretches of 80 ns, which hold fewer than three peaks, so the bench stopped for want of a leg. Fix: such a release gives no leg, and the leg is the mean of the releases that do (two of four at ss_cold).
+- **Kick after the storage sequence.** With the master's clamps held until the comparators have stored their offsets, the first run at tt took the nodes' ripple as they come up from ground, 8 mV within 10 ns of `master_en`, for the kick, and START_NS read 4.68 ns where the clamps open at 145 ns. At ss_cold, where they open at 224 ns, the envelope window from 0.2 us paired the clamped nodes' last peak with the kick's first, and the bench stopped on a scatter of 0.22 about the envelope's line. Fix: each release saves the master's `settle`, the kick is sought after it falls, and the envelope window starts 30 ns after that or 0.2 us after `master_en`, whichever is later, and spans 0.3 us. The envelope releases last 0.6 us instead of 0.5 us. The codes, cutoffs, gains and counts at the three corners are those of the first comparators but for the count at ss_cold (104 against 105), and the bench took 7.1, 7.9 and 7.4 CPU minutes (table above).
