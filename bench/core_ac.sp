@@ -1,7 +1,8 @@
 core_ac: cutoff and passband gain of gmc_core alone at fixed rails
 .include ../ip/gmc_core.spice
-* The rails are where the whole macro trims the drawn core at tt (ftrim 39 and
-* offset -3, 11.27 mV a code), and cm is the vcm replica's level at that rail.
+* The rails are where the whole macro trimmed the drawn core at tt when it was
+* first drawn (ftrim 39 and offset -3 on a ladder of 11.27 mV a code), and cm is
+* the vcm replica's level at that rail.
 .param rail_f=1.2395 offset=-0.0338 cm=0.645
 
 * RAILS AND CONTROL

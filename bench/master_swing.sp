@@ -2,7 +2,7 @@ master_swing: frequency of the free master against its swing
 .include ../ip/alk_gmc_baseband.spice
 .include ../ip/gmc_master.spice
 * The threshold codes grow slowly through the bound. Each ladder sets 0.80 V plus
-* 11.27 mV a code as a ratio of vref, at every corner.
+* 11.83 mV a code as a ratio of vref, at every corner.
 .param ftrim=40 qtrim=39 bound=70m
 .param release=25.5n
 .csparam bound={bound}
@@ -10,8 +10,8 @@ master_swing: frequency of the free master against its swing
 * RAILS AT THE CODES' SETPOINTS
 * Ideal rails keep the rails' recovery after the release out of the frequency.
 vdd vdd 0 {vdd}
-vdd_f vdd_f 0 {0.8 + 0.01127*ftrim}
-vdd_q vdd_q 0 {0.8 + 0.01127*qtrim}
+vdd_f vdd_f 0 {0.8 + 0.01183*ftrim}
+vdd_q vdd_q 0 {0.8 + 0.01183*qtrim}
 xvcm vdd_f 0 vcm gmc_vcm
 
 * MASTER, LEG OFF

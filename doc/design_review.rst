@@ -8,12 +8,13 @@ R10 and R11 come from a second reading of the plan, taken in with the first
 transistor-level macro. R12 to R17 come from a review of that macro, made by
 reading its netlists, benches and records and running a few benches at points
 that CI does not reach, and from a further reading of the revised plan. R18 to
-R20 and R26 come from a review of the signed-off macro, and R21 to R25 from a
-reading of the plan of the tuning loop, worked by hand. Every fix of R1 to R17
-and R19 to R25 is in the design. R18 and R26 are left to a later piece of work,
-and their rows say so. The runs named in the last column are either rows of
-``signoff run`` or records in ``doc/records/``, made by ``make review-runs``,
-``make corners``, ``make tune`` and ``scripts/master_ratio.sh``.
+R20 and R26 come from a review of the signed-off macro, R21 to R25 from a
+reading of the plan of the tuning loop, worked by hand, and R27 to R35 from a
+review of the built loop. Every fix of R1 to R17 and R19 to R35 is in the
+design. R18 is left to a later piece of work, and its row says so. The runs
+named in the last column are either rows of ``signoff run`` or records in
+``doc/records/``, made by ``make review-runs``, ``make corners``,
+``make tune`` and ``scripts/master_ratio.sh``.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +56,8 @@ and their rows say so. The runs named in the last column are either rows of
      - The threshold sum at ff_hot is 0.57 V, so even a 1.0 V rail left Gm 16%
        high and the cutoff at 22.5 to 23.2 MHz.
      - high
-     - Both ladders span 0.80 to 1.51 V in 64 steps of 11.27 mV, and the
-       typical overdrive sum is about 0.3 V.
+     - Both ladders span 0.80 to 1.545 V in 64 steps of 11.83 mV (R26), and
+       the typical overdrive sum is about 0.3 V.
      - Record r3_ff_hot_code0: ``ac`` at ff_hot with both codes at 0. The
        trimmed codes at each corner are printed by every bench that searches.
    * - R4
@@ -282,11 +283,99 @@ and their rows say so. The runs named in the last column are either rows of
      - The ``tune`` bench's own CPU count at each corner (design notes,
        Tuning loop), and ``doc/records/tune.txt``.
    * - R26
-     - Over 10 samples at tt and 1.71 V the regulators' top setpoint spreads
-       from 1.4605 to 1.5421 V, so about a third of parts cannot reach 1.5 V.
+     - Over 10 samples at tt and 1.71 V the regulators' top setpoint spread
+       from 1.4605 to 1.5421 V (sigma 21.8 mV), so about a third of parts
+       could not reach 1.5 V.
      - high
-     - Not built here. A ladder whose top code reaches higher, a regulator
-       amplifier with a larger input pair, or both, are left to a later piece
-       of work.
-     - Not covered. The rows at code 63 are met at every corner without
-       mismatch, and no mismatch run of the ``ldo`` bench is made.
+     - The regulator amplifier has a 16/1 input pair (four times the area),
+       2/4 nfet mirrors and 8/1 cascodes, and both ladders reach 1.545 V in 64
+       steps of 11.83 mV from 0.80 V. More gate area alone cost light-load
+       phase margin through the pair's gate capacitance at the ladder tap, so
+       the rest comes from the higher top code. The loop budget's worst sum
+       rises to about 6.2 %.
+     - Rows ldo_f_high_mismatch and ldo_q_high_mismatch, 10 samples at tt and
+       1.71 V: 3-sigma low ends 1.5114 and 1.5256 V. The regulator rows at
+       every corner.
+   * - R27
+     - The zero-crossing comparators' first pairs of 4/0.35 um had a trip
+       sigma of 13.9 mV against a held swing of 21 to 67 mV, and two parts of
+       ten dropped edges (counts 89 and 92 against 100 and 103).
+     - high
+     - Three gain stages, each behind input capacitors and closed in unity
+       feedback while the master's nodes are clamped after ``master_en``. The
+       resets open in signal order, so each stage's offset and switch charge
+       are stored by the next.
+     - Own rows master_cmp_a/b_rise/fall at three corners and over 10 samples
+       (within 6.5 mV). The mismatch record of ``make tune``.
+   * - R28
+     - The level comparator, set by a width ratio, tripped as low as 2.2 mV,
+       below the 14 to 15 mV kick of every release.
+     - high
+     - The level is a 4.7 fF charge step from the kick line against the 297 fF
+       input capacitor, 28 mV, so kick and level are a ratio of capacitors.
+     - Own rows master_cmp_level_low at three corners and over 10 samples (at
+       least 23 mV). Planted fault master_level_step_side.
+   * - R29
+     - A part whose pins are left at 0 starts at ``ftrim`` 0, where the master
+       cannot oscillate, and ends with Q far above 0.707.
+     - medium
+     - The first probe sits at the upper edge (+6) with a wait of 0.2 us, and
+       where it does not fire the search moves to ``ftrim`` 32.
+     - Own row logic_tuner_starts: every start from ``ftrim`` pins 0 to 63,
+       0/0 and 63/63 against each corner's laws ends within one step of the
+       static start. One whole calibration on transistors at tt from pins 0/0
+       (``make tune``).
+   * - R30
+     - CI took 311.6 CPU minutes and 57 minutes on 8 cores, against 120
+       minutes at which a run is refused, so no more blocks could be drawn.
+     - high
+     - KLU in every deck but ``noise``, transient steps set by each bench's
+       own accuracy, the regulator benches from a nodeset with one operating
+       point a step, and the power-down current from two short decks summed.
+       Each faster bench was checked against the slower one's figures at the
+       same corner (design notes, Benches).
+     - CI_RECORD_R30
+   * - R31
+     - From ``ftrim`` 12 at tt the first search returned +3 where the
+       answer's threshold is -1, and the second search over three codes could
+       not reach it.
+     - high
+     - The second search steps one code a probe from the first threshold over
+       the whole window. Where it moves by more than a code, a step search at
+       the new threshold less 2 counts from the first result towards the
+       target, three counts at most.
+     - Own row logic_tuner_starts, 0 starts off at every corner's laws.
+   * - R32
+     - A restart after four full waits would take a calibration from 0/0 at
+       ss_cold to about 43 us.
+     - medium
+     - The upper-edge probe costs 0.7 us before the restart.
+     - Own row logic_tuner_cal_time: the longest calibration over every start
+       and corner is 38.52 us, at ff_hot from 51/50, against 40 us;
+       at tt 28.82 us and at ss_cold 36.98 us, both from 0/0 (``logic``
+       bench at tt).
+   * - R33
+     - An edge count in a window of random phase lies up to one count from
+       4 f T, not half a count.
+     - medium
+     - The loop budget carries 1.3 % for the count.
+     - Rows tune_cutoff at each corner, and the mismatch record's cutoffs
+       (``make tune``).
+   * - R34
+     - On a 20 MHz swing the level fired 9 to 19 mV above its DC trip, and the
+       leg stayed on for the tuner's two or three synchroniser cycles, so the
+       held swing reached 47 to 67 mV.
+     - medium
+     - A latch in ``gmc_master`` that ``mlevel`` sets takes the leg off at
+       once, and ``master_leg`` low clears it.
+     - Own rows master_cmp_level_high (at most 50 mV on a 20 MHz burst). The
+       held swing's top, 53.0 mV at worst, against a bound of 70 mV at which
+       the swing moves the master by at most 0.08 % (doc/records/master_ratio.txt).
+   * - R35
+     - Cutting the two-tone, power-down and regulator benches alone left CI
+       near 215 CPU minutes before the new rows.
+     - medium
+     - Every bench was made faster, not only those three, by the table of CPU
+       minutes a bench in the design notes (Benches), with a share kept for
+       the blocks still to be drawn.
+     - CI_RECORD_R35

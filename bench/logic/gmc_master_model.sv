@@ -71,9 +71,11 @@ module gmc_master_model (
 
   // OSCILLATION
   // Off, the clamps hold node A at +kick and node B at zero. Released, the
-  // envelope grows or decays from the kick at 2 pi f (leg - g_r/Gm).
-  real swing, phase, node_a, node_b, f, rate;
-  int  fcode, qcode;
+  // envelope grows or decays from the kick at 2 pi f (leg - g_r/Gm). As in
+  // gmc_master, mlevel sets a latch that takes the leg off until master_leg falls.
+  real  swing, phase, node_a, node_b, f, rate;
+  int   fcode, qcode;
+  logic leg_latched;
 
   initial begin
     mclk_a = 1'b1;
@@ -86,12 +88,14 @@ module gmc_master_model (
       #(start_ns + EDGE_NS);
       swing = kick;
       phase = 0.0;
+      leg_latched = 1'b0;
       while (master_en === 1'b1) begin
         fcode = code_of(ftrim);
         qcode = code_of(qtrim);
         f = frequency(fcode);
         if (f > 0.0) begin
-          rate = TWO_PI * f * (((master_leg === 1'b1) ? leg : 0.0) - residual(fcode, qcode));
+          if (master_leg !== 1'b1) leg_latched = 1'b0;
+          rate = TWO_PI * f * (((master_leg === 1'b1 && !leg_latched) ? leg : 0.0) - residual(fcode, qcode));
           swing = swing * $exp(rate * STEP_NS * 1e-9);
           if (swing > swing_max) swing = swing_max;
           phase = phase + TWO_PI * f * STEP_NS * 1e-9;
@@ -104,6 +108,7 @@ module gmc_master_model (
         if (node_b > HYSTERESIS / 2)       mclk_b = 1'b1;
         else if (node_b < -HYSTERESIS / 2) mclk_b = 1'b0;
         mlevel = node_a > level;
+        if (mlevel) leg_latched = 1'b1;
         #(STEP_NS);
       end
       swing  = 0.0;

@@ -675,9 +675,9 @@ module gmc_tuner_tb;
   function automatic corner_laws_t corner_laws(input int index);
     corner_laws_t laws;
     case (index)
-      0:       laws = `CORNER_LAWS(gmc_master_laws_tt, 40, 39);
-      1:       laws = `CORNER_LAWS(gmc_master_laws_ss_cold, 55, 54);
-      default: laws = `CORNER_LAWS(gmc_master_laws_ff_hot, 20, 19);
+      0:       laws = `CORNER_LAWS(gmc_master_laws_tt, 38, 37);
+      1:       laws = `CORNER_LAWS(gmc_master_laws_ss_cold, 53, 52);
+      default: laws = `CORNER_LAWS(gmc_master_laws_ff_hot, 19, 18);
     endcase
     return laws;
   endfunction

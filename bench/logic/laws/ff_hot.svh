@@ -5,20 +5,20 @@ package gmc_master_laws;
   localparam string CORNER = "ff_hot";
 
   // FREQUENCY
-  localparam real F_HZ    = 19676475.0;
-  localparam real F_CODE  = 20.0;
-  localparam real F_SLOPE = 0.034622539;
-  localparam real F_CURVE = -1.84802238e-05;
+  localparam real F_HZ    = 19652119.9;
+  localparam real F_CODE  = 19.0;
+  localparam real F_SLOPE = 0.0364475882;
+  localparam real F_CURVE = -2.43765656e-05;
 
   // THRESHOLD
-  localparam real THRESHOLD       = -1.78239598;
-  localparam real THRESHOLD_SLOPE = -0.0456287598;
-  localparam real RESIDUAL_STEP   = 0.0173340109;
+  localparam real THRESHOLD       = -1.7018147;
+  localparam real THRESHOLD_SLOPE = -0.0463434705;
+  localparam real RESIDUAL_STEP   = 0.0181911688;
 
   // SWING
-  localparam real LEG       = 0.0682385643;
-  localparam real KICK      = 0.0139483782;
-  localparam real START_NS  = 7.79346417;
-  localparam real LEVEL     = 0.054853538;
-  localparam real SWING_MAX = 1.0273058;
+  localparam real LEG       = 0.0671222202;
+  localparam real KICK      = 0.0133959474;
+  localparam real START_NS  = 99.9516925;
+  localparam real LEVEL     = 0.0453407837;
+  localparam real SWING_MAX = 1.02689813;
 endpackage

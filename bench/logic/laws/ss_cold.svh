@@ -5,20 +5,20 @@ package gmc_master_laws;
   localparam string CORNER = "ss_cold";
 
   // FREQUENCY
-  localparam real F_HZ    = 19590035.5;
-  localparam real F_CODE  = 55.0;
-  localparam real F_SLOPE = 0.0411025376;
-  localparam real F_CURVE = 0.000279630563;
+  localparam real F_HZ    = 20073842.7;
+  localparam real F_CODE  = 53.0;
+  localparam real F_SLOPE = 0.0423239432;
+  localparam real F_CURVE = 0.000294253431;
 
   // THRESHOLD
-  localparam real THRESHOLD       = -2.09606553;
-  localparam real THRESHOLD_SLOPE = -0.0692629484;
-  localparam real RESIDUAL_STEP   = 0.0230710727;
+  localparam real THRESHOLD       = -2.03506079;
+  localparam real THRESHOLD_SLOPE = -0.0696204036;
+  localparam real RESIDUAL_STEP   = 0.0237348674;
 
   // SWING
-  localparam real LEG       = 0.0559973303;
-  localparam real KICK      = 0.0153386138;
-  localparam real START_NS  = 9.55663334;
-  localparam real LEVEL     = 0.0231739881;
-  localparam real SWING_MAX = 1.25083591;
+  localparam real LEG       = 0.0788188863;
+  localparam real KICK      = 0.0134209442;
+  localparam real START_NS  = 227.794287;
+  localparam real LEVEL     = 0.0173726398;
+  localparam real SWING_MAX = 1.24938234;
 endpackage

@@ -5,20 +5,20 @@ package gmc_master_laws;
   localparam string CORNER = "tt";
 
   // FREQUENCY
-  localparam real F_HZ    = 20046212.8;
-  localparam real F_CODE  = 40.0;
-  localparam real F_SLOPE = 0.0384065262;
-  localparam real F_CURVE = 0.000145427981;
+  localparam real F_HZ    = 19952139.4;
+  localparam real F_CODE  = 38.0;
+  localparam real F_SLOPE = 0.0406378476;
+  localparam real F_CURVE = 0.000168779633;
 
   // THRESHOLD
-  localparam real THRESHOLD       = -2.07127314;
+  localparam real THRESHOLD       = -1.95170505;
   localparam real THRESHOLD_SLOPE = 0.0;
-  localparam real RESIDUAL_STEP   = 0.0209419913;
+  localparam real RESIDUAL_STEP   = 0.0222240189;
 
   // SWING
-  localparam real LEG       = 0.0589930422;
-  localparam real KICK      = 0.0148032298;
-  localparam real START_NS  = 8.30795584;
-  localparam real LEVEL     = 0.0374358671;
-  localparam real SWING_MAX = 1.16083417;
+  localparam real LEG       = 0.0657736685;
+  localparam real KICK      = 0.013449922;
+  localparam real START_NS  = 145.350679;
+  localparam real LEVEL     = 0.0388256746;
+  localparam real SWING_MAX = 1.15494247;
 endpackage

@@ -95,13 +95,13 @@ The supply must come up with `pd` high and `loop_on` low. There is no power-on r
 
 A calibration, counted in cycles of the 50 MHz clock:
 
-1. Threshold. With `ftrim` at the start code (the pins before the first calibration, the last result after it) and the master's leg off, a binary search over the offset finds the lowest offset at which the released master reaches the level comparator within 2 us. There g_r crosses zero. Each probe is 0.5 us of settling and up to 2 us of wait.
+1. Threshold. With `ftrim` at the start code (the pins before the first calibration, the last result after it) and the master's leg off, the first probe sits at the upper edge of the offset window (+6) with a wait of 0.2 us. Where the master does not fire there, it cannot oscillate at a useful rate at that code, and the search moves to `ftrim` 32. A binary search over the offset (-12 to +6) then finds the lowest offset at which the released master reaches the level comparator within 2 us. There g_r crosses zero. Each probe is 0.5 us of settling and up to 2 us of wait.
 2. Frequency. A successive approximation of `ftrim` from code 32, at the threshold less 2, with the swing held near the level by the master's own leg. Each probe counts both edges of both master clocks, each stream with its own counter and window synchroniser, over 64 clock cycles (1.28 us), against 102 + `fadj`, which is 20 MHz. The code nearest the target is kept.
-3. Threshold again, over the first threshold and its neighbours, at that code.
-4. Where the second threshold differs from the first, the result and the codes either side are counted again at the second threshold less 2, and the nearest is kept. Near the answer the first count offset can lie above the threshold, where the swing grows past the leg's hold and the master runs fast.
+3. Threshold again at that code, from the first threshold one offset a probe, down while the master fires and up while it does not, over the whole window.
+4. Where the second threshold lies one code from the first, the result and the codes either side are counted again at the second threshold less 2, and the nearest is kept. Where it lies further away, a step search at the second threshold less 2 counts the result and then moves one code a count towards the target, until a count reaches or crosses it, three counts at most, and keeps the nearest. The offset moves Q and leaves the master's Gm/C nearly alone, so the count moves little.
 5. The filter gets `ftrim` and `qtrim = ftrim + threshold + qadj`, clipped to 0 and 63, and `ready` rises 0.5 us later.
 
-The three corners take 27 to 33 us (`tune` bench, below). The longest calibration that the cycle counts allow is 44.7 us: five full threshold waits, seven counts, two threshold probes and the three counts of step 4. The per-part trims `fadj` (5 bits, signed, 1 % of the count target a step) and `qadj` (4 bits, signed, offset codes) absorb the mismatch between master and filter, which no loop can see. They are zero on a nominal part and are set once at 27 C from the trim search on that part: `qadj` is the search's offset less the loop's threshold, and `fadj` the loop's count at the search's `ftrim` less 102.
+Any code at the pins works as the loop's start. From every `ftrim` pin 0 to 63, and from 0/0 and 63/63, the tuner's RTL against the laws of tt, ss_cold and ff_hot ends within one step of the codes that it reaches from the static start, and the longest calibration is 38.52 us, at ff_hot from 51/50, against 40 us (`signoff sim signoff/alk_gmc_baseband.toml logic --corner tt`). The per-part trims `fadj` (5 bits, signed, 1 % of the count target a step) and `qadj` (4 bits, signed, offset codes) absorb the mismatch between master and filter, which no loop can see. They are zero on a nominal part and are set once at 27 C from the trim search on that part: `qadj` is the search's offset less the loop's threshold, and `fadj` the loop's count at the search's `ftrim` less 102.
 
 ## Ports
 
@@ -123,7 +123,7 @@ The three corners take 27 to 33 us (`tune` bench, below). The longest calibratio
 | `pd` | input | asynchronous, high in power-down and while the supply comes up |
 | `cal` | input | a rising edge in the ready step starts a calibration |
 | `loop_on` | input | codes from the loop when high, from the pins when low; low while the supply comes up |
-| `ftrim_pin[5:0]`, `qtrim_pin[5:0]` | input | static codes, the part's trim |
+| `ftrim_pin[5:0]`, `qtrim_pin[5:0]` | input | static codes, the part's trim; in loop mode any code works as the start of the first calibration |
 | `fadj[4:0]`, `qadj[3:0]` | input | per-part trims, signed |
 | `mclk_a`, `mclk_b`, `mlevel` | input | from the macro |
 | `bias_en`, `ldo_en`, `clamp` | output | to the macro |
@@ -136,7 +136,7 @@ After `pd` falls the sequencer raises `bias_en` at 40 ns, `ldo_en` at 360 ns, dr
 
 ## Trim
 
-Each ladder sets its rail from 0.80 V to 1.51 V in 64 equal steps of 11.27 mV. The trim search is `bench/trim_search.ngs`, which every bench that needs static codes sources itself. It finds ftrim by the phase of -90 degrees at 20 MHz, then finds the first offset code where the 20 MHz ratio rises through -3.01 dB, bracketing it from the pair at which ftrim was found (the ratio rises monotonically with the offset inside the window), and repeats for at most three rounds. It ends with a descent over the pair and its eight neighbours on the cost ((fc - 20 MHz)/20 MHz)^2 + 0.25 ((w0 - 20 MHz)/20 MHz)^2, where w0 is taken where the phase crosses -90 degrees, so that every start ends on the same pair. A pair outside the code range or the offset window, or with a right-half-plane pole pair, stops the bench with a message and no code. The one exception is the first probe at the bottom of the range, where a right-half-plane pair only marks the low side of the bracket. The figures of every probed pair are kept, so no pair is simulated twice. On a part, the search at 27 C gives the static codes for the pins and, with the loop's own threshold and count there, the per-part trims of loop mode.
+Each ladder sets its rail from 0.80 V to 1.545 V in 64 equal steps of 11.83 mV. The trim search is `bench/trim_search.ngs`, which every bench that needs static codes sources itself. It finds ftrim by the phase of -90 degrees at 20 MHz, then finds the first offset code where the 20 MHz ratio rises through -3.01 dB, bracketing it from the pair at which ftrim was found (the ratio rises monotonically with the offset inside the window), and repeats for at most three rounds. It ends with a descent over the pair and its eight neighbours on the cost ((fc - 20 MHz)/20 MHz)^2 + 0.25 ((w0 - 20 MHz)/20 MHz)^2, where w0 is taken where the phase crosses -90 degrees, so that every start ends on the same pair. A pair outside the code range or the offset window, or with a right-half-plane pole pair, stops the bench with a message and no code. The one exception is the first probe at the bottom of the range, where a right-half-plane pair only marks the low side of the bracket. The figures of every probed pair are kept, so no pair is simulated twice. On a part, the search at 27 C gives the static codes for the pins and, with the loop's own threshold and count there, the per-part trims of loop mode.
 
 ## Using it
 

@@ -5,7 +5,7 @@ alk_gmc_baseband is the channel filter of a SKY130 direct-conversion receiver. I
 - `vdd_f` feeds the balanced and common-mode inverters of every cell and sets the cutoff.
 - `vdd_q` feeds the cross-coupled inverters, whose negative conductance cancels the cells' output conductance, and sets the Q through `vdd_q - vdd_f`.
 
-Each rail comes from a Miller two-stage LDO with a pfet_01v8 pass device and a res_high_po ladder that scales `vref`. The 6-bit codes `ftrim` and `qtrim` set the rails from 0.80 to 1.51 V in steps of 11.3 mV. Node A is damped by a cell wired as a resistor at 1.475 times the unit, so Q is 0.68 where the cells' residual conductance is zero and 0.707 at the slightly negative residual that the tuning loop's threshold code leaves. The digital top `gmc_digital`, clocked at 50 MHz, holds a sequencer that brings the macro out of power-down in a fixed order, so that the receiver can duty-cycle between bursts, and a tuner that sets both codes from a master oscillator of the filter's own cells on the filter's own rails (loop mode). In static mode the codes come from the pins.
+Each rail comes from a Miller two-stage LDO with a pfet_01v8 pass device and a res_high_po ladder that scales `vref`. The 6-bit codes `ftrim` and `qtrim` set the rails from 0.80 to 1.545 V in steps of 11.8 mV. Node A is damped by a cell wired as a resistor at 1.475 times the unit, so Q is 0.68 where the cells' residual conductance is zero and 0.707 at the slightly negative residual that the tuning loop's threshold code leaves. The digital top `gmc_digital`, clocked at 50 MHz, holds a sequencer that brings the macro out of power-down in a fixed order, so that the receiver can duty-cycle between bursts, and a tuner that sets both codes from a master oscillator of the filter's own cells on the filter's own rails (loop mode). In static mode the codes come from the pins.
 
 Every inverter is one nfet_01v8_lvt and one pfet_01v8_lvt at L = 0.7 um with Wp/Wn = 5, in four fingers, and the integrating capacitors are cap_mim_m3_1. The core (`gmc_core`: the four cells, both capacitors and the clamps) is drawn in Magic from the kit's device generators and is 6204 um2. Every transistor figure below is simulated with the core's extracted netlist (capacitance only), while the regulators, ladders, bias, vcm replica, control and master stay on the schematic.
 
@@ -30,7 +30,7 @@ Every inverter is one nfet_01v8_lvt and one pfet_01v8_lvt at L = 0.7 um with Wp/
 | `pd` | input | power-down, asynchronous, high while the supply comes up |
 | `cal` | input | a rising edge in the ready step starts a calibration |
 | `loop_on` | input | codes from the loop when high, from the pins when low; low while the supply comes up |
-| `ftrim_pin[5:0]`, `qtrim_pin[5:0]` | input | static codes |
+| `ftrim_pin[5:0]`, `qtrim_pin[5:0]` | input | static codes; in loop mode any code works as the start of the first calibration |
 | `fadj[4:0]`, `qadj[3:0]` | input | per-part trims, signed |
 | `mclk_a`, `mclk_b`, `mlevel` | input | from the macro |
 | `bias_en`, `ldo_en`, `clamp`, `master_en`, `master_leg`, `ftrim[5:0]`, `qtrim[5:0]` | output | to the macro |
