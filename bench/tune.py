@@ -147,12 +147,23 @@ def kick_start(times, values, released, span=0.1e-6):
 
 def level_estimate(times, values, fired):
     """Swing at which the level comparator fires: the geometric mean of the positive peak
-    nearest its first rise and the positive peak before."""
+    nearest its first rise and the positive peak before.
+
+    A run that stops at the rise ends inside the half cycle that made the comparator
+    fire, with no zero crossing after it, so that half cycle's peak up to the end counts.
+    """
     positive = []
     for t, a in half_cycle_peaks(times, values, times[0], times[-1] + 1):
         index = min(range(len(times)), key=lambda k: abs(times[k] - t))
         if values[index] > 0:
             positive.append((t, a))
+    passes = crossings(times, values)
+    if passes and passes[-1][1]:
+        tail = [k for k in range(len(times)) if times[k] > passes[-1][0]]
+        if tail:
+            peak = max(tail, key=lambda k: values[k])
+            if values[peak] > 0 and (not positive or times[peak] > positive[-1][0]):
+                positive.append((times[peak], values[peak]))
     if not positive:
         raise MeasureError("no positive half cycle")
     nearest = min(range(len(positive)), key=lambda k: abs(positive[k][0] - fired))
@@ -682,91 +693,6 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
     settled = [(o, e["g"]) for (f, o), e in envelopes.items() if not e["early"]]
     step, start_threshold, _ = threshold_line(near_threshold(settled))
     first_threshold = min(o for o, g in settled if g <= 0)
-    starts = []
-    for attempt in range(3):
-        count_offset = first_threshold - tuner["OFFSET_BELOW"]
-        hold(START_FTRIM, count_offset)
-        if attempt == 0:
-            # Where no release at the start code has reached the level, the offset
-            # above the lowest growing one runs up to the level, and the lowest
-            # growing one only if that does not reach it. The lowest often grows too
-            # slowly to reach it within the wait, and a whole wait costs four times
-            # a release up to the level. The comparator's delay is a few ns, over
-            # which either swing grows by well under 1 %, so both give the same level.
-            for offset in (first_threshold + 1, first_threshold):
-                try:
-                    swing_laws()
-                    break
-                except MeasureError:
-                    table = run.release("laws", f"tune_level_start_{offset}", START_FTRIM,
-                                        clip_code(START_FTRIM + offset), False, deadline + 2 * CLOCK, until_level=True)
-                    released = released_at(table, supply)
-                    rises = level_rises(table, supply, released)
-                    if rises:
-                        starts.append(level_estimate(table["time"], table["va"], rises[0]))
-            law = {"f_hz": holds[START_FTRIM]["frequency"], "f_code": START_FTRIM, "f_slope": 0.0,
-                   "f_curve": 0.0, "threshold": start_threshold, "threshold_slope": 0.0, "residual_step": step}
-            law.update(swing_laws())
-            predicted = threshold_code(law, START_FTRIM, low, high, deadline)
-            if predicted != first_threshold:
-                first_threshold = predicted
-                holds.clear()
-                continue
-
-        # FREQUENCY AT THE COUNT OFFSET
-        # From the start code, a second code FIRST_STEP towards the target, the
-        # secant through both, then the code nearest the target on the law of those
-        # three, and its neighbour across the target where that code was probed already.
-        toward = 1 if holds[START_FTRIM]["frequency"] < target else -1
-        second = clip_code(START_FTRIM + toward * FIRST_STEP)
-        hold(second, count_offset)
-        guess = secant_code([(START_FTRIM, holds[START_FTRIM]["frequency"]), (second, holds[second]["frequency"])],
-                            target)
-        while guess in holds:
-            guess = clip_code(guess + (1 if holds[guess]["frequency"] < target else -1))
-        hold(guess, count_offset)
-        f_hz, f_slope, f_curve, _ = fit_frequency_law(sorted((c, h["frequency"]) for c, h in holds.items()), guess)
-        answer = nearest_code({c: law_frequency(f_hz, f_slope, f_curve, guess, c) for c in range(64)}, target)
-        if answer not in holds:
-            hold(answer, count_offset)
-        if len(holds) < 4:
-            across = clip_code(answer + (1 if holds[answer]["frequency"] < target else -1))
-            hold(across if across not in holds else clip_code(2 * answer - across), count_offset)
-        f_hz, f_slope, f_curve, f_worst = fit_frequency_law(sorted((c, h["frequency"]) for c, h in holds.items()),
-                                                            answer)
-        if f_worst > FREQUENCY_SCATTER:
-            raise MeasureError(f"a frequency point lies {100 * f_worst:.2f} % off the law, more than "
-                               f"{100 * FREQUENCY_SCATTER:.2f} %")
-
-        # THRESHOLD AT THE ANSWER
-        if answer != START_FTRIM:
-            bracket(answer, math.floor(start_threshold))
-        step, threshold, threshold_slope, t_scatter = threshold_law(
-            [(f, o, e["g"]) for (f, o), e in envelopes.items() if not e["early"]], answer, START_FTRIM)
-        if t_scatter > THRESHOLD_SCATTER:
-            raise MeasureError(f"the residual lies {t_scatter:.2f} codes off its line, more than {THRESHOLD_SCATTER}")
-
-        # LEG
-        # While the leg is on the swing grows at 2 pi f (leg - g), with g from the threshold law.
-        legs = []
-        for code, h in holds.items():
-            if h["leg_rate"] is None:
-                continue
-            g = step * (threshold + threshold_slope * (code - answer) - (clip_code(code + count_offset) - code))
-            legs.append(residual(-h["leg_rate"], h["frequency"]) + g)
-        if not legs:
-            raise MeasureError("no held release had three peaks while its leg was on")
-        law = {"f_hz": f_hz, "f_code": answer, "f_slope": f_slope, "f_curve": f_curve,
-               "threshold": threshold, "threshold_slope": threshold_slope, "residual_step": step,
-               "leg": sum(legs) / len(legs), "leg_releases": len(legs), "swing_max": min(h["rail_f"] for h in holds.values())}
-        law.update(swing_laws())
-        predicted = threshold_code(law, START_FTRIM, low, high, deadline)
-        if predicted == first_threshold:
-            break
-        first_threshold = predicted
-        holds.clear()
-    else:
-        raise MeasureError("the first threshold moves with each set of held releases")
     laws_path = os.path.join(folder, "gmc_master_laws.svh")
     work = os.path.join(folder, "verilator")
     sources = [laws_path] + [os.path.join(ROOT, path) for path in (
@@ -798,53 +724,168 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
     def reaches(ftrim, offset):
         return 0 <= ftrim + offset <= 63 and (fires(ftrim, offset) or deadline) < deadline
 
-    for fit in range(LEVEL_FITS):
-        with open(laws_path, "w") as handle:
-            handle.write(law_file(corner, law))
+    # The transistors' own first offset at a code, where a level check disagreed with
+    # the law, as (ftrim, offset). Every law built after it passes through it.
+    pins = []
 
-        # TUNER RTL AGAINST THE LAWS
-        shutil.rmtree(work, ignore_errors=True)
-        status = run.child("rtl", ["verilator", "--binary", "--timing", "-Wno-fatal", "-j", "1", "--top-module",
-                                   "tune_tb", "-Mdir", work, "-o", "tune_tb"] + sources, "verilator.log")
-        binary = os.path.join(work, "tune_tb")
-        if status != 0 or not os.path.isfile(binary):
-            raise MeasureError("Verilator did not build the tuner's run, see verilator.log")
-        status = run.child("rtl", [binary, f"+ftrim_pin={START_FTRIM}", f"+qtrim_pin={START_QTRIM}", f"+fadj={fadj}",
-                                   f"+qadj={qadj}"], "tune_tb.log")
-        with open(os.path.join(folder, "tune_tb.log")) as handle:
-            text = handle.read()
-        if status != 0:
-            raise MeasureError(f"the RTL run stopped with status {status}, see tune_tb.log")
-        _, counts, result = rtl_result(text)
-        ftrim, qtrim = int(result["ftrim"]), int(result["qtrim"])
-        loop_threshold = int(result["threshold"])
-        if int(result["first_threshold"]) != first_threshold:
-            raise MeasureError(f"the loop's first threshold is {int(result['first_threshold'])}, the held releases "
-                               f"ran at {first_threshold} less {tuner['OFFSET_BELOW']}")
+    def pinned(law):
+        for ftrim, found in pins:
+            law = threshold_through(law, ftrim, found, deadline, START_FTRIM)
+        return law
 
-        # TRANSISTORS AT THE LOOP'S THRESHOLD
-        # The level checks run where the loop found its threshold, at the ftrim of its
-        # last threshold probe. After a refinement the loop's ftrim can lie one code
-        # from it, and the threshold carries over to that code, as on silicon. The code
-        # below gets its envelope first, since it nearly always decays.
-        level_f = int(result["threshold_ftrim"])
-        if 0 <= level_f + loop_threshold - 1 <= 63:
-            envelope(level_f, loop_threshold - 1, "checks")
-        if reaches(level_f, loop_threshold) and not reaches(level_f, loop_threshold - 1):
+    fits = 0
+    starts = []
+    for rerun in range(2):
+        for attempt in range(3):
+            count_offset = first_threshold - tuner["OFFSET_BELOW"]
+            hold(START_FTRIM, count_offset)
+            if attempt == 0:
+                # Where no release at the start code has reached the level, the offset
+                # above the lowest growing one runs up to the level, and the lowest
+                # growing one only if that does not reach it. The lowest often grows too
+                # slowly to reach it within the wait, and a whole wait costs four times
+                # a release up to the level. The comparator's delay is a few ns, over
+                # which either swing grows by well under 1 %, so both give the same level.
+                for offset in (first_threshold + 1, first_threshold):
+                    try:
+                        swing_laws()
+                        break
+                    except MeasureError:
+                        table = run.release("laws", f"tune_level_start_{offset}", START_FTRIM,
+                                            clip_code(START_FTRIM + offset), False, deadline + 2 * CLOCK, until_level=True)
+                        released = released_at(table, supply)
+                        rises = level_rises(table, supply, released)
+                        if rises:
+                            starts.append(level_estimate(table["time"], table["va"], rises[0]))
+                law = {"f_hz": holds[START_FTRIM]["frequency"], "f_code": START_FTRIM, "f_slope": 0.0,
+                       "f_curve": 0.0, "threshold": start_threshold, "threshold_slope": 0.0, "residual_step": step}
+                law.update(swing_laws())
+                law = pinned(law)
+                predicted = threshold_code(law, START_FTRIM, low, high, deadline)
+                if predicted != first_threshold:
+                    first_threshold = predicted
+                    holds.clear()
+                    continue
+
+            # FREQUENCY AT THE COUNT OFFSET
+            # From the start code, a second code FIRST_STEP towards the target, the
+            # secant through both, then the code nearest the target on the law of those
+            # three, and its neighbour across the target where that code was probed already.
+            toward = 1 if holds[START_FTRIM]["frequency"] < target else -1
+            second = clip_code(START_FTRIM + toward * FIRST_STEP)
+            hold(second, count_offset)
+            guess = secant_code([(START_FTRIM, holds[START_FTRIM]["frequency"]), (second, holds[second]["frequency"])],
+                                target)
+            while guess in holds:
+                guess = clip_code(guess + (1 if holds[guess]["frequency"] < target else -1))
+            hold(guess, count_offset)
+            f_hz, f_slope, f_curve, _ = fit_frequency_law(sorted((c, h["frequency"]) for c, h in holds.items()), guess)
+            answer = nearest_code({c: law_frequency(f_hz, f_slope, f_curve, guess, c) for c in range(64)}, target)
+            if answer not in holds:
+                hold(answer, count_offset)
+            if len(holds) < 4:
+                across = clip_code(answer + (1 if holds[answer]["frequency"] < target else -1))
+                hold(across if across not in holds else clip_code(2 * answer - across), count_offset)
+            f_hz, f_slope, f_curve, f_worst = fit_frequency_law(sorted((c, h["frequency"]) for c, h in holds.items()),
+                                                                answer)
+            if f_worst > FREQUENCY_SCATTER:
+                raise MeasureError(f"a frequency point lies {100 * f_worst:.2f} % off the law, more than "
+                                   f"{100 * FREQUENCY_SCATTER:.2f} %")
+
+            # THRESHOLD AT THE ANSWER
+            if answer != START_FTRIM:
+                bracket(answer, math.floor(start_threshold))
+            step, threshold, threshold_slope, t_scatter = threshold_law(
+                [(f, o, e["g"]) for (f, o), e in envelopes.items() if not e["early"]], answer, START_FTRIM)
+            if t_scatter > THRESHOLD_SCATTER:
+                raise MeasureError(f"the residual lies {t_scatter:.2f} codes off its line, more than {THRESHOLD_SCATTER}")
+
+            # LEG
+            # While the leg is on the swing grows at 2 pi f (leg - g), with g from the threshold law.
+            legs = []
+            for code, h in holds.items():
+                if h["leg_rate"] is None:
+                    continue
+                g = step * (threshold + threshold_slope * (code - answer) - (clip_code(code + count_offset) - code))
+                legs.append(residual(-h["leg_rate"], h["frequency"]) + g)
+            if not legs:
+                raise MeasureError("no held release had three peaks while its leg was on")
+            law = {"f_hz": f_hz, "f_code": answer, "f_slope": f_slope, "f_curve": f_curve,
+                   "threshold": threshold, "threshold_slope": threshold_slope, "residual_step": step,
+                   "leg": sum(legs) / len(legs), "leg_releases": len(legs), "swing_max": min(h["rail_f"] for h in holds.values())}
+            law.update(swing_laws())
+            law = pinned(law)
+            predicted = threshold_code(law, START_FTRIM, low, high, deadline)
+            if predicted == first_threshold:
+                break
+            first_threshold = predicted
+            holds.clear()
+        else:
+            raise MeasureError("the first threshold moves with each set of held releases")
+        rehold = False
+        for fit in range(LEVEL_FITS):
+            fits += 1
+            with open(laws_path, "w") as handle:
+                handle.write(law_file(corner, law))
+
+            # TUNER RTL AGAINST THE LAWS
+            shutil.rmtree(work, ignore_errors=True)
+            status = run.child("rtl", ["verilator", "--binary", "--timing", "-Wno-fatal", "-j", "1", "--top-module",
+                                       "tune_tb", "-Mdir", work, "-o", "tune_tb"] + sources, "verilator.log")
+            binary = os.path.join(work, "tune_tb")
+            if status != 0 or not os.path.isfile(binary):
+                raise MeasureError("Verilator did not build the tuner's run, see verilator.log")
+            status = run.child("rtl", [binary, f"+ftrim_pin={START_FTRIM}", f"+qtrim_pin={START_QTRIM}", f"+fadj={fadj}",
+                                       f"+qadj={qadj}"], "tune_tb.log")
+            with open(os.path.join(folder, "tune_tb.log")) as handle:
+                text = handle.read()
+            if status != 0:
+                raise MeasureError(f"the RTL run stopped with status {status}, see tune_tb.log")
+            _, counts, result = rtl_result(text)
+            ftrim, qtrim = int(result["ftrim"]), int(result["qtrim"])
+            loop_threshold = int(result["threshold"])
+            if int(result["first_threshold"]) != first_threshold:
+                raise MeasureError(f"the loop's first threshold is {int(result['first_threshold'])}, the held releases "
+                                   f"ran at {first_threshold} less {tuner['OFFSET_BELOW']}")
+
+            # TRANSISTORS AT THE LOOP'S THRESHOLD
+            # The level checks run where the loop found its threshold, at the ftrim of its
+            # last threshold probe. After a refinement the loop's ftrim can lie one code
+            # from it, and the threshold carries over to that code, as on silicon. The code
+            # below gets its envelope first, since it nearly always decays.
+            level_f = int(result["threshold_ftrim"])
+            if 0 <= level_f + loop_threshold - 1 <= 63:
+                envelope(level_f, loop_threshold - 1, "checks")
+            if reaches(level_f, loop_threshold) and not reaches(level_f, loop_threshold - 1):
+                break
+
+            # The threshold sits where the master's growth is slow, so that a tenth of a
+            # code in the law moves the first offset that reaches the level within the
+            # wait. The transistors' own first offset at this ftrim then sets the law's
+            # threshold there, and the RTL runs again.
+            found = loop_threshold
+            while found < high and not reaches(level_f, found):
+                found += 1
+            while found > low and reaches(level_f, found - 1):
+                found -= 1
+            if fit == LEVEL_FITS - 1 or not reaches(level_f, found):
+                break
+            pins.append((level_f, found))
+            law = threshold_through(law, level_f, found, deadline, START_FTRIM)
+            # A level check at the start code moves the threshold there, and with it the
+            # tuner's first threshold and the offset of every count, so the held
+            # releases run again at the new offset.
+            moved = threshold_code(law, START_FTRIM, low, high, deadline)
+            if moved != first_threshold:
+                first_threshold = moved
+                holds.clear()
+                rehold = True
+                break
+        if not rehold:
             break
+    else:
+        raise MeasureError("the first threshold moves after each level check at the start code")
 
-        # The threshold sits where the master's growth is slow, so that a tenth of a
-        # code in the law moves the first offset that reaches the level within the
-        # wait. The transistors' own first offset at this ftrim then sets the law's
-        # threshold there, and the RTL runs again.
-        found = loop_threshold
-        while found < high and not reaches(level_f, found):
-            found += 1
-        while found > low and reaches(level_f, found - 1):
-            found -= 1
-        if fit == LEVEL_FITS - 1 or not reaches(level_f, found):
-            break
-        law = threshold_through(law, level_f, found, deadline, START_FTRIM)
 
     # The last count at the loop's ftrim decided it: the frequency search's, or the
     # refinement's at the second threshold where that differs from the first.
@@ -892,7 +933,7 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
         "count_law_mhz": law_frequency(f_hz, f_slope, f_curve, answer, ftrim) / 1e6,
         "law_f_mhz": f_hz / 1e6, "law_f_code": answer, "law_f_slope": f_slope, "law_f_curve": f_curve,
         "law_f_worst_pct": 100 * f_worst, "law_threshold": law["threshold"],
-        "law_threshold_slope": law["threshold_slope"], "law_threshold_envelopes": threshold, "level_fits": fit + 1,
+        "law_threshold_slope": law["threshold_slope"], "law_threshold_envelopes": threshold, "level_fits": fits,
         "law_residual_step": step, "law_threshold_scatter": t_scatter, "law_leg": law["leg"],
         "law_leg_releases": law["leg_releases"],
         "law_kick_mv": 1e3 * law["kick"], "law_start_ns": law["start_ns"], "law_level_mv": 1e3 * law["level"],

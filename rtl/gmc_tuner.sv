@@ -18,7 +18,7 @@ module gmc_tuner (
   // Cycles of the 50 MHz clock in each phase of a probe
   localparam int SETTLE_CYCLES  = 25;    // 0.5 us, master off, rails settle
   localparam int WATCH_CYCLES   = 100;   // 2.0 us wait for mlevel
-  localparam int EDGE_CYCLES    = 10;    // wait at the upper edge, mlevel due within 0.15 us
+  localparam int EDGE_CYCLES    = 22;    // wait at the upper edge: clamps open by 0.23 us, then growth and sync
   localparam int START_CYCLES   = 25;    // 0.5 us from release to the window
   localparam int WINDOW_CYCLES  = 64;    // 1.28 us count window
   localparam int DRAIN_CYCLES   = 16;    // window closure reaches every counter above 6.25 MHz

@@ -132,6 +132,18 @@ class Envelope(unittest.TestCase):
         self.assertGreater(found, 40e-3 / 1.13)
         self.assertLess(found, 40e-3 * 1.13)
 
+    def test_level_of_a_run_that_stops_at_the_rise(self):
+        # A release up to the level ends at the rise, inside the half cycle that fired
+        # it; at 8.7 MHz the swing grows about 28 % a half cycle, so a level taken from
+        # the two complete peaks before would read about 0.6 of it.
+        table = release(frequency=8.7e6, rate=4.3e6, level=30e-3)
+        fired = measure.crossing(table["time"], table["mlevel"], SUPPLY / 2, rising=True)
+        end = max(k for k, t in enumerate(table["time"]) if t <= fired) + 1
+        cut = {name: column[:end] for name, column in table.items()}
+        found = tune.level_estimate(cut["time"], cut["va"], fired)
+        self.assertGreater(found, 30e-3 / 1.3)
+        self.assertLess(found, 30e-3 * 1.3)
+
 
 class Releases(unittest.TestCase):
     def test_envelope_run(self):

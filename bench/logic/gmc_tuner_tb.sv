@@ -18,7 +18,7 @@ module gmc_tuner_tb;
   localparam int  STREAM_LIMIT  = 31;      // saturation of one edge counter
   localparam real WINDOW_S      = 1.28e-6;
   localparam real WATCH_NS      = 2000.0;
-  localparam real EDGE_NS       = 200.0;   // wait of the upper-edge probe
+  localparam real EDGE_NS       = 440.0;   // wait of the upper-edge probe
   localparam int  MIDDLE_CODE   = 32;
   localparam real CAL_LIMIT_US  = 40.0;
   localparam real READY_AT      = 1580.0;  // ns after pd falls, worst phase
