@@ -319,7 +319,8 @@ named in the last column are either rows of ``signoff run`` or records in
      - A part whose pins are left at 0 starts at ``ftrim`` 0, where the master
        cannot oscillate, and ends with Q far above 0.707.
      - medium
-     - The first probe sits at the upper edge (+6) with a wait of 0.2 us, and
+     - The first probe sits at the upper edge (+6) with a wait of 0.44 us,
+       which covers the comparators' storage sequence before the release, and
        where it does not fire the search moves to ``ftrim`` 32.
      - Own row logic_tuner_starts: every start from ``ftrim`` pins 0 to 63,
        0/0 and 63/63 against each corner's laws ends within one step of the
@@ -349,10 +350,10 @@ named in the last column are either rows of ``signoff run`` or records in
      - A restart after four full waits would take a calibration from 0/0 at
        ss_cold to about 43 us.
      - medium
-     - The upper-edge probe costs 0.7 us before the restart.
+     - The upper-edge probe costs 0.94 us before the restart.
      - Own row logic_tuner_cal_time: the longest calibration over every start
-       and corner is 38.52 us, at ff_hot from 51/50, against 40 us;
-       at tt 28.82 us and at ss_cold 36.98 us, both from 0/0 (``logic``
+       and corner is 38.82 us, at ff_hot from 2/1, against 40 us; at tt
+       31.28 us from 17/16 and at ss_cold 37.22 us from 0/0 (``logic``
        bench at tt).
    * - R33
      - An edge count in a window of random phase lies up to one count from

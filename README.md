@@ -64,16 +64,16 @@ Static mode, codes from the trim search at each corner:
 | Worst slack, slow and fast Liberty, 5% derate (ns) | 0 or more | 0.548, 0.092 (hold) | | | routed digital top, stock OpenROAD flow |
 | Routing, DRC and antenna violations | 0 | 0 | | | routed digital top |
 
-Loop mode, the `tune` bench from the pins 40/39 with `fadj = qadj = 0` (rows of the project's own):
+Loop mode, the `tune` bench from the pins 38/37 with `fadj = qadj = 0` (rows of the project's own; `make tune`, doc/records/tune.txt):
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Loop's codes ftrim / qtrim (threshold) | | 40 / 39 (-1) | 56 / 55 (-1) | 20 / 19 (-1) |
-| Cutoff at the loop's codes (MHz) | 19 to 21 | 20.26 | 20.43 | 19.94 |
-| Gain at 1 MHz at the loop's codes (dB) | -1 to 1 | 0.26 | 0.36 | 0.11 |
-| Calibration, `cal` to `ready`, RTL against the behavioural master (us) | 40 or less | 27.26 | 32.46 | 32.78 |
+| Loop's codes ftrim / qtrim (threshold) | | 38 / 37 (-1) | 53 / 52 (-1) | 19 / 18 (-1) |
+| Cutoff at the loop's codes (MHz) | 19 to 21 | 20.11 | 20.06 | 19.89 |
+| Gain at 1 MHz at the loop's codes (dB) | -1 to 1 | 0.24 | 0.34 | 0.09 |
+| Calibration, `cal` to `ready`, RTL against the behavioural master (us) | 40 or less | 28.68 | 37.36 | 35.30 |
 | Master on transistors reaches the level at the threshold, and not one code below | yes, no | yes, no | yes, no | yes, no |
-| Count of one window, transistors and behavioural master | within 2 | 103, 103 | 105, 104 | 101, 101 |
+| Count of one window, transistors and behavioural master | within 2 | 102, 102 | 103, 103 | 101, 101 |
 | CPU of the bench in this CI run (min) | 8 or less | 8.1 | 9.3 | 7.8 |
 
 The bench's CPU time grows with the load of the machine: the same bench with two or three other simulations beside it took 6.9, 6.2 and 6.6 CPU minutes (design notes, Tuning loop). That miss stands in `signoff/pending`. The master's counted frequency lies within 0.2 % of the filter's w0 at the same codes at every corner (`doc/records/master_ratio.txt`, `bash scripts/master_ratio.sh`). One whole calibration on transistors at tt, with the digital top in d_cosim, ended on 40/39 after 13 probes and 27.27 us, and the cutoff there is 20.26 MHz; it took 35.7 CPU minutes. At ss_cold and ff_hot the whole calibration on transistors ended on 55/54 (19.58 MHz, 32.65 us) and 20/19 (19.94 MHz, 33.13 us), in 30.7 and 35.2 CPU minutes (`make tune`, `doc/records/tune.txt`; its steps ran in two parts, the tt bench and the first 3 us before an interruption and the rest after it, with the mismatch samples five at a time). Over 10 fixed-seed mismatch samples at tt, each trimmed at 27 C with `fadj` and `qadj` from its own search, the loop at 0 and 85 C kept 6 samples between 19.32 and 20.67 MHz, and 4 samples gave no figure, two because a comparator's offset drops edges of the held master and two in the bench's envelope fit. That miss stands in `signoff/pending` (same record).
@@ -95,13 +95,13 @@ The supply must come up with `pd` high and `loop_on` low. There is no power-on r
 
 A calibration, counted in cycles of the 50 MHz clock:
 
-1. Threshold. With `ftrim` at the start code (the pins before the first calibration, the last result after it) and the master's leg off, the first probe sits at the upper edge of the offset window (+6) with a wait of 0.2 us. Where the master does not fire there, it cannot oscillate at a useful rate at that code, and the search moves to `ftrim` 32. A binary search over the offset (-12 to +6) then finds the lowest offset at which the released master reaches the level comparator within 2 us. There g_r crosses zero. Each probe is 0.5 us of settling and up to 2 us of wait.
+1. Threshold. With `ftrim` at the start code (the pins before the first calibration, the last result after it) and the master's leg off, the first probe sits at the upper edge of the offset window (+6) with a wait of 0.44 us, which covers the comparators' storage sequence before the release (0.23 us at ss_cold) and the growth to the level. Where the master does not fire there, it cannot oscillate at a useful rate at that code, and the search moves to `ftrim` 32. A binary search over the offset (-12 to +6) then finds the lowest offset at which the released master reaches the level comparator within 2 us. There g_r crosses zero. Each probe is 0.5 us of settling and up to 2 us of wait.
 2. Frequency. A successive approximation of `ftrim` from code 32, at the threshold less 2, with the swing held near the level by the master's own leg. Each probe counts both edges of both master clocks, each stream with its own counter and window synchroniser, over 64 clock cycles (1.28 us), against 102 + `fadj`, which is 20 MHz. The code nearest the target is kept.
 3. Threshold again at that code, from the first threshold one offset a probe, down while the master fires and up while it does not, over the whole window.
 4. Where the second threshold lies one code from the first, the result and the codes either side are counted again at the second threshold less 2, and the nearest is kept. Where it lies further away, a step search at the second threshold less 2 counts the result and then moves one code a count towards the target, until a count reaches or crosses it, three counts at most, and keeps the nearest. The offset moves Q and leaves the master's Gm/C nearly alone, so the count moves little.
 5. The filter gets `ftrim` and `qtrim = ftrim + threshold + qadj`, clipped to 0 and 63, and `ready` rises 0.5 us later.
 
-Any code at the pins works as the loop's start. From every `ftrim` pin 0 to 63, and from 0/0 and 63/63, the tuner's RTL against the laws of tt, ss_cold and ff_hot ends within one step of the codes that it reaches from the static start, and the longest calibration is 38.52 us, at ff_hot from 51/50, against 40 us (`signoff sim signoff/alk_gmc_baseband.toml logic --corner tt`). The per-part trims `fadj` (5 bits, signed, 1 % of the count target a step) and `qadj` (4 bits, signed, offset codes) absorb the mismatch between master and filter, which no loop can see. They are zero on a nominal part and are set once at 27 C from the trim search on that part: `qadj` is the search's offset less the loop's threshold, and `fadj` the loop's count at the search's `ftrim` less 102.
+Any code at the pins works as the loop's start. From every `ftrim` pin 0 to 63, and from 0/0 and 63/63, the tuner's RTL against the laws of tt, ss_cold and ff_hot ends within one step of the codes that it reaches from the static start, and the longest calibration is 38.82 us, at ff_hot from 2/1, against 40 us (`signoff sim signoff/alk_gmc_baseband.toml logic --corner tt`). The per-part trims `fadj` (5 bits, signed, 1 % of the count target a step) and `qadj` (4 bits, signed, offset codes) absorb the mismatch between master and filter, which no loop can see. They are zero on a nominal part and are set once at 27 C from the trim search on that part: `qadj` is the search's offset less the loop's threshold, and `fadj` the loop's count at the search's `ftrim` less 102.
 
 ## Ports
 

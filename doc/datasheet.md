@@ -124,11 +124,11 @@ A calibration changes the codes in steps of one probe, so the cutoff after it fo
 
 ![Cutoff and Q against ftrim with the offset held, and against the offset with ftrim held, at tt](img/trim.png)
 
-The search works in `ftrim` and the offset `qtrim - ftrim`, which is held between -12 and +6 codes. At tt it chose ftrim 40 and offset -1, and the curves pass through that pair (`make sweeps`, `doc/records/sweeps.txt`). The cutoff is the -3 dB point against the gain at 100 kHz, and Q is the gain where the phase crosses -90 degrees over the gain at 100 kHz.
+The search works in `ftrim` and the offset `qtrim - ftrim`, which is held between -12 and +6 codes. At tt it chose ftrim 38 and offset -1, and the curves pass through that pair (`make sweeps`, `doc/records/sweeps.txt`). The cutoff is the -3 dB point against the gain at 100 kHz, and Q is the gain where the phase crosses -90 degrees over the gain at 100 kHz.
 
-- With the offset held, the cutoff rises from 1.4 MHz at code 4 to 36.7 MHz at code 60, about 0.8 MHz a code near 20 MHz, while Q moves only from 0.60 to 0.75.
-- With ftrim held, one offset code moves Q by about 5 to 7 % near the chosen pair and the cutoff by 0.7 to 0.9 MHz, since the -3 dB point follows Q. At the upper edge of the window (+6) Q is 1.41 with 3.6 dB of peaking.
-- The passband gain follows the residual conductance at node B, from -2.8 dB at offset -12 to +1.5 dB at +6, and is 0.26 dB at the chosen pair.
+- With the offset held, the cutoff rises from 1.1 MHz at code 2 to 40.8 MHz at code 62, about 0.85 MHz a code near 20 MHz, while Q moves only from 0.60 to 0.75.
+- With ftrim held, one offset code moves Q by about 5 to 7 % near the chosen pair and the cutoff by 0.75 to 0.9 MHz, since the -3 dB point follows Q. At the upper edge of the window (+6) Q is 1.49 with 4.0 dB of peaking.
+- The passband gain follows the residual conductance at node B, from -2.9 dB at offset -12 to +1.5 dB at +6, and is 0.24 dB at the chosen pair.
 
 ## Frequency response
 
@@ -144,9 +144,9 @@ The spectrum is the `twotone` bench at tt (`make datasheet-plots`), each line ta
 
 ![IM3 against level, model at three corners and transistors at tt](img/im3_level.png)
 
-IM3 against the level of each tone comes from `make sweeps`. On the transistors at tt, at the trimmed codes, IM3 is -67.7, -55.1 and -42.0 dBc at 100, 200 and 400 mVpp a tone. That is 2.13 dB for each dB of level, so the figure is the circuit's third-order term and not a numerical floor, and the fitted line reaches the -32 dBc limit near 690 mVpp a tone. The model curves run from 50 to 800 mVpp at each corner, at the codes and parameters that `make model` wrote into `model/params/`, with the model's noise switched off.
+IM3 against the level of each tone comes from `make sweeps`. On the transistors at tt, at the trimmed codes, IM3 is -67.4, -54.8 and -41.9 dBc at 100, 200 and 400 mVpp a tone. That is 2.12 dB for each dB of level, so the figure is the circuit's third-order term and not a numerical floor, and the fitted line reaches the -32 dBc limit near 690 mVpp a tone. The model curves run from 50 to 800 mVpp at each corner, at the codes and parameters that `make model` wrote into `model/params/`, with the model's noise switched off.
 
-Note that the model is optimistic. At tt it gives -72.6, -60.7 and -49.1 dBc at the three levels of the transistor runs, 4.9 to 7.1 dB below them, and at ff_hot it gives -72.3 dBc at 200 mVpp where the transistors give -48.3 dBc (`make model`). The model's only nonlinearity is the cubic term of each cell's input, with a3 fitted from a DC sweep of one unit cell, and at ff_hot that term is small (a3 = -0.07 /V^2 against -0.28 /V^2 at tt). Other terms of the transistors, which the model leaves out, set IM3 there. The model's IM3 and its dynamic range are therefore optimistic, and the IM3 figures of this datasheet are the transistors'. This stands in `signoff/pending`.
+Note that the model is optimistic. At tt it gives -72.4, -60.5 and -48.9 dBc at the three levels of the transistor runs, 5.0 to 7.0 dB below them (`make sweeps`), and at ff_hot it gives -72.3 dBc at 200 mVpp where the transistors give -48.3 dBc (`make model`). The model's only nonlinearity is the cubic term of each cell's input, with a3 fitted from a DC sweep of one unit cell, and at ff_hot that term is small (a3 = -0.07 /V^2 against -0.28 /V^2 at tt). Other terms of the transistors, which the model leaves out, set IM3 there. The model's IM3 and its dynamic range are therefore optimistic, and the IM3 figures of this datasheet are the transistors'. This stands in `signoff/pending`.
 
 ## Noise
 

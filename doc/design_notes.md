@@ -79,12 +79,12 @@ Each entry is a failure that we met while designing, with its cause and the fix 
 
 ## Tuner
 
-The tuner (`rtl/gmc_tuner.sv`) sits beside the sequencer in the digital top `gmc_digital`. A rising edge of `cal`, taken through a two-flop synchroniser, starts one calibration when the sequencer is in its ready step, `loop_on` is high and no calibration runs. We chose an edge because a level left high would start a new calibration, with `ready` low for about 35 us, as soon as the last one ended, and a level raised before the ready step would start one later than it was asked for. The first threshold search holds `ftrim` at the start code, which is the last result once the tuner is calibrated and the pin code before that. Its first probe sits at the upper edge of the window (+6) with a wait of 10 cycles. Wherever the master can oscillate at a useful rate it fires there within about 0.15 us, so a start code where it does not fire is one where the master is stopped or slow, and the search moves to `ftrim` 32, where the master oscillates at every corner. The second threshold search starts at the first threshold and steps one code a probe, down while the master fires and up while it does not, so it reaches every code of the window and costs two probes when the threshold has not moved.
+The tuner (`rtl/gmc_tuner.sv`) sits beside the sequencer in the digital top `gmc_digital`. A rising edge of `cal`, taken through a two-flop synchroniser, starts one calibration when the sequencer is in its ready step, `loop_on` is high and no calibration runs. We chose an edge because a level left high would start a new calibration, with `ready` low for about 35 us, as soon as the last one ended, and a level raised before the ready step would start one later than it was asked for. The first threshold search holds `ftrim` at the start code, which is the last result once the tuner is calibrated and the pin code before that. Its first probe sits at the upper edge of the window (+6) with a wait of 22 cycles. The master's clamps open 0.10 to 0.23 us after `master_en` (Master oscillator), and wherever the master can oscillate at a useful rate it reaches the level within about 0.15 us more and the synchroniser passes it on within 0.04 us, so a start code where it does not fire is one where the master is stopped or slow, and the search moves to `ftrim` 32, where the master oscillates at every corner. The second threshold search starts at the first threshold and steps one code a probe, down while the master fires and up while it does not, so it reaches every code of the window and costs two probes when the threshold has not moved.
 
 | Phase | Cycles at 50 MHz | Master | Leg |
 |---|---|---|---|
 | settle, before every probe | 25 | off | off |
-| upper edge wait, first probe only | up to 10 | on | off |
+| upper edge wait, first probe only | up to 22 | on | off |
 | threshold wait, ends when mlevel is seen | up to 100 | on | off |
 | frequency start, window, drain | 25, 64, 16 | on | held |
 | read | 3 | off | off |
@@ -94,13 +94,13 @@ The frequency search is a successive approximation from code 32 that keeps the c
 
 | Figure | Value | Run |
 |---|---|---|
-| Starts from every pin code that end more than one step from the static start's codes, tt, ss_cold, ff_hot laws | 0, 0, 0 of 66 each | `sh bench/logic/logic.sh` |
-| Longest calibration over those starts, tt, ss_cold, ff_hot laws (limit 40 us) | 29.28, 39.00 (from 42/41), 38.50 us (from 51/50) | same |
-| Starts with a step search, tt, ss_cold, ff_hot laws | 0, 43, 14 of 66 | same |
+| Starts from every pin code that end more than one step from the static start's codes, tt, ss_cold, ff_hot laws | 0, 0, 0 of 66 each | `signoff sim signoff/alk_gmc_baseband.toml logic --corner tt` |
+| Longest calibration over those starts, tt, ss_cold, ff_hot laws (limit 40 us) | 31.28 (from 17/16), 37.22 (from 0/0), 38.82 us (from 2/1) | same |
+| Starts with a step search, tt, ss_cold, ff_hot laws | 0, 0, 15 of 66 | same |
 | Longest calibration of the nominal-law checks | 35.16 us | same |
 | Counts of a 20 MHz master at six start delays | 102, 102, 103, 102, 102, 103 | same |
-| CPU time of the whole logic bench (sequencer and tuner) | 148 s, of which 78 s build the tuner's testbench | same, `/usr/bin/time` |
-| Cells of the digital top, sky130_fd_sc_hd (sequencer alone) | 831 (58) | `make logic` |
+| CPU time of the whole logic bench (sequencer and tuner) | 138 s | same, `/usr/bin/time` |
+| Cells of the digital top, sky130_fd_sc_hd (sequencer alone) | 829 (58) | `make logic` |
 | MOSFETs of the gate netlist (sequencer alone) | 8719 (631) | same, counted from the cell subcircuits |
 | Flops, of which in the master's clock domains | 121, 29 | same |
 | Worst slack, slow and fast Liberty, 5% derate | 0.567 ns, 0.098 ns (both hold) | `sh flow/run.sh` |
@@ -113,7 +113,8 @@ The frequency search is a successive approximation from code 32 that keeps the c
 - **State machine recoded.** Yosys extracted the tuner's state machine and recoded it one-hot, which cost 4 flops and left the return of unused codes to IDLE to the tool. Fix: `fsm_encoding = "none"` on the state register, which keeps the 3-bit code and its unused value 7.
 - **Search bounds outside the offset window.** Random bounds past +6 would keep a threshold probe, and the filter that shares its codes, beyond the stable edge. Fix: bounds outside -12 to +6, or a lower bound above the upper one, send every state to IDLE at the next edge. On a copy of the project without that rule, 10 of the 64 random tuner states of the testbench failed.
 - **Clock root fanout.** The first routed digital top had one max fanout violation, the root buffer of `clk` driving all 16 leaf buffers against the limit of 10. Fix: `CTS_BUF_DISTANCE = 20`, which puts buffers on the branches of the tree.
-- **Start code where the master cannot oscillate.** From an `ftrim` pin of 0 with the nominal laws, no threshold probe fired, the first threshold stayed at +6, and the second search, over three codes, reached only +5, so the result was ftrim 39 with an offset of +5 where the laws give -3 (design review, R29). Fix: the first probe sits at the upper edge with a wait of 10 cycles, and where it does not fire the search moves to `ftrim` 32. That costs 0.7 us instead of four full waits (R32). The laws of all three corners now end within one step of the static start's codes from every pin code (table above).
+- **Start code where the master cannot oscillate.** From an `ftrim` pin of 0 with the nominal laws, no threshold probe fired, the first threshold stayed at +6, and the second search, over three codes, reached only +5, so the result was ftrim 39 with an offset of +5 where the laws give -3 (design review, R29). Fix: the first probe sits at the upper edge with a short wait, now 22 cycles, and where it does not fire the search moves to `ftrim` 32. That costs 0.94 us instead of four full waits (R32). The laws of all three corners now end within one step of the static start's codes from every pin code (table above).
+- **Upper-edge probe before the release.** With the comparators' storage sequence the master's clamps open 141, 223 and 97 ns after `master_en` at tt, ss_cold and ff_hot, and the upper-edge probe's wait of 10 cycles, 160 ns before the synchroniser, ended before the master could reach the level. No start fired there, and every calibration moved to `ftrim` 32, also from the static start, where the logic bench's nominal cases showed the first search at 32. The calibrations still ended within one step, but two of the first mismatch samples of `make tune` stopped, because the tuner's first threshold at 32 (+1) was not the one that the bench had found at the start code 38 (0). Fix: a wait of 22 cycles. The first search now runs at the start code wherever the master oscillates there, and the longest calibration from any start is 38.82 us (table above).
 - **Slow master at a far start code.** At tt from `ftrim` 12 the master fired slowly at the first search's probes, which returned +3 where the answer's threshold is -1, and the second search over three codes around +3 could not reach it (R31). Fix: such a start code misses the upper edge's short wait and moves to 32, and the second search steps from the first threshold one code a probe until the master's answer changes, so it can reach the whole window. Where it ends more than one code from the first threshold, the counts are taken again at the second threshold less 2, now by the step search (above).
 - **Second search widened by halves.** The first whole-window second search kept the three codes around the first threshold and continued with a binary search over the rest of the window where it ended on one side. At ss_cold from the pins 40/39 the first threshold is 0 and the second -2, and the binary search spent three full waits of 2.5 us on offsets far below. With the frequency search run again, the RTL run of the `tune` bench found no `ready` within its 50 us (`signoff sim signoff/alk_gmc_baseband.toml tune --corner ss_cold --samples 0 -j 1`, during this change). Fix: the second search steps one code a probe from the first threshold, which costs one full wait where the threshold moved down.
 - **Calibration too long where the frequency search runs again.** With the laws of ss_cold the first threshold, found at a start code well below 55 where the master runs slowly, lies two codes above the second (0 against -2), so 43 of the 66 starts ran the frequency search twice, and the longest calibration was 47.24 us from 0/0. At ff_hot the threshold rises with falling `ftrim`, starts above about 50 gave -3 against -1, and the longest was 49.14 us from 51/50. Two frequency searches take 32 us of the 40 us. Fix: the step search from the result (above). The longest calibrations are now 39.00 us at ss_cold from 42/41 and 38.50 us at ff_hot from 51/50 (`sh bench/logic/logic.sh`). The margin of 1 us is less than one count (2.66 us), so a step search that needs its third count on transistors would pass 40 us. A first threshold search that starts at the pins' offset would save about 3 us more, by an estimate of the probe times from the same laws that was not run on the RTL.
@@ -281,3 +282,5 @@ Each column comes from `signoff sim signoff/alk_gmc_baseband.toml tune --corner 
 - **Count above the threshold at ss_cold.** With the final master the first calibration at ss_cold ended on 55/53, where the transistors counted 103 and the model 100, and the bench stopped. The master's threshold falls from offset 0 at `ftrim` 40 to about -2 at 55, so the count at the first threshold less 2 lay above it, and the swing grew past 0.5 V within the window. Fix: the tuner's refinement (Tuner). The bench then stopped once more, on the level one code below the threshold at 56/54, which fired after 1.84 us of the 1.96 us wait. The loop had found that threshold at 55, before the refinement moved to 56, and the threshold law there came from releases at 55. Fix: the level checks run at the code where the loop found its threshold.
 - **Leg of a master that grows with the leg off.** At ss_cold the hold at 56 grew with the leg off too, and its leg came on for stretches of 80 ns, which hold fewer than three peaks, so the bench stopped for want of a leg. Fix: such a release gives no leg, and the leg is the mean of the releases that do (two of four at ss_cold).
 - **Kick after the storage sequence.** With the master's clamps held until the comparators have stored their offsets, the first run at tt took the nodes' ripple as they come up from ground, 8 mV within 10 ns of `master_en`, for the kick, and START_NS read 4.68 ns where the clamps open at 145 ns. At ss_cold, where they open at 224 ns, the envelope window from 0.2 us paired the clamped nodes' last peak with the kick's first, and the bench stopped on a scatter of 0.22 about the envelope's line. Fix: each release saves the master's `settle`, the kick is sought after it falls, and the envelope window starts 30 ns after that or 0.2 us after `master_en`, whichever is later, and spans 0.3 us. The envelope releases last 0.6 us instead of 0.5 us. The codes, cutoffs, gains and counts at the three corners are those of the first comparators but for the count at ss_cold (104 against 105), and the bench took 7.1, 7.9 and 7.4 CPU minutes (table above).
+- **Level of a release that stops at the level.** On the 16/1 ladders the bench's level at ss_cold read 17.37 mV where the comparators' bench puts the trip near 44 mV on a 20 MHz burst. Cause: the level is the geometric mean of the positive peak nearest the rise of `mlevel` and the one before, and a release that runs only up to the level (the start code's, where no envelope reached it) ends inside the half cycle that fired, with no zero crossing after its peak, so that peak was not counted and the mean took the two peaks before, 22.6 and 13.4 mV. Fix: the unfinished last half cycle counts as a peak. The same run then gives 29.13 mV, the geometric mean of 22.6 and 37.5 mV at 8.7 MHz, and the bench's test holds such a run.
+- **Level check at the start code.** Where the level checks on transistors move the law's threshold at the start code itself, the tuner's first threshold moves too, and with it the offset of every count, so the RTL run that follows counts at an offset where no held release ran, and the bench stopped. Fix: the held releases run again at the new first threshold less 2, with every later law drawn through the transistors' own first offset.
