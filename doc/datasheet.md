@@ -134,13 +134,13 @@ The search works in `ftrim` and the offset `qtrim - ftrim`, which is held betwee
 
 ![Gain against frequency at tt, ss_cold and ff_hot, each at its own trimmed codes](img/response.png)
 
-Each corner is trimmed by its own search (`response` bench of `doc/records/review.toml`, run by `make datasheet-plots`). At the trimmed codes (40/39, 55/54 and 20/19) the cutoff is 20.25, 19.57 and 19.94 MHz and Q 0.715, 0.704 and 0.718 at tt, ss_cold and ff_hot (`bench/measure.py response` on the same runs).
+Each corner is trimmed by its own search (`response` bench of `doc/records/review.toml`, run by `make datasheet-plots`). At the trimmed codes (38/37, 53/52 and 19/18) the cutoff is 20.11, 20.05 and 19.88 MHz and Q 0.713, 0.704 and 0.716 at tt, ss_cold and ff_hot (`bench/measure.py response` on the same runs).
 
 ## Linearity
 
 ![Output spectrum with tones at 4 and 5 MHz at tt](img/twotone.png)
 
-The spectrum is the `twotone` bench at tt (`make datasheet-plots`), each line taken with a single-bin DFT over the coherent 1 us window after 0.2 us of settling and referred to the smaller tone. The third-order products at 3 and 6 MHz are -62.4 and -55.1 dBc.
+The spectrum is the `twotone` bench at tt (`make datasheet-plots`), each line taken with a single-bin DFT over the coherent 1 us window after 0.2 us of settling and referred to the smaller tone. The third-order products at 3 and 6 MHz are -60.2 and -54.8 dBc.
 
 ![IM3 against level, model at three corners and transistors at tt](img/im3_level.png)
 
@@ -152,13 +152,13 @@ Note that the model is optimistic. At tt it gives -72.4, -60.5 and -48.9 dBc at 
 
 ![Differential output noise density at tt](img/noise.png)
 
-The density comes from the `.noise` analysis of the `noise` bench at tt (`make datasheet-plots`). Integrated from 100 kHz to 40 MHz it gives 145.3 uV rms. The digital top is not in the noise bench and ngspice has no periodic noise analysis, so any noise that the clock couples in is not included, and the master is off.
+The density comes from the `.noise` analysis of the `noise` bench at tt (`make datasheet-plots`). Integrated from 100 kHz to 40 MHz it gives 145.0 uV rms. The digital top is not in the noise bench and ngspice has no periodic noise analysis, so any noise that the clock couples in is not included, and the master is off.
 
 ## Power-down and wake-up
 
 ![pd, enables, clamp, ready, both rails and the outputs during a wake-up at tt](img/wakeup.png)
 
-`pd` must be high and `loop_on` low while the supply comes up, because there is no power-on reset. While `pd` is high both regulators, the bias and the master are off, both integrator nodes are clamped to `vcm` and `ready` is low. After `pd` falls, the sequencer enables the bias at 40 ns, the regulators at 360 ns, releases the clamps at 1320 ns and raises `ready` at 1560 ns (1580 ns in the worst phase of `pd` against the clock). The waveforms come from `bench/wakeup_waves.sp`, the `wakeup` bench with the enables and both rails saved, at tt with the static codes and a 5 MHz tone of 200 mVpp at the input throughout (`make datasheet-plots`). Both rails are within 1 % of their final values 0.34 us after `ldo_en` rises, about 0.6 us before the clamps open, and `ready` follows 1.57 us after `pd` falls. A wake-up in loop mode keeps the codes of the last calibration, so it takes the same time.
+`pd` must be high and `loop_on` low while the supply comes up, because there is no power-on reset. While `pd` is high both regulators, the bias and the master are off, both integrator nodes are clamped to `vcm` and `ready` is low. After `pd` falls, the sequencer enables the bias at 40 ns, the regulators at 360 ns, releases the clamps at 1320 ns and raises `ready` at 1560 ns (1580 ns in the worst phase of `pd` against the clock). The waveforms come from `bench/wakeup_waves.sp`, the `wakeup` bench with the enables and both rails saved, at tt with the static codes and a 5 MHz tone of 200 mVpp at the input throughout (`make datasheet-plots`). Both rails are within 1 % of their final values 0.28 us after `ldo_en` rises, about 0.7 us before the clamps open, and `ready` follows 1.57 us after `pd` falls. A wake-up in loop mode keeps the codes of the last calibration, so it takes the same time.
 
 ## Model
 
