@@ -237,7 +237,7 @@ Outside CI the bench ran once at the six crossings. The trip points lie between 
 
 The `tune` bench (`bench/tune.py`) checks the loop at one corner in three parts, all through the sign-off netlist. Releases of the master on the macro's own rails (`bench/tune_master.sp`: the whole analog top, the codes on its pins, a bench-side copy of the tuner's leg rule in `bench/master_rule.sp`) give the laws of the behavioural master, which are written to `gmc_master_laws.svh` in the run folder. `gmc_digital` then calibrates once in Verilator against `gmc_master_model` with those laws (`bench/tune_tb.sv`), from `pd` falling through `cal` to `ready`, with `fadj` and `qadj` at 0. Last, the loop's codes go back to transistors: the master at the loop's threshold must reach the level within the tuner's wait and one code below must not, one count at the loop's `ftrim` and count offset is compared with the model's count at the same codes, and an AC of the whole macro at the loop's codes (`bench/tune_ac.sp`, the measurement of the `ac` bench) gives the cutoff and the gain at 1 MHz. A poor fit, an RTL run that does not end and a check that disagrees each stop the bench with a message and no figure.
 
-The pins hold 40/39 before the calibration at every corner. A chip carries the static codes of its trim at 27 C, and 40/39 is what the bench search finds on the nominal part at tt (`signoff sim signoff/alk_gmc_baseband.toml ac --corner tt`, 20.26 MHz). From there ss_cold and ff_hot must move 16 and 20 codes, about what 85 K of temperature asks of a part. The tuner's timing and target are read from the localparams of `rtl/gmc_tuner.sv`. Every release steps at 1 ns.
+The pins hold 38/37 before the calibration at every corner. A chip carries the static codes of its trim at 27 C, and 38/37 is what the bench search finds on the nominal part at tt (`signoff sim signoff/alk_gmc_baseband.toml ac --corner tt`, 20.11 MHz). From there ss_cold and ff_hot must move 15 and 19 codes, about what 85 K of temperature asks of a part. The tuner's timing and target are read from the localparams of `rtl/gmc_tuner.sv`. Every release steps at 1 ns.
 
 The releases are chosen by the bench as it goes:
 
@@ -250,22 +250,22 @@ The level checks run at the `ftrim` of the loop's last threshold probe, where it
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Loop's codes ftrim / qtrim (threshold) | 40 / 39 (-1) | 56 / 55 (-1) | 20 / 19 (-1) |
-| Cutoff, limit 19 to 21 (MHz) | 20.26 | 20.43 | 19.94 |
-| Gain at 1 MHz, limit -1 to 1 (dB) | +0.26 | +0.36 | +0.11 |
-| Calibration, cal to ready, limit 40 (us) | 27.94 | 33.94 | 33.08 |
-| First threshold at the start code, threshold probes at ftrim | -1, 40 | 0, 55 | -2, 20 |
-| Level at the threshold on transistors (us) | 0.55 | 0.65 | 0.72 |
-| Count, transistors and model | 103, 103 | 104, 104 | 101, 101 |
-| Frequency law at F_CODE (MHz), F_CODE | 20.04, 40 | 19.58, 55 | 19.68, 20 |
-| F_SLOPE, F_CURVE | 0.0384, 1.5e-4 | 0.0411, 2.8e-4 | 0.0346, -1.8e-5 |
-| Worst frequency point off the law (%) | 0.004 | 0.062 | 0.005 |
-| THRESHOLD, THRESHOLD_SLOPE, RESIDUAL_STEP | -2.07, 0, 0.0209 | -2.09, -0.069, 0.0230 | -1.79, -0.046, 0.0173 |
-| LEG, KICK (mV), START_NS, LEVEL (mV) | 0.068, 13.5, 145, 37.1 | 0.073, 13.5, 228, 29.1 | 0.067, 13.4, 100, 47.8 |
-| Releases | 10 | 13 | 12 |
-| CPU: laws, RTL, checks, AC, total (s) | 208, 10, 185, 19, 423 | 289, 9, 162, 17, 476 | 303, 10, 115, 13, 441 |
+| Loop's codes ftrim / qtrim (threshold) | 38 / 37 (-1) | 53 / 52 (-1) | 19 / 18 (-1) |
+| Cutoff, limit 19 to 21 (MHz) | 20.11 | 20.06 | 19.89 |
+| Gain at 1 MHz, limit -1 to 1 (dB) | +0.24 | +0.34 | +0.09 |
+| Calibration, cal to ready, limit 40 (us) | 28.68 | 37.36 | 35.30 |
+| First threshold at the start code, threshold probes at ftrim | -1, 38 | 0, 53 | -2, 19 |
+| Level at the threshold on transistors (us) | 0.56 | 0.64 | 0.72 |
+| Count, transistors and model | 102, 102 | 103, 103 | 101, 101 |
+| Frequency law at F_CODE (MHz), F_CODE | 19.95, 38 | 20.07, 53 | 19.65, 19 |
+| F_SLOPE, F_CURVE | 0.0406, 1.7e-04 | 0.0423, 2.9e-04 | 0.0364, -2.4e-05 |
+| Worst frequency point off the law (%) | 0.022 | 0.066 | 0.023 |
+| THRESHOLD, THRESHOLD_SLOPE, RESIDUAL_STEP | -1.95, 0.000, 0.0222 | -2.04, -0.070, 0.0237 | -1.70, -0.046, 0.0182 |
+| LEG, KICK (mV), START_NS, LEVEL (mV) | 0.066, 13.4, 145, 38.8 | 0.079, 13.4, 228, 29.1 | 0.067, 13.4, 100, 45.3 |
+| Releases | 7 | 13 | 12 |
+| CPU: laws, RTL, checks, AC, total (s) | 195, 10, 107, 13, 324 | 298, 11, 198, 13, 519 | 308, 11, 146, 12, 477 |
 
-Each column comes from `signoff sim signoff/alk_gmc_baseband.toml tune --corner C --samples 0 -j 1` on the stored comparators, ss_cold and ff_hot side by side and tt beside the comparators' bench. The CPU time is the bench's own count of its children and itself. It moved by about 10 % between runs with the load of the machine: tt took 412 to 450 s over four runs with the same figures on the first comparators, and 405 to 452 s over three runs on the stored ones.
+Each column comes from the `tune` bench of `make tune` on the 16/1 ladders, with the upper-edge wait of 22 cycles and the level of a cut release (below), three corners side by side beside the mismatch samples, the two calibrations on transistors and the corners' runs, about nine simulations on eight cores. The CPU time is the bench's own count of its children and itself. It moves by about 10 % between runs with the load of the machine: tt took 412 to 450 s over four runs with the same figures on the first comparators, and 405 to 452 s over three runs on the stored ones. The laws' level at ss_cold, 29.1 mV, is the one seen at the start code 38, where the master runs at 8.7 MHz.
 
 - **Core left out of the releases.** Without the filter core on the rails, a release at ss_cold and 55/52 dipped vdd_f from 1.42 V to 0.34 V for about 2 ns and left it 53 mV low at 40 ns, against 0.97 V and 13 mV with the core (scratch releases of both). The residual over the first 0.3 us came out 0.0044 against 0.0091, and the settled frequency 0.13 % apart. Cause: the master's 1000 um supply switch charges the cells' supply node from the rail at every release, and the core's capacitance holds the rail. Fix: the releases keep the whole analog top, which costs about a fifth more time a release than the rails alone.
 - **Rails recovering after a release.** At ss_cold and 55/50 the frequency read 21.86 MHz between 0.1 and 0.4 us after the release, 21.967 MHz between 0.3 and 0.6 us and 21.984 MHz in the count's window, and the residual rose by a fifth over the first 0.3 us (scratch). Cause: the dip above, which recovers with the regulator's loop. Fix: the envelope is fitted from 0.2 us and the frequency taken from 0.35 us, which leaves the residual within 0.7 % and the frequency within 0.05 % of later windows. The residual of the model is therefore the settled one, and its kick is the settled envelope's line taken back to the release.
