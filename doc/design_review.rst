@@ -259,7 +259,7 @@ named in the last column are either rows of ``signoff run`` or records in
        threshold moves with ftrim, the tuner counts again under the second
        threshold (design notes, Tuner).
      - Record ``doc/records/master_ratio.txt``: the counted frequency against
-       the filter's w0 at the same codes, 1.0013, 0.9998 and 1.0020 at tt,
+       the filter's w0 at the same codes, 1.0002, 0.9994 and 1.0013 at tt,
        ss_cold and ff_hot, with the held swing. Row tune_count of the ``tune``
        bench at each corner.
    * - R24
@@ -335,7 +335,9 @@ named in the last column are either rows of ``signoff run`` or records in
        point a step, and the power-down current from two short decks summed.
        Each faster bench was checked against the slower one's figures at the
        same corner (design notes, Benches).
-     - CI_RECORD_R30
+     - ``.ci/run`` on a clean clone with an empty HOME: 30 min 46 s on 8
+       cores and 158.1 CPU minutes, SIGNOFF PASS for both configurations,
+       with the table of CPU minutes a bench (design notes, Benches).
    * - R31
      - From ``ftrim`` 12 at tt the first search returned +3 where the
        answer's threshold is -1, and the second search over three codes could
@@ -370,8 +372,8 @@ named in the last column are either rows of ``signoff run`` or records in
      - A latch in ``gmc_master`` that ``mlevel`` sets takes the leg off at
        once, and ``master_leg`` low clears it.
      - Own rows master_cmp_level_high (at most 50 mV on a 20 MHz burst). The
-       held swing's top, 53.0 mV at worst, against a bound of 70 mV at which
-       the swing moves the master by at most 0.08 % (doc/records/master_ratio.txt).
+       held swing's top, 52.0 mV at worst, against a bound of 70 mV at which
+       the swing moves the master by at most 0.071 % (doc/records/master_ratio.txt).
    * - R35
      - Cutting the two-tone, power-down and regulator benches alone left CI
        near 215 CPU minutes before the new rows.
@@ -379,4 +381,7 @@ named in the last column are either rows of ``signoff run`` or records in
      - Every bench was made faster, not only those three, by the table of CPU
        minutes a bench in the design notes (Benches), with a share kept for
        the blocks still to be drawn.
-     - CI_RECORD_R35
+     - The same run: the two-tone bench 24.7 CPU minutes against 65, ``ac``
+       19.5 against 27, ``wakeup`` 10.7 against 20.5, ``pdcurrent`` 8.3
+       against 18, with ``tune`` 20.5 and ``master_cmp`` 4.6 added; a reserve
+       of 21.9 CPU minutes to 180 (design notes, Benches).

@@ -29,39 +29,40 @@ The core (`gmc_core`: the four cells, both integrating capacitors and the clamps
 
 ## Results
 
-Every figure below comes from `signoff run signoff/alk_gmc_baseband.toml` of this revision, made by `.ci/run` on a clean clone, which leaves its table in `build/signoff/alk_gmc_baseband/spec/table.md`, unless its row names a record. That run took 72 min 31 s on 8 cores and 311.6 CPU minutes (`/usr/bin/time -v`); for its last 40 minutes up to six simulations of `make tune` ran beside it, so its wall time is long. At least 39 minutes of it are its own CPU time over 8 cores, above the 30 minutes aimed at. In every run the filter core (`gmc_core`) is the netlist that Magic extracts from the drawn layout, with its wiring capacitance, and the regulators, ladders, bias, vcm replica, control and master are on the schematic with junction areas and 50 fF on each rail. signoff labels a row "met on the schematic" whenever any block of the run is a schematic, so its table says schematic for rows that ran with the extracted core. The digital top is cosimulated in d_cosim where the row says so, and is a netlist of the kit's cells in the power rows. Mismatch rows are the mean and 3 sigma of 10 fixed-seed samples at tt, each with its own search.
+Every figure below comes from `signoff run signoff/alk_gmc_baseband.toml` of this revision, made by `.ci/run` on a clean clone with an empty HOME, which leaves its table in `build/signoff/alk_gmc_baseband/spec/table.md`, unless its row names a record. That run took 30 min 46 s on 8 cores and 158.1 CPU minutes (`/usr/bin/time -v`), against 35 minutes and 180 CPU minutes. For its first 12 minutes the last mismatch sample of `make tune` and two runs of the master's record ran beside it, on up to three of the eight cores. The CPU minutes a bench are in the design notes (Benches). In every run the filter core (`gmc_core`) is the netlist that Magic extracts from the drawn layout, with its wiring capacitance, and the regulators, ladders, bias, vcm replica, control and master are on the schematic with junction areas and 50 fF on each rail. signoff labels a row "met on the schematic" whenever any block of the run is a schematic, so its table says schematic for rows that ran with the extracted core. The digital top is cosimulated in d_cosim where the row says so, and is a netlist of the kit's cells in the power rows. Mismatch rows are the mean and 3 sigma of 10 fixed-seed samples at tt, each with its own search.
 
 Static mode, codes from the trim search at each corner:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Chosen codes ftrim / qtrim (offset) | | 40 / 39 (-1) | 55 / 54 (-1) | 20 / 19 (-1) | extracted core |
-| Cutoff at the trimmed codes (MHz) | 19 to 21 | 20.26 | 19.58 | 19.94 | extracted core |
-| Cutoff over mismatch, mean +- 3 sigma (MHz) | 19 to 21 | 19.34 to 20.84 | | | extracted core |
-| Gain at 1 MHz (dB) | -1 to 1 | 0.26 | 0.35 | 0.11 | extracted core |
-| Gain at 1 MHz over mismatch (dB) | -1 to 1 | -0.28 to 0.74 | | | extracted core |
-| IM3, 4 and 5 MHz, 200 mVpp differential each (dBc) | -32 or less, -37 stretch | -55.1 | -52.3 | -48.3 | extracted core |
-| IM3 over mismatch (dBc) | -32 or less | -56.8 to -53.0 | | | extracted core |
-| IM3 at ff, 0 C, 1.89 V, res and cap low (dBc) | -32 or less | | | -51.1 | extracted core |
-| Output noise, 100 kHz to 40 MHz, from .noise (uV rms) | 300 or less | 145 | 130 | 171 | extracted core |
+| Chosen codes ftrim / qtrim (offset) | | 38 / 37 (-1) | 53 / 52 (-1) | 19 / 18 (-1) | extracted core |
+| Cutoff at the trimmed codes (MHz) | 19 to 21 | 20.11 | 20.06 | 19.89 | extracted core |
+| Cutoff over mismatch, mean +- 3 sigma (MHz) | 19 to 21 | 19.18 to 20.79 | | | extracted core |
+| Gain at 1 MHz (dB) | -1 to 1 | 0.24 | 0.34 | 0.09 | extracted core |
+| Gain at 1 MHz over mismatch (dB) | -1 to 1 | -0.33 to 0.66 | | | extracted core |
+| IM3, 4 and 5 MHz, 200 mVpp differential each (dBc) | -32 or less, -37 stretch | -54.8 | -53.2 | -48.3 | extracted core |
+| IM3 over mismatch (dBc) | -32 or less | -56.6 to -53.5 | | | extracted core |
+| IM3 at ff, 0 C, 1.89 V, res and cap low (dBc) | -32 or less | | | -50.5 | extracted core |
+| Output noise, 100 kHz to 40 MHz, from .noise (uV rms) | 300 or less | 145 | 130 | 170 | extracted core |
 | Power-down pin to ready (us) | 2 or less | 1.57 | 1.57 | 1.57 | extracted core, digital top in d_cosim |
-| Output common mode at ready against settled (mV) | 10 or less | 0.0012 | 0.0083 | 0.0001 | extracted core, digital top in d_cosim |
-| 5 MHz gain at ready against settled (dB) | 0.5 or less | 0.0001 | 0.0009 | 0.00001 | extracted core, digital top in d_cosim |
-| Supply current in power-down, clock held (uA) | 2 or less | 0.011 | 0.009 | 0.31 | extracted core, digital top as kit cells |
-| Active power, analog + digital (mW) | 3.2 or less | 1.44 (1.36 + 0.078) | | | extracted core, digital top in d_cosim and as kit cells |
-| Selectivity, 5 MHz over 60 MHz after wake-up (dB) | 18 or more | 18.95 | 19.32 | 19.25 | extracted core, digital top in d_cosim |
-| Cutoff regulator at code 0 / code 63 from 1.71 V (V) | 1.0 or less / 1.5 or more | 0.801 / 1.509 | 0.800 / 1.510 | 0.804 / 1.508 | schematic, extracted core and running master as load |
-| Q regulator at code 0 / code 63 from 1.71 V (V) | 1.0 or less / 1.5 or more | 0.801 / 1.510 | 0.800 / 1.510 | 0.806 / 1.509 | same |
-| Cutoff and Q regulator dropout (mV) | 200 or less | 48.7, 21.6 | 28.3, 12.7 | 77.7, 34.4 | same |
-| Cutoff and Q regulator phase margin, worst load (deg) | 45 or more | 86.8, 86.9 | 84.4, 88.7 | 85.5, 85.3 | same |
+| Output common mode at ready against settled (mV) | 10 or less | 0.00004 | 0.0010 | 0.00002 | extracted core, digital top in d_cosim |
+| 5 MHz gain at ready against settled (dB) | 0.5 or less | 0.00001 | 0.00014 | 0.000005 | extracted core, digital top in d_cosim |
+| Supply current in power-down, clock held (uA) | 2 or less | 0.014 | 0.011 | 0.33 | extracted core, digital top as kit cells |
+| Active power, analog + digital (mW) | 3.2 or less | 1.43 (1.35 + 0.082) | | | extracted core, digital top in d_cosim and as kit cells |
+| Selectivity, 5 MHz over 60 MHz after wake-up (dB) | 18 or more | 19.06 | 18.93 | 19.30 | extracted core, digital top in d_cosim |
+| Cutoff regulator at code 0 / code 63 from 1.71 V (V) | 1.0 or less / 1.5 or more | 0.801 / 1.544 | 0.800 / 1.545 | 0.804 / 1.542 | schematic, extracted core and running master as load |
+| Q regulator at code 0 / code 63 from 1.71 V (V) | 1.0 or less / 1.5 or more | 0.800 / 1.545 | 0.800 / 1.545 | 0.806 / 1.544 | same |
+| Cutoff and Q regulator at code 63 from 1.71 V over mismatch, mean - 3 sigma (V) | 1.5 or more | 1.511, 1.526 | | | same |
+| Cutoff and Q regulator dropout (mV) | 200 or less | 55.5, 24.6 | 33.5, 15.1 | 88.2, 38.2 | same |
+| Cutoff and Q regulator phase margin, worst load (deg) | 45 or more | 66.5, 68.8 | 63.2, 71.3 | 81.0, 80.1 | same |
 | Bias settled from all nodes at 0 V (ns) | 250 or less | 39.3 | 41.2 | 34.3 | schematic |
 | Drawn core area, bounding box (um2) | reported | 6204 | | | layout |
 | Model cutoff against transistors (%) | 2 or less | 0.11 | 0.46 | 0.01 | model against the extracted core |
-| Dynamic range of the model (dB) | 50 or more, stretch | 72.8 | 74.0 | 71.0 | model, an upper bound (below) |
-| IM3 at 200 mVpp a tone, transistors and model (dBc) | check of the cubic term | -55.0, -60.7 | -52.1, -57.8 | -48.3, -72.3 | model bench |
+| Dynamic range of the model (dB) | 50 or more, stretch | 72.8 | 74.6 | 71.0 | model, an upper bound (below) |
+| IM3 at 200 mVpp a tone, transistors and model (dBc) | check of the cubic term | -54.8, -60.5 | -53.1, -59.0 | -48.3, -72.2 | model bench |
 | Failed checks of the sequencer's and tuner's benches | 0 | 0 | | | RTL, model and behavioural master |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | RTL |
-| Worst slack, slow and fast Liberty, 5% derate (ns) | 0 or more | 0.548, 0.092 (hold) | | | routed digital top, stock OpenROAD flow |
+| Worst slack, slow and fast Liberty, 5% derate (ns) | 0 or more | 0.831, 0.099 (hold) | | | routed digital top, stock OpenROAD flow |
 | Routing, DRC and antenna violations | 0 | 0 | | | routed digital top |
 
 Loop mode, the `tune` bench from the pins 38/37 with `fadj = qadj = 0` (rows of the project's own; `make tune`, doc/records/tune.txt):
@@ -74,15 +75,23 @@ Loop mode, the `tune` bench from the pins 38/37 with `fadj = qadj = 0` (rows of 
 | Calibration, `cal` to `ready`, RTL against the behavioural master (us) | 40 or less | 28.68 | 37.36 | 35.30 |
 | Master on transistors reaches the level at the threshold, and not one code below | yes, no | yes, no | yes, no | yes, no |
 | Count of one window, transistors and behavioural master | within 2 | 102, 102 | 103, 103 | 101, 101 |
-| CPU of the bench in this CI run (min) | 8 or less | 8.1 | 9.3 | 7.8 |
+| CPU of the bench in this CI run (min) | 8 or less | 5.3 | 8.1 | 7.6 |
 
-The bench's CPU time grows with the load of the machine: the same bench with two or three other simulations beside it took 6.9, 6.2 and 6.6 CPU minutes (design notes, Tuning loop). That miss stands in `signoff/pending`. The master's counted frequency lies within 0.2 % of the filter's w0 at the same codes at every corner (`doc/records/master_ratio.txt`, `bash scripts/master_ratio.sh`). One whole calibration on transistors at tt, with the digital top in d_cosim, ended on 40/39 after 13 probes and 27.27 us, and the cutoff there is 20.26 MHz; it took 35.7 CPU minutes. At ss_cold and ff_hot the whole calibration on transistors ended on 55/54 (19.58 MHz, 32.65 us) and 20/19 (19.94 MHz, 33.13 us), in 30.7 and 35.2 CPU minutes (`make tune`, `doc/records/tune.txt`; its steps ran in two parts, the tt bench and the first 3 us before an interruption and the rest after it, with the mismatch samples five at a time). Over 10 fixed-seed mismatch samples at tt, each trimmed at 27 C with `fadj` and `qadj` from its own search, the loop at 0 and 85 C kept 6 samples between 19.32 and 20.67 MHz, and 4 samples gave no figure, two because a comparator's offset drops edges of the held master and two in the bench's envelope fit. That miss stands in `signoff/pending` (same record).
+The master's comparators, the `master_cmp` bench (rows of the project's own; trip points on a slow ramp each way, the level on a 20 MHz burst of rising amplitude, at node common modes of 0.40 and 0.75 V):
+
+| Figure (mV) | Limit | tt | ss_cold | ff_hot | tt, 10 samples, mean - 3 sigma to mean + 3 sigma |
+|---|---|---|---|---|---|
+| A rising / falling trip | within 6.5 of zero | 1.98 / -0.51 | 1.66 / -0.65 | 2.86 / -0.25 | 0.09 to 3.71 / -2.45 to 0.93 |
+| B rising / falling trip | within 6.5 of zero | 1.98 / -0.51 | 1.66 / -0.65 | 2.86 / -0.25 | -0.58 to 4.41 / -2.61 to 1.37 |
+| Level on the burst, lower / higher common-mode end | 23 to 50 | 38.28 / 38.29 | 43.87 / 43.87 | 36.42 / 36.43 | 36.14 to 41.55 |
+
+The bench's CPU time grows with the load of the machine: in `make tune`, beside about eight other simulations, it took 5.4, 8.7 and 7.9 CPU minutes (`doc/records/tune.txt`). The miss at ss_cold stands in `signoff/pending`. The master's counted frequency lies within 0.13 % of the filter's w0 at the same codes at every corner, and its held swing tops out at 52.0 mV against a bound of 70 mV (`doc/records/master_ratio.txt`, `bash scripts/master_ratio.sh`). The whole calibration on transistors at tt, with the digital top in d_cosim, ended on 38/37 from the pins 38/37 after 14 probes and 28.67 us, and on 38/37 from the pins 0/0 after 29.27 us, where the upper-edge probe at 0/6 stayed silent and the search moved to 32; the cutoff there is 20.11 MHz, and each run took about 32.5 CPU minutes. The calibrations on transistors at ss_cold and ff_hot were not run on this revision. Over 10 fixed-seed mismatch samples at tt, each trimmed at 27 C with `fadj` and `qadj` from its own search, the loop at 0 and 85 C kept every sample between 19.43 and 20.49 MHz with a gain of -0.25 to +0.38 dB, and every count on transistors lay within one of the behavioural master's at the same codes (`make tune`, `doc/records/tune.txt`).
 
 `signoff run signoff/gmc_core.toml` ends in SIGNOFF PASS: zero DRC errors from Magic and the kit's KLayout deck, an LVS match, the capacitance extraction, the core's own row and the planted layout fault caught by LVS. Both configurations end in SIGNOFF PASS. The four planted faults of the macro are caught: the regulator's Miller capacitor at a tenth of its size fails the phase margin row, a trim ladder piece joined to the wrong node fails the regulator's code 63 row, a sequencer that skips the regulator step and a tuner that shares one window synchroniser among its four counters both fail the logic bench.
 
-The model's cutoff lies within 0.46 % of the transistors', but its IM3 at 200 mVpp a tone lies 5.7 to 24 dB below theirs, because it carries only the input cubic term of each cell, so its dynamic range is an upper bound. That miss stands in `signoff/pending`, which CI prints, with the regulators' top setpoint over mismatch (design review, R26). The flow's hold slack at the fast corner (0.092 ns) is thin, since the flow repairs hold only to a margin of 0.1 ns.
+The model's cutoff lies within 0.46 % of the transistors', but its IM3 at 200 mVpp a tone lies 5.7 to 24 dB below theirs, because it carries only the input cubic term of each cell, so its dynamic range is an upper bound. That miss stands in `signoff/pending`, which CI prints. The flow's hold slack at the fast corner (0.099 ns) is thin, since the flow repairs hold only to a margin of 0.1 ns.
 
-The corners are tt at 1.8 V and 27 C, ss_cold at 1.71 V and 0 C with res and cap high, and ff_hot at 1.89 V and 85 C with res and cap low. Outside CI, `make corners` ran the filter benches at the six crossings and 30 mismatch samples at tt (`doc/records/corners.txt`, `doc/records/crossings.txt`) on the revision that first drew the core, before the master, the digital top and the resized cells; every row was met there, and it has not been run again on this revision.
+The corners are tt at 1.8 V and 27 C, ss_cold at 1.71 V and 0 C with res and cap high, and ff_hot at 1.89 V and 85 C with res and cap low. Outside CI, `make corners` ran the filter benches at the three corners and the six crossings, the regulator, bias and power-down benches at the crossings, and 30 mismatch samples of `ac` at tt on this revision (`doc/records/corners.txt`, `doc/records/crossings.txt`). Every row was met there; over the 30 samples the cutoff lies between 19.61 and 20.42 MHz, 19.18 MHz at 3 sigma, and every sample's codes lie at least 5 codes inside the offset window.
 
 ## Modes
 
@@ -152,7 +161,7 @@ make test    # random-start test of the sequencer, the reset test and the tests 
 CI runs `bash .ci/run`, which builds everything from source, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs `make test`. `make layout` draws the core into `build/layout/gmc_core.gds`, and `make core` draws it, runs `signoff run signoff/gmc_core.toml` (Magic's DRC and the kit's KLayout deck, netgen's LVS against `ip/gmc_core.spice`, the capacitance extraction and the core's own row) and simulates the macro with the extracted core in `ac` and `twotone` at tt.
 
 - `make logic` builds the d_cosim library of the digital top and its gate netlist of sky130_fd_sc_hd cells. `make logic-bench` runs the sequencer's self-checking testbench with the model as its load at the ss_cold and tt parameters and the tuner's with a behavioural master (`bench/logic/`), `make test-logic` runs the random-start test and the reset test, and `make flow` takes the digital top through the stock OpenROAD flow (`flow/`) and prints the worst slack at each Liberty corner and the count of violations.
-- `make tune` (outside CI) runs one whole calibration on transistors with the digital top in d_cosim at tt, and at ss_cold and ff_hot when tt takes under 40 CPU minutes, each with the `tune` bench and an AC at the codes it left, and beside them the per-part trims over 10 fixed-seed mismatch samples at tt, trimmed at 27 C and calibrated at 0 and 85 C. It writes `doc/records/tune.txt`. `bash scripts/master_ratio.sh` records the master against the filter's w0 at the three corners in `doc/records/master_ratio.txt`.
+- `make tune` (outside CI) runs the `tune` bench at the three corners, two whole calibrations on transistors with the digital top in d_cosim at tt, from the static codes 38/37 and from pins 0/0, and at ss_cold and ff_hot where `TUNE_CORNERS` names them, each with an AC at the codes it left, and beside them the per-part trims over 10 fixed-seed mismatch samples at tt, trimmed at 27 C and calibrated at 0 and 85 C. It writes `doc/records/tune.txt`. `bash scripts/master_ratio.sh` records the master against the filter's w0 at the three corners in `doc/records/master_ratio.txt`.
 - `make model` runs the model bench at tt, ss_cold and ff_hot, which searches the codes on the whole macro, fits the model's parameters from block runs of the extracted core, the regulators and the bias at those codes, and compares the model's cutoff with the transistors'. It writes `doc/records/model.txt` and the parameter files `model/params/<corner>.svh` that the sequencer's bench reads. `make model-fault` records the planted trim ladder fault against those runs in `doc/records/model_fault.txt`.
 - `make corners` runs ac, twotone, noise and wakeup at the three corners and at six crossings, the regulator, bias and power-down benches at the crossings, and 30 mismatch samples of ac at tt, and writes `doc/records/corners.txt` and `doc/records/crossings.txt`. `make review-runs` writes the other design-review records in `doc/records/`. `make sweeps` records the cutoff and Q against ftrim and against the offset and IM3 at three levels on the transistors at tt, and IM3 from 50 to 800 mVpp a tone on the model at the three corners, in `doc/records/sweeps.txt` and `sweeps.csv`. `make datasheet-plots` redraws the plots in `doc/img/` and `make layout-plot` the picture of the drawn core.
 

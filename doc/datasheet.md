@@ -57,33 +57,34 @@ Unless the last column names another run, every figure comes from `signoff run s
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| Chosen codes ftrim / qtrim (offset) | | 40 / 39 (-1) | 55 / 54 (-1) | 20 / 19 (-1) | extracted core | sign-off |
-| Cutoff at the trimmed codes (MHz) | 19 to 21 | 20.26 | 19.58 | 19.94 | extracted core | sign-off |
-| Cutoff over mismatch, mean +- 3 sigma (MHz) | 19 to 21 | 19.34 to 20.84 | | | extracted core | sign-off |
-| Gain at 1 MHz (dB) | -1 to 1 | 0.26 | 0.35 | 0.11 | extracted core | sign-off |
-| Gain at 1 MHz over mismatch (dB) | -1 to 1 | -0.28 to 0.74 | | | extracted core | sign-off |
-| IM3, 4 and 5 MHz, 200 mVpp differential each (dBc) | -32 or less, -37 stretch | -55.1 | -52.3 | -48.3 | extracted core | sign-off |
-| IM3 over mismatch (dBc) | -32 or less | -56.8 to -53.0 | | | extracted core | sign-off |
-| IM3 at ff, 0 C, 1.89 V, res and cap low (dBc) | -32 or less | | | -51.1 | extracted core | sign-off |
-| Output noise, 100 kHz to 40 MHz, from .noise (uV rms) | 300 or less | 145 | 130 | 171 | extracted core | sign-off |
+| Chosen codes ftrim / qtrim (offset) | | 38 / 37 (-1) | 53 / 52 (-1) | 19 / 18 (-1) | extracted core | sign-off |
+| Cutoff at the trimmed codes (MHz) | 19 to 21 | 20.11 | 20.06 | 19.89 | extracted core | sign-off |
+| Cutoff over mismatch, mean +- 3 sigma (MHz) | 19 to 21 | 19.18 to 20.79 | | | extracted core | sign-off |
+| Gain at 1 MHz (dB) | -1 to 1 | 0.24 | 0.34 | 0.09 | extracted core | sign-off |
+| Gain at 1 MHz over mismatch (dB) | -1 to 1 | -0.33 to 0.66 | | | extracted core | sign-off |
+| IM3, 4 and 5 MHz, 200 mVpp differential each (dBc) | -32 or less, -37 stretch | -54.8 | -53.2 | -48.3 | extracted core | sign-off |
+| IM3 over mismatch (dBc) | -32 or less | -56.6 to -53.5 | | | extracted core | sign-off |
+| IM3 at ff, 0 C, 1.89 V, res and cap low (dBc) | -32 or less | | | -50.5 | extracted core | sign-off |
+| Output noise, 100 kHz to 40 MHz, from .noise (uV rms) | 300 or less | 145 | 130 | 170 | extracted core | sign-off |
 | Power-down pin to ready (us) | 2 or less | 1.57 | 1.57 | 1.57 | extracted core, digital top in d_cosim | sign-off |
-| Output common mode at ready against settled (mV) | 10 or less | 0.0012 | 0.0083 | 0.0001 | extracted core, digital top in d_cosim | sign-off |
-| 5 MHz gain at ready against settled (dB) | 0.5 or less | 0.0001 | 0.0009 | 0.00001 | extracted core, digital top in d_cosim | sign-off |
-| Supply current in power-down, clock held (uA) | 2 or less | 0.011 | 0.009 | 0.31 | extracted core, digital top as kit cells | sign-off |
-| Active power, analog + digital (mW) | 3.2 or less | 1.44 (1.36 + 0.078) | | | extracted core, digital top in d_cosim and as kit cells | sign-off |
-| Selectivity, 5 MHz over 60 MHz after wake-up (dB) | 18 or more | 18.95 | 19.32 | 19.25 | extracted core, digital top in d_cosim | sign-off |
-| Cutoff regulator at code 0 / code 63 from 1.71 V (V) | 1.0 or less / 1.5 or more | 0.801 / 1.509 | 0.800 / 1.510 | 0.804 / 1.508 | schematic, extracted core and running master as load | sign-off |
-| Q regulator at code 0 / code 63 from 1.71 V (V) | 1.0 or less / 1.5 or more | 0.801 / 1.510 | 0.800 / 1.510 | 0.806 / 1.509 | same | sign-off |
-| Cutoff and Q regulator dropout (mV) | 200 or less | 48.7, 21.6 | 28.3, 12.7 | 77.7, 34.4 | same | sign-off |
-| Cutoff and Q regulator phase margin, worst load (deg) | 45 or more | 86.8, 86.9 | 84.4, 88.7 | 85.5, 85.3 | same | sign-off |
+| Output common mode at ready against settled (mV) | 10 or less | 0.00004 | 0.0010 | 0.00002 | extracted core, digital top in d_cosim | sign-off |
+| 5 MHz gain at ready against settled (dB) | 0.5 or less | 0.00001 | 0.00014 | 0.000005 | extracted core, digital top in d_cosim | sign-off |
+| Supply current in power-down, clock held (uA) | 2 or less | 0.014 | 0.011 | 0.33 | extracted core, digital top as kit cells | sign-off |
+| Active power, analog + digital (mW) | 3.2 or less | 1.43 (1.35 + 0.082) | | | extracted core, digital top in d_cosim and as kit cells | sign-off |
+| Selectivity, 5 MHz over 60 MHz after wake-up (dB) | 18 or more | 19.06 | 18.93 | 19.30 | extracted core, digital top in d_cosim | sign-off |
+| Cutoff regulator at code 0 / code 63 from 1.71 V (V) | 1.0 or less / 1.5 or more | 0.801 / 1.544 | 0.800 / 1.545 | 0.804 / 1.542 | schematic, extracted core and running master as load | sign-off |
+| Q regulator at code 0 / code 63 from 1.71 V (V) | 1.0 or less / 1.5 or more | 0.800 / 1.545 | 0.800 / 1.545 | 0.806 / 1.544 | same | sign-off |
+| Cutoff and Q regulator at code 63 from 1.71 V over mismatch, mean - 3 sigma (V) | 1.5 or more | 1.511, 1.526 | | | same | sign-off |
+| Cutoff and Q regulator dropout (mV) | 200 or less | 55.5, 24.6 | 33.5, 15.1 | 88.2, 38.2 | same | sign-off |
+| Cutoff and Q regulator phase margin, worst load (deg) | 45 or more | 66.5, 68.8 | 63.2, 71.3 | 81.0, 80.1 | same | sign-off |
 | Bias settled from all nodes at 0 V (ns) | 250 or less | 39.3 | 41.2 | 34.3 | schematic | sign-off |
 | Drawn core area, bounding box (um2) | reported | 6204 | | | layout | sign-off |
 | Model cutoff against transistors (%) | 2 or less | 0.11 | 0.46 | 0.01 | model against the extracted core | sign-off |
-| Dynamic range of the model (dB) | 50 or more, stretch | 72.8 | 74.0 | 71.0 | model, an upper bound (below) | sign-off |
-| IM3 at 200 mVpp a tone, transistors and model (dBc) | check of the cubic term | -55.0, -60.7 | -52.1, -57.8 | -48.3, -72.3 | model bench | sign-off |
+| Dynamic range of the model (dB) | 50 or more, stretch | 72.8 | 74.6 | 71.0 | model, an upper bound (below) | sign-off |
+| IM3 at 200 mVpp a tone, transistors and model (dBc) | check of the cubic term | -54.8, -60.5 | -53.1, -59.0 | -48.3, -72.2 | model bench | sign-off |
 | Failed checks of the sequencer's and tuner's benches | 0 | 0 | | | RTL, model and behavioural master | sign-off |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | RTL | sign-off |
-| Worst slack, slow and fast Liberty, 5% derate (ns) | 0 or more | 0.548, 0.092 (hold) | | | routed digital top, stock OpenROAD flow | sign-off |
+| Worst slack, slow and fast Liberty, 5% derate (ns) | 0 or more | 0.831, 0.099 (hold) | | | routed digital top, stock OpenROAD flow | sign-off |
 | Routing, DRC and antenna violations | 0 | 0 | | | routed digital top | sign-off |
 
 Loop mode is in "Tuning loop", below.
@@ -96,29 +97,30 @@ The master's counted frequency against the filter's small-signal w0 at the same 
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Master frequency over the filter's w0 | 1.0013 | 0.9998 | 1.0020 |
-| Master frequency over the filter's cutoff | 0.990 | 1.003 | 0.987 |
-| Held swing in the count window (mV) | 32 to 53 | 31 to 48 | 36 to 67 |
-| Drop of the supply switches, vdd_f and vdd_q (mV) | 1.17, 1.08 | 1.07, 0.96 | 1.51, 1.47 |
-| Current while running from vdd, vdd_f, vdd_q (uA) | 73, 189, 58 | 57, 195, 59 | 93, 184, 60 |
-| Current while off (nA) | 0.21 | 0.10 | 17.6 |
+| Master frequency over the filter's w0 | 1.0002 | 0.9994 | 1.0013 |
+| Master frequency over the filter's cutoff | 0.992 | 1.004 | 0.989 |
+| Held swing in the count window (mV) | 26 to 45 | 28 to 52 | 23 to 45 |
+| Drop of the supply switches, vdd_f and vdd_q (mV) | 1.17, 1.05 | 1.11, 0.97 | 1.51, 1.47 |
+| Current while running from vdd, vdd_f, vdd_q (uA) | 80, 187, 57 | 63, 203, 60 | 105, 183, 59 |
+| Current while off (nA) | 0.26 | 0.14 | 15.9 |
 
-The `tune` bench of the sign-off checks the loop at each corner. Short releases of the master on the macro's rails, with the filter core in place, give the laws of a behavioural master (frequency against `ftrim`, threshold against the offset and `ftrim`, the residual a code, the leg, the kick and the level). The tuner's RTL calibrates against it from the pins 40/39 with `fadj = qadj = 0`, as a part trimmed at 27 C would start at another corner. The master on transistors at the loop's threshold must then reach the level within the wait and one code below must not, one count on transistors must agree with the model's, and an AC of the whole macro at the loop's codes gives the cutoff and the gain.
+The `tune` bench of the sign-off checks the loop at each corner. Short releases of the master on the macro's rails, with the filter core in place, give the laws of a behavioural master (frequency against `ftrim`, threshold against the offset and `ftrim`, the residual a code, the leg, the kick and the level). The tuner's RTL calibrates against it from the pins 38/37 with `fadj = qadj = 0`, as a part trimmed at 27 C would start at another corner. The master on transistors at the loop's threshold must then reach the level within the wait and one code below must not, one count on transistors must agree with the model's, and an AC of the whole macro at the loop's codes gives the cutoff and the gain.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Loop's codes ftrim / qtrim (threshold) | | 40 / 39 (-1) | 56 / 55 (-1) | 20 / 19 (-1) | sign-off |
-| Cutoff at the loop's codes (MHz) | 19 to 21 | 20.26 | 20.43 | 19.94 | sign-off |
-| Gain at 1 MHz at the loop's codes (dB) | -1 to 1 | 0.26 | 0.36 | 0.11 | sign-off |
-| Calibration, `cal` to `ready` (us) | 40 or less | 27.26 | 32.46 | 32.78 | sign-off, RTL against the behavioural master |
-| First threshold at 40, threshold at the answer | | -1, -1 | 0, -1 | -2, -1 | sign-off |
-| Count of one window, transistors and behavioural master | within 2 | 103, 103 | 105, 104 | 101, 101 | sign-off |
-| Level reached at the threshold on transistors (us) | within 1.96 | 0.37 | 0.28 | 0.73 | sign-off |
-| Whole calibration on transistors, digital top in d_cosim: codes, cal (us), cutoff (MHz) | | 40 / 39, 27.27, 20.26 | 55 / 54, 32.65, 19.58 | 20 / 19, 33.13, 19.94 | make tune |
+| Loop's codes ftrim / qtrim (threshold) | | 38 / 37 (-1) | 53 / 52 (-1) | 19 / 18 (-1) | make tune |
+| Cutoff at the loop's codes (MHz) | 19 to 21 | 20.11 | 20.06 | 19.89 | make tune |
+| Gain at 1 MHz at the loop's codes (dB) | -1 to 1 | 0.24 | 0.34 | 0.09 | make tune |
+| Calibration, `cal` to `ready` (us) | 40 or less | 28.68 | 37.36 | 35.30 | make tune, RTL against the behavioural master |
+| First threshold at 38, threshold at the answer | | -1, -1 | 0, -1 | -2, -1 | make tune |
+| Count of one window, transistors and behavioural master | within 2 | 102, 102 | 103, 103 | 101, 101 | make tune |
+| Level reached at the threshold on transistors (us) | within 1.96 | 0.56 | 0.64 | 0.72 | make tune |
+| Whole calibration on transistors from 38/37, digital top in d_cosim: codes, cal (us), cutoff (MHz) | | 38 / 37, 28.67, 20.11 | not run | not run | make tune |
+| The same from pins 0/0 | | 38 / 37, 29.27, 20.11 | not run | not run | make tune |
 
-A calibration changes the codes in steps of one probe, so the cutoff after it follows the code grid: one `ftrim` code moves the cutoff by about 4 % near 20 MHz, and the loop chooses the code whose count lies nearest 20 MHz. The pins start every corner at 40/39, the nominal part's codes at tt, which asks the loop at ss_cold and ff_hot to move 16 and 20 codes, about what 85 K asks of a part.
+A calibration changes the codes in steps of one probe, so the cutoff after it follows the code grid: one `ftrim` code moves the cutoff by about 4 % near 20 MHz, and the loop chooses the code whose count lies nearest 20 MHz. The pins start every corner at 38/37, the nominal part's codes at tt, which asks the loop at ss_cold and ff_hot to move 15 and 19 codes, about what 85 K asks of a part. Any code at the pins works as the start: from every `ftrim` pin 0 to 63 and from 0/0 and 63/63, the tuner against the laws of each corner ends within one step of the codes it reaches from 38/37, and the longest calibration is 38.82 us (the sign-off's `logic` bench). The whole calibrations on transistors at ss_cold and ff_hot were not run on this revision; on the revision before they took 30.7 and 35.2 CPU minutes.
 
-`make tune` also trims 10 fixed-seed mismatch samples at tt at 27 C (the search's codes give `qadj` and `fadj`) and then calibrates each at 0 and 85 C. Its record, `doc/records/tune.txt`, gives each sample's codes, cutoff and gain and lists every sample outside 19 to 21 MHz or without figures.
+`make tune` also trims 10 fixed-seed mismatch samples at tt at 27 C (the search's codes give `qadj` and `fadj`) and then calibrates each at 0 and 85 C. Every sample gave figures: the cutoffs lie between 19.43 and 20.49 MHz, the gains between -0.25 and +0.38 dB, and each count on transistors lies within one of the behavioural master's at the same codes (`doc/records/tune.txt`).
 
 ## Trim
 
@@ -175,7 +177,7 @@ All figures come from `make model` (`doc/records/model.txt`). The model's cutoff
 
 ## Digital top
 
-`gmc_digital` holds the sequencer and the tuner. The sequencer's self-checking testbench runs the RTL with the model as its load at the ss_cold and tt parameters, and checks the step table, the outputs at `ready` against their settled values, `pd` at every phase of the clock and in every step, and random starts. The tuner's testbench runs it with the behavioural master: both searches from several start codes, the refinement, a 20 MHz count at six start delays (102 or 103 each), `cal` outside the ready step, `pd` and `loop_on` falling during a calibration, codes held across a `pd` pulse, per-part trims at the ends of their ranges, clipping at both ends of the code range and random tuner states. In the sign-off both benches ran with no failed check: 1194 checks of the sequencer at each parameter set and 791 of the tuner, whose longest calibration took 35.12 us and whose 20 MHz master read 102, 102, 103, 102, 102 and 103. The reset test in Icarus starts from unknown flops with `pd` high and `loop_on` low and found no unknown output. Through the stock OpenROAD flow on sky130_fd_sc_hd, with `clk` at 20 ns and each master edge stream at 10 ns as clocks of their own, asynchronous only at their synchronisers, and a 5 % derate, the digital top routes with no violation. Its worst slack is 0.548 ns with the slow Liberty and 0.092 ns with the fast one, both hold, and the worst setup slacks are 2.621 and 3.912 ns (sign-off, and `sh flow/run.sh` for the setup figures). It has 740 cells, 116 flops among them, 29 of those in the master's clock domains (`make logic`).
+`gmc_digital` holds the sequencer and the tuner. The sequencer's self-checking testbench runs the RTL with the model as its load at the ss_cold and tt parameters, and checks the step table, the outputs at `ready` against their settled values, `pd` at every phase of the clock and in every step, and random starts. The tuner's testbench runs it with the behavioural master: both searches from several start codes, the refinement, a 20 MHz count at six start delays (102 or 103 each), `cal` outside the ready step, `pd` and `loop_on` falling during a calibration, codes held across a `pd` pulse, per-part trims at the ends of their ranges, clipping at both ends of the code range and random tuner states. In the sign-off both benches ran with no failed check: 1194 checks of the sequencer at each parameter set and 9330 of the tuner, whose longest nominal-law calibration took 35.16 us, whose longest from any start code against the laws of tt, ss_cold and ff_hot took 38.82 us, and whose 20 MHz master read 102, 102, 103, 102, 102 and 103. The reset test in Icarus starts from unknown flops with `pd` high and `loop_on` low and found no unknown output. Through the stock OpenROAD flow on sky130_fd_sc_hd, with `clk` at 20 ns and each master edge stream at 10 ns as clocks of their own, asynchronous only at their synchronisers, and a 5 % derate, the digital top routes with no violation. Its worst slack is 0.831 ns with the slow Liberty and 0.099 ns with the fast one, both hold, and the worst setup slacks are 1.597 and 3.602 ns (sign-off, the flow's own figures). It has 829 cells, 121 flops among them (`make logic`).
 
 ## Layout
 

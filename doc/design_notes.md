@@ -103,8 +103,8 @@ The frequency search is a successive approximation from code 32 that keeps the c
 | Cells of the digital top, sky130_fd_sc_hd (sequencer alone) | 829 (58) | `make logic` |
 | MOSFETs of the gate netlist (sequencer alone) | 8719 (631) | same, counted from the cell subcircuits |
 | Flops, of which in the master's clock domains | 121, 29 | same |
-| Worst slack, slow and fast Liberty, 5% derate | 0.567 ns, 0.098 ns (both hold) | `sh flow/run.sh` |
-| Worst setup slack, slow and fast | 2.894 ns, 4.015 ns | same |
+| Worst slack, slow and fast Liberty, 5% derate | 0.831 ns, 0.099 ns (both hold) | sign-off on a clean clone (`flow` bench) |
+| Worst setup slack, slow and fast | 1.597 ns, 3.602 ns | same |
 | Routing, DRC, antenna and electrical violations | 0 | same |
 
 - **Counts lost from a slow master.** With a drain of 8 cycles between the window's end and the master's stop, a master at 9.4 MHz read 48 where its streams gave 49 edges in the window. Cause: the end of the window reaches a counter only after two edges of its own stream, 212 ns at that frequency, and the master had stopped before then. Fix: a drain of 16 cycles, so every count is exact above 6.25 MHz. Below that a count can only fall short, and it lies far under the lowest target of 86.
@@ -182,6 +182,29 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 
   The dropout moves by up to 0.012 mV, because an op converges only to within reltol and the value at 1.89 V that sets the 1 % level moves with the path. The `.nodeset` values belong to the present amplifier, which converges more often, so on the present design `ldo` takes 13.5, 32.2 and 11.6 s a run at tt, ss_cold and ff_hot, 22.8 s a mismatch sample at tt, and `ldo_loop` 9.8, 24.4 and 14.6 s. The guess lets most ops converge directly at tt and ff_hot, but at ss_cold every op and on most mismatch samples about three ops in four still gmin-step, which is why those runs cost more. The values need updating when the amplifier's sizes change. A node that no longer exists only draws a warning.
 
+- **CI within its budget.** With the fixes above and this revision's new rows (10 samples of `ldo`, `master_cmp` at three corners and over 10 samples, the tuner's starts from every pin code) `.ci/run` on a clean clone with an empty HOME took 30 min 46 s on 8 cores and 158.1 CPU minutes (`/usr/bin/time -v`: 9275.5 s user and 211.9 s system), against 35 minutes and 180 CPU minutes, and ended in SIGNOFF PASS for both configurations. For its first 12 minutes the last mismatch sample of `make tune` and two runs of `scripts/master_ratio.sh` ran beside it, on up to three of the eight cores. At the same CPU time a machine with 2 cores needs at least 80 minutes. The CPU minutes a bench, from the sampler of `.ci/run` over each run's folder (154.2 of the 158.1 minutes; the rest is the build, which runs before the sampler starts, and processes shorter than its one-second period):
+
+  | Bench | Runs | CPU (min) | Last run before the fixes (min) |
+  |---|---|---|---|
+  | twotone | 3 corners, 10 samples, ff at 0 C | 24.7 | 65 over 14 runs |
+  | tune | 3 | 20.5 | |
+  | ac | 3 corners, 10 samples | 19.5 | 27 over 13 |
+  | model | 3 | 17.5 | 19.4 |
+  | wakeup | 3 | 10.7 | 20.5 |
+  | ldo | 3 corners, 10 samples | 10.4 | 18 over 6, without the samples |
+  | function | 3 and the typical row | 9.3 | |
+  | pdcurrent | 3 | 8.3 | 18 |
+  | outside any run folder (signoff itself, the tests and the rest of what ran in the clone's own folder) | | 7.1 | |
+  | power | 1 | 5.0 | |
+  | master_cmp | 3 corners, 10 samples | 4.6 | new |
+  | noise | 3 | 3.8 | |
+  | five planted faults and their copies' builds | | 9.2 | |
+  | logic | 1 | 1.8 | |
+  | ldo_loop | 3 | 1.1 | |
+  | bias_startup | 3 | 0.8 | |
+  | gmc_core (DRC, LVS, extraction, core_ac, its fault) | | under 0.1 | |
+
+  The reserve is 21.9 CPU minutes to 180, and 41.9 to the 200 allowed once the regulators, ladders and master are drawn. Their extracted netlists enter every run of the whole macro: the trim ladders' 530 small MOSFETs already take about three quarters of a release's time in `tune` (Tuning loop), so the drawn ladders need a reduced extraction or a lumped view in the benches that only load them.
 
 ## Master oscillator
 
@@ -201,7 +224,7 @@ The level comparator is the same circuit. A 4.7 fF capacitor from `kick_p` to it
 
 `mlevel` sets the leg latch, which takes the leg off at once, and `master_leg` low clears it. The tuner still catches `mlevel`, takes `master_leg` low after its synchroniser and raises it 8 cycles later, which arms the leg again. The held swing therefore ends within one cycle's growth of the level, at most 1.35 times it.
 
-The `master_cmp` bench drives the comparators through 200 Ohm a side with the nodes grounded until `master_en` rises, as the master does. A ramp of 20 mV/us each way gives the trip points, and a 20 MHz burst rising from 10 to 70 mV over 1.6 us gives the level, each at node common modes of 0.40 and 0.75 V. A trip point of either comparator must lie within 6.5 mV of zero. That is a third of the 22.5 mV that the held swing keeps at ff_hot with the level at its 3-sigma low end, less about 1 mV for the offset of the master's own cells, which moves the oscillation's centre away from the stored zero. The level must lie between 23 mV (1.5 times the largest kick, 15.3 mV) and 50 mV, so that the held swing's top, at most 1.35 times the level, stays below 70 mV. At 70 mV the swing moves the free master's frequency by 0.069, 0.079 and -0.011 % at tt, ss_cold and ff_hot (`master_swing` on ideal rails at the threshold codes, `bash scripts/master_ratio.sh`, doc/records/master_ratio.txt).
+The `master_cmp` bench drives the comparators through 200 Ohm a side with the nodes grounded until `master_en` rises, as the master does. A ramp of 20 mV/us each way gives the trip points, and a 20 MHz burst rising from 10 to 70 mV over 1.6 us gives the level, each at node common modes of 0.40 and 0.75 V. A trip point of either comparator must lie within 6.5 mV of zero. That is a third of the 22.5 mV that the held swing keeps at ff_hot with the level at its 3-sigma low end, less about 1 mV for the offset of the master's own cells, which moves the oscillation's centre away from the stored zero. The level must lie between 23 mV (1.5 times the largest kick, 15.3 mV) and 50 mV, so that the held swing's top, at most 1.35 times the level, stays below 70 mV. At 70 mV the swing moves the free master's frequency by 0.071, 0.065 and -0.011 % at tt, ss_cold and ff_hot (`master_swing` on ideal rails at the threshold codes of the 16/1 ladders, `bash scripts/master_ratio.sh`, doc/records/master_ratio.txt).
 
 | Figure (mV) | tt | ss_cold | ff_hot | tt, 10 samples, mean - 3 sigma to mean + 3 sigma |
 |---|---|---|---|---|
@@ -231,7 +254,7 @@ Outside CI the bench ran once at the six crossings. The trip points lie between 
 - **Leakage of the storage sequence.** The first storage sequence drew 427 nA at ff_hot with `master_en` low, against 17.6 nA of the first cut (scratch, the master alone on the ff_hot rails). Cause: the inverter that drives live had a pfet of L = 0.35 um that is off with its drain low. Fix: L = 2 um there, on the pull-up of settle and on the comparators' `high` pfets, 15.9 nA.
 - **Leg latch at an operating point.** `master_cap` read the node conductance with the leg on as +3.18 uS instead of -38.4 uS, because the latch is bistable at an operating point and came up tripped. Fix: a nodeset clears it, as the tuner leaves it.
 - **Ramp of the comparator bench.** The first ramp of `master_cmp` peaked at 0.7 us while the falling trip was sought from 1.1 us, so the 3 of 10 samples whose falling trip lies above zero gave no figure. Fix: the ramp peaks at 1.1 us.
-- **Held swing with the latch.** On the stored comparators and the latch, the swing in the count window runs from 28.4 to 48.8, 28.9 to 53.0 and 24.3 to 43.6 mV at tt, ss_cold and ff_hot, against 30 to 53, 29 to 47 and 36 to 63 mV before. The top now ends within a cycle of the level, and the bottom is lower because the leg stays off through the tuner's synchroniser as well as its 8 cycles. The master counts 103, 100 and 101 as before, its frequency lies 0.10, -0.04 and 0.22 % from the filter's w0 at the same codes, and it draws 15.9 nA from vdd at ff_hot while off, against 17.6 nA (`bash scripts/master_ratio.sh`, doc/records/master_ratio.txt, 16.1, 16.7 and 14.5 CPU minutes a corner against 11.9 to 12.2 before). The rising edges of the clocks come 0.9 to 1.3 ns after the falling ones, from the L = 2 um pfet of `high`, which skews them by about a tenth of their spacing, as an offset of 3 mV would at that swing.
+- **Held swing with the latch.** On the stored comparators and the latch, the swing in the count window runs from 28.4 to 48.8, 28.9 to 53.0 and 24.3 to 43.6 mV at tt, ss_cold and ff_hot, against 30 to 53, 29 to 47 and 36 to 63 mV before, and on the 16/1 ladders at the codes 38/37, 53/52 and 19/18 from 26.0 to 45.2, 27.5 to 52.0 and 23.4 to 45.0 mV. The top now ends within a cycle of the level, and the bottom is lower because the leg stays off through the tuner's synchroniser as well as its 8 cycles. The master counts 103, 100 and 101 as before, its frequency lies 0.10, -0.04 and 0.22 % from the filter's w0 at the same codes, and it draws 15.9 nA from vdd at ff_hot while off, against 17.6 nA (`bash scripts/master_ratio.sh` on the old ladders, 16.1, 16.7 and 14.5 CPU minutes a corner against 11.9 to 12.2 before). On the 16/1 ladders it counts 102, 103 and 101, lies 0.02, -0.06 and 0.13 % from w0, and draws 15.9 nA at ff_hot while off (doc/records/master_ratio.txt, 13.3, 12.8 and 15.0 CPU minutes a corner). The rising edges of the clocks come 0.9 to 1.3 ns after the falling ones, from the L = 2 um pfet of `high`, which skews them by about a tenth of their spacing, as an offset of 3 mV would at that swing.
 
 ## Tuning loop
 
@@ -276,7 +299,7 @@ Each column comes from the `tune` bench of `make tune` on the 16/1 ladders, with
 - **Run time.** The first complete bench took 478 CPU s at tt, against 480. Changes, each checked against the run before: KLU, and no clock edges in releases with the leg off, which spares 15 %; reltol 3e-3, which spares a quarter of the time points and moves the frequency by 1e-5 and the residual by 3e-4 of their values; envelope releases of 0.5 us instead of 0.62 us (residual within 0.7 %, 0.003 codes); a frequency window from 0.35 us; and the level checks taken from releases of the laws where they settle the answer. At ss_cold the bench went from 410 to 315 CPU s with the same codes, counts and cutoff. On the final design, with the refinement of the tuner, ss_cold took 566 CPU s at a 0.5 ns step, against 480. A step of 1 ns read 19.680 against 19.691 MHz in a hold at ff_hot and 20/18, a residual of 0.00383 against 0.00385 in an envelope there, and the same count of 103 at tt and 40/37 (20.047 against 20.058 MHz), in 28 to 40 % less time, so every release now steps at 1 ns. At ss_cold the first release up to the level ran at the lowest growing offset, which grew too slowly to reach it within the 2 us wait, and the next offset up then gave the level. That offset now runs first, which spared one whole wait: 483 CPU s became 370 with the same codes and figures. The two trim ladders, 530 small MOSFETs that never move in a release, take about three quarters of each release's time (0.6 us at tt took 27.7 s, and 7.3 s with resistor dividers in their place, scratch).
 - **Offsets over mismatch.** On mismatch samples the half-cycle peaks of a node alternated by up to 8 % (1.3 mV of differential offset on node A), and the envelope scattered by 0.04 to 0.2 about its line. Fix: the envelope follows the mean of each two neighbouring half cycles, in which an offset cancels.
 - **Threshold far from the pins' offset.** On one sample the master at 40/38 left its linear range within 0.15 us, so its settled envelope held no peaks, and the threshold lay three codes or more below the pins' offset. Fix: such a release gives a residual from the time its kick takes to reach the level, which serves only to find the threshold, and from releases on one side the next offset lies where the line through the last two crosses zero, at most three codes on. The threshold line takes the offsets next to the sign change only, since residuals far from it bend away from the line.
-- **Comparator offset over mismatch.** On the revision before the final master and gm_q, sample 1 of the mismatch record counted 89 on transistors against 102 in the model at 36/34, and the bench stopped there. Cause: `mclk_b` lost its edges while the held swing sat between 21 and 26 mV, and its edges lay about 18 mV lower on node B than those of `mclk_a` on node A, so comparator B carries an offset of that order on this sample. The model has no comparator offset. Not mended: the comparators of the master need less offset, or the held swing more room above it. On the final design the record's samples 1 and 4 stopped the same way, counting 89 and 92 on transistors against 100 and 103 in the model, and samples 7 and 9 stopped in the envelope fit, with 3 and 0 peaks in its window (`make tune`, doc/records/tune.txt).
+- **Comparator offset over mismatch.** On the revision before the final master and gm_q, sample 1 of the mismatch record counted 89 on transistors against 102 in the model at 36/34, and the bench stopped there. Cause: `mclk_b` lost its edges while the held swing sat between 21 and 26 mV, and its edges lay about 18 mV lower on node B than those of `mclk_a` on node A, so comparator B carries an offset of that order on this sample. The model has no comparator offset. Not mended: the comparators of the master need less offset, or the held swing more room above it. On the final design the record's samples 1 and 4 stopped the same way, counting 89 and 92 on transistors against 100 and 103 in the model, and samples 7 and 9 stopped in the envelope fit, with 3 and 0 peaks in its window (`make tune` of that revision). Mended by the stored comparators (Master oscillator): on the 16/1 ladders, with the upper-edge wait and the level fixes below, all 10 samples gave figures, every count on transistors within one of the model's, and cutoffs of 19.43 to 20.49 MHz at 0 and 85 C (`make tune`, doc/records/tune.txt).
 - **Ties in the count.** At tt one run ended on `ftrim` 38 and the next on 37, because the counts 104 and 99 became 104 and 100 when the frequency window moved, and 100 and 104 lie equally far from 102. The tuner gives a tie to the later probe. Both lie one half step from the target, so this is the resolution of the code, not of the bench.
 - **Master fast against the filter.** On the revision before the master's cells were fingered and its capacitors raised, the loop ended 1 to 2 `ftrim` codes below the bench search, and the cutoff missed the row at every corner (17.4 to 18.9 MHz). At tt the master counted 21.91 MHz at `ftrim` 40 and offset -4, where the search put the filter's cutoff at 19.82 MHz. The counts and thresholds of the model agreed with the transistors, so the loop did what its master told it. Cause and fix: those under Master oscillator, "Master against the drawn filter" and "Residual at the threshold code". On the final design the loop ends on the search's own codes at tt, and the cutoff lies between 19.94 and 20.43 MHz at the three corners (table above).
 - **Count above the threshold at ss_cold.** With the final master the first calibration at ss_cold ended on 55/53, where the transistors counted 103 and the model 100, and the bench stopped. The master's threshold falls from offset 0 at `ftrim` 40 to about -2 at 55, so the count at the first threshold less 2 lay above it, and the swing grew past 0.5 V within the window. Fix: the tuner's refinement (Tuner). The bench then stopped once more, on the level one code below the threshold at 56/54, which fired after 1.84 us of the 1.96 us wait. The loop had found that threshold at 55, before the refinement moved to 56, and the threshold law there came from releases at 55. Fix: the level checks run at the code where the loop found its threshold.
