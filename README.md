@@ -85,7 +85,7 @@ The master's comparators, the `master_cmp` bench (rows of the project's own; tri
 | B rising / falling trip | within 6.5 of zero | 1.98 / -0.51 | 1.66 / -0.65 | 2.86 / -0.25 | -0.58 to 4.41 / -2.61 to 1.37 |
 | Level on the burst, lower / higher common-mode end | 23 to 50 | 38.28 / 38.29 | 43.87 / 43.87 | 36.42 / 36.43 | 36.14 to 41.55 |
 
-The bench's CPU time grows with the load of the machine: in `make tune`, beside about eight other simulations, it took 5.4, 8.7 and 7.9 CPU minutes (`doc/records/tune.txt`). The miss at ss_cold stands in `signoff/pending`. The master's counted frequency lies within 0.13 % of the filter's w0 at the same codes at every corner, and its held swing tops out at 52.0 mV against a bound of 70 mV (`doc/records/master_ratio.txt`, `bash scripts/master_ratio.sh`). The whole calibration on transistors at tt, with the digital top in d_cosim, ended on 38/37 from the pins 38/37 after 14 probes and 28.67 us, and on 38/37 from the pins 0/0 after 29.27 us, where the upper-edge probe at 0/6 stayed silent and the search moved to 32; the cutoff there is 20.11 MHz, and each run took about 32.5 CPU minutes. The calibrations on transistors at ss_cold and ff_hot were not run on this revision. Over 10 fixed-seed mismatch samples at tt, each trimmed at 27 C with `fadj` and `qadj` from its own search, the loop at 0 and 85 C kept every sample between 19.43 and 20.49 MHz with a gain of -0.25 to +0.38 dB, and every count on transistors lay within one of the behavioural master's at the same codes (`make tune`, `doc/records/tune.txt`).
+Outside CI the `tune` and `master_cmp` benches ran once at the six crossings (`bash scripts/loop_crossings.sh`, `doc/records/loop_crossings.txt`). From the pins 38/37 the loop ends with cutoffs of 19.32 MHz (ss, 1.71 V, 0 C) to 20.57 MHz (ff, 1.89 V, 0 C), gains of 0.10 to 0.30 dB and calibrations of 28.4 to 39.0 us (ss, 85 C), every level check agreeing and every count within one of the model's; the comparators' trip points lie between -0.66 and +2.85 mV and the level between 32.7 and 45.7 mV. The bench's CPU time grows with the load of the machine: in `make tune`, beside about eight other simulations, it took 5.4, 8.7 and 7.9 CPU minutes (`doc/records/tune.txt`). The miss at ss_cold stands in `signoff/pending`. The master's counted frequency lies within 0.13 % of the filter's w0 at the same codes at every corner, and its held swing tops out at 52.0 mV against a bound of 70 mV (`doc/records/master_ratio.txt`, `bash scripts/master_ratio.sh`). The whole calibration on transistors at tt, with the digital top in d_cosim, ended on 38/37 from the pins 38/37 after 14 probes and 28.67 us, and on 38/37 from the pins 0/0 after 29.27 us, where the upper-edge probe at 0/6 stayed silent and the search moved to 32; the cutoff there is 20.11 MHz, and each run took about 32.5 CPU minutes. The calibrations on transistors at ss_cold and ff_hot were not run on this revision. Over 10 fixed-seed mismatch samples at tt, each trimmed at 27 C with `fadj` and `qadj` from its own search, the loop at 0 and 85 C kept every sample between 19.43 and 20.49 MHz with a gain of -0.25 to +0.38 dB, and every count on transistors lay within one of the behavioural master's at the same codes (`make tune`, `doc/records/tune.txt`).
 
 `signoff run signoff/gmc_core.toml` ends in SIGNOFF PASS: zero DRC errors from Magic and the kit's KLayout deck, an LVS match, the capacitance extraction, the core's own row and the planted layout fault caught by LVS. Both configurations end in SIGNOFF PASS. The four planted faults of the macro are caught: the regulator's Miller capacitor at a tenth of its size fails the phase margin row, a trim ladder piece joined to the wrong node fails the regulator's code 63 row, a sequencer that skips the regulator step and a tuner that shares one window synchroniser among its four counters both fail the logic bench.
 
@@ -161,7 +161,7 @@ make test    # random-start test of the sequencer, the reset test and the tests 
 CI runs `bash .ci/run`, which builds everything from source, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs `make test`. `make layout` draws the core into `build/layout/gmc_core.gds`, and `make core` draws it, runs `signoff run signoff/gmc_core.toml` (Magic's DRC and the kit's KLayout deck, netgen's LVS against `ip/gmc_core.spice`, the capacitance extraction and the core's own row) and simulates the macro with the extracted core in `ac` and `twotone` at tt.
 
 - `make logic` builds the d_cosim library of the digital top and its gate netlist of sky130_fd_sc_hd cells. `make logic-bench` runs the sequencer's self-checking testbench with the model as its load at the ss_cold and tt parameters and the tuner's with a behavioural master (`bench/logic/`), `make test-logic` runs the random-start test and the reset test, and `make flow` takes the digital top through the stock OpenROAD flow (`flow/`) and prints the worst slack at each Liberty corner and the count of violations.
-- `make tune` (outside CI) runs the `tune` bench at the three corners, two whole calibrations on transistors with the digital top in d_cosim at tt, from the static codes 38/37 and from pins 0/0, and at ss_cold and ff_hot where `TUNE_CORNERS` names them, each with an AC at the codes it left, and beside them the per-part trims over 10 fixed-seed mismatch samples at tt, trimmed at 27 C and calibrated at 0 and 85 C. It writes `doc/records/tune.txt`. `bash scripts/master_ratio.sh` records the master against the filter's w0 at the three corners in `doc/records/master_ratio.txt`.
+- `make tune` (outside CI) runs the `tune` bench at the three corners, two whole calibrations on transistors with the digital top in d_cosim at tt, from the static codes 38/37 and from pins 0/0, and at ss_cold and ff_hot where `TUNE_CORNERS` names them, each with an AC at the codes it left, and beside them the per-part trims over 10 fixed-seed mismatch samples at tt, trimmed at 27 C and calibrated at 0 and 85 C. It writes `doc/records/tune.txt`. `bash scripts/master_ratio.sh` records the master against the filter's w0 at the three corners in `doc/records/master_ratio.txt`. `bash scripts/loop_crossings.sh` runs the `master_cmp` and `tune` benches once at the six crossings and writes `doc/records/loop_crossings.txt`.
 - `make model` runs the model bench at tt, ss_cold and ff_hot, which searches the codes on the whole macro, fits the model's parameters from block runs of the extracted core, the regulators and the bias at those codes, and compares the model's cutoff with the transistors'. It writes `doc/records/model.txt` and the parameter files `model/params/<corner>.svh` that the sequencer's bench reads. `make model-fault` records the planted trim ladder fault against those runs in `doc/records/model_fault.txt`.
 - `make corners` runs ac, twotone, noise and wakeup at the three corners and at six crossings, the regulator, bias and power-down benches at the crossings, and 30 mismatch samples of ac at tt, and writes `doc/records/corners.txt` and `doc/records/crossings.txt`. `make review-runs` writes the other design-review records in `doc/records/`. `make sweeps` records the cutoff and Q against ftrim and against the offset and IM3 at three levels on the transistors at tt, and IM3 from 50 to 800 mVpp a tone on the model at the three corners, in `doc/records/sweeps.txt` and `sweeps.csv`. `make datasheet-plots` redraws the plots in `doc/img/` and `make layout-plot` the picture of the drawn core.
 

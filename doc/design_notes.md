@@ -290,6 +290,8 @@ The level checks run at the `ftrim` of the loop's last threshold probe, where it
 
 Each column comes from the `tune` bench of `make tune` on the 16/1 ladders, with the upper-edge wait of 22 cycles and the level of a cut release (below), three corners side by side beside the mismatch samples, the two calibrations on transistors and the corners' runs, about nine simulations on eight cores. The CPU time is the bench's own count of its children and itself. It moves by about 10 % between runs with the load of the machine: tt took 412 to 450 s over four runs with the same figures on the first comparators, and 405 to 452 s over three runs on the stored ones. The laws' level at ss_cold, 29.1 mV, is the one seen at the start code 38, where the master runs at 8.7 MHz.
 
+At the six crossings the bench ended on 50/49, 45/43, 23/22, 30/29, 41/40 and 35/34 at ss_cold_typ, ss_hot, ff_hot_1v71, ff_cold, tt_rc_high and tt_rc_low, with cutoffs of 19.32, 19.72, 20.43, 20.57, 20.49 and 19.56 MHz, calibrations of 36.94, 39.00, 35.96, 36.32, 29.16 and 28.44 us, and counts within one of the model's (`bash scripts/loop_crossings.sh`, doc/records/loop_crossings.txt, four runs at a time).
+
 - **Core left out of the releases.** Without the filter core on the rails, a release at ss_cold and 55/52 dipped vdd_f from 1.42 V to 0.34 V for about 2 ns and left it 53 mV low at 40 ns, against 0.97 V and 13 mV with the core (scratch releases of both). The residual over the first 0.3 us came out 0.0044 against 0.0091, and the settled frequency 0.13 % apart. Cause: the master's 1000 um supply switch charges the cells' supply node from the rail at every release, and the core's capacitance holds the rail. Fix: the releases keep the whole analog top, which costs about a fifth more time a release than the rails alone.
 - **Rails recovering after a release.** At ss_cold and 55/50 the frequency read 21.86 MHz between 0.1 and 0.4 us after the release, 21.967 MHz between 0.3 and 0.6 us and 21.984 MHz in the count's window, and the residual rose by a fifth over the first 0.3 us (scratch). Cause: the dip above, which recovers with the regulator's loop. Fix: the envelope is fitted from 0.2 us and the frequency taken from 0.35 us, which leaves the residual within 0.7 % and the frequency within 0.05 % of later windows. The residual of the model is therefore the settled one, and its kick is the settled envelope's line taken back to the release.
 - **Slow master at the start code.** At ss_cold the master runs at 10 MHz at `ftrim` 40, and the first bench had three peaks in its envelope window and two rising crossings in its frequency window. Fix: the frequency window holds five periods at the frequency of the nearest code below, and the envelope fit keeps peaks up to 1.5 times the level, where the master is still linear.
