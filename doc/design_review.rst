@@ -325,7 +325,7 @@ named in the last column are either rows of ``signoff run`` or records in
      - Own row logic_tuner_starts: every start from ``ftrim`` pins 0 to 63,
        0/0 and 63/63 against each corner's laws ends within one step of the
        static start. One whole calibration on transistors at tt from pins 0/0
-       (``make tune``).
+       ended on 38/37, the static start's codes, after 29.27 us (``make tune``).
    * - R30
      - CI took 311.6 CPU minutes and 57 minutes on 8 cores, against 120
        minutes at which a run is refused, so no more blocks could be drawn.
