@@ -215,7 +215,7 @@ named in the last column are either rows of ``signoff run`` or records in
        The static pins stay as a second mode.
      - Rows tune_cutoff, tune_gain and tune_cal_time of the ``tune`` bench at
        tt, ss_cold and ff_hot, each at its own temperature from the pins
-       40/39. The record ``doc/records/tune.txt`` of ``make tune``: whole
+       38/37. The record ``doc/records/tune.txt`` of ``make tune``: whole
        calibrations on transistors with the digital top in d_cosim, and the
        loop at 0 and 85 C on mismatch samples trimmed at 27 C.
    * - R20
