@@ -699,6 +699,28 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
         "bench/logic/gmc_master_model.sv", "rtl/gmc_sequencer.sv", "rtl/gmc_tuner.sv", "rtl/gmc_digital.sv",
         "bench/tune_tb.sv")]
 
+    def tuner_run(law, first_threshold):
+        """The tuner's RTL calibrating against the laws; its counts and result."""
+        with open(laws_path, "w") as handle:
+            handle.write(law_file(corner, law))
+        shutil.rmtree(work, ignore_errors=True)
+        status = run.child("rtl", ["verilator", "--binary", "--timing", "-Wno-fatal", "-j", "1", "--top-module",
+                                   "tune_tb", "-Mdir", work, "-o", "tune_tb"] + sources, "verilator.log")
+        binary = os.path.join(work, "tune_tb")
+        if status != 0 or not os.path.isfile(binary):
+            raise MeasureError("Verilator did not build the tuner's run, see verilator.log")
+        status = run.child("rtl", [binary, f"+ftrim_pin={START_FTRIM}", f"+qtrim_pin={START_QTRIM}", f"+fadj={fadj}",
+                                   f"+qadj={qadj}"], "tune_tb.log")
+        with open(os.path.join(folder, "tune_tb.log")) as handle:
+            text = handle.read()
+        if status != 0:
+            raise MeasureError(f"the RTL run stopped with status {status}, see tune_tb.log")
+        _, counts, result = rtl_result(text)
+        if int(result["first_threshold"]) != first_threshold:
+            raise MeasureError(f"the loop's first threshold is {int(result['first_threshold'])}, the held releases "
+                               f"ran at {first_threshold} less {tuner['OFFSET_BELOW']}")
+        return counts, result
+
     # A release's own outcome up to the level, taken from a release of the laws where
     # it settles the answer: one that reached the level, or one whose envelope decays
     # and so never can. Otherwise the check runs for the whole wait, or up to the level.
@@ -825,28 +847,9 @@ def calibrate(folder, header, netlist, corner, supply, fadj=0, qadj=0):
         rehold = False
         for fit in range(LEVEL_FITS):
             fits += 1
-            with open(laws_path, "w") as handle:
-                handle.write(law_file(corner, law))
-
-            # TUNER RTL AGAINST THE LAWS
-            shutil.rmtree(work, ignore_errors=True)
-            status = run.child("rtl", ["verilator", "--binary", "--timing", "-Wno-fatal", "-j", "1", "--top-module",
-                                       "tune_tb", "-Mdir", work, "-o", "tune_tb"] + sources, "verilator.log")
-            binary = os.path.join(work, "tune_tb")
-            if status != 0 or not os.path.isfile(binary):
-                raise MeasureError("Verilator did not build the tuner's run, see verilator.log")
-            status = run.child("rtl", [binary, f"+ftrim_pin={START_FTRIM}", f"+qtrim_pin={START_QTRIM}", f"+fadj={fadj}",
-                                       f"+qadj={qadj}"], "tune_tb.log")
-            with open(os.path.join(folder, "tune_tb.log")) as handle:
-                text = handle.read()
-            if status != 0:
-                raise MeasureError(f"the RTL run stopped with status {status}, see tune_tb.log")
-            _, counts, result = rtl_result(text)
+            counts, result = tuner_run(law, first_threshold)
             ftrim, qtrim = int(result["ftrim"]), int(result["qtrim"])
             loop_threshold = int(result["threshold"])
-            if int(result["first_threshold"]) != first_threshold:
-                raise MeasureError(f"the loop's first threshold is {int(result['first_threshold'])}, the held releases "
-                                   f"ran at {first_threshold} less {tuner['OFFSET_BELOW']}")
 
             # TRANSISTORS AT THE LOOP'S THRESHOLD
             # The level checks run where the loop found its threshold, at the ftrim of its
