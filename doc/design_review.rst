@@ -335,8 +335,8 @@ named in the last column are either rows of ``signoff run`` or records in
        point a step, and the power-down current from two short decks summed.
        Each faster bench was checked against the slower one's figures at the
        same corner (design notes, Benches).
-     - ``.ci/run`` on a clean clone with an empty HOME: 30 min 46 s on 8
-       cores and 158.1 CPU minutes, SIGNOFF PASS for both configurations,
+     - ``.ci/run`` on a clean clone with an empty HOME: 28 min 36 s on 8
+       cores and 144.5 CPU minutes, SIGNOFF PASS for both configurations,
        with the table of CPU minutes a bench (design notes, Benches).
    * - R31
      - From ``ftrim`` 12 at tt the first search returned +3 where the
@@ -381,7 +381,7 @@ named in the last column are either rows of ``signoff run`` or records in
      - Every bench was made faster, not only those three, by the table of CPU
        minutes a bench in the design notes (Benches), with a share kept for
        the blocks still to be drawn.
-     - The same run: the two-tone bench 24.7 CPU minutes against 65, ``ac``
-       19.5 against 27, ``wakeup`` 10.7 against 20.5, ``pdcurrent`` 8.3
-       against 18, with ``tune`` 20.5 and ``master_cmp`` 4.6 added; a reserve
-       of 21.9 CPU minutes to 180 (design notes, Benches).
+     - The same run: the two-tone bench 20.2 CPU minutes against 65, ``ac``
+       16.7 against 27, ``wakeup`` 10.4 against 20.5, ``pdcurrent`` 7.1
+       against 18, with ``tune`` 21.1 and ``master_cmp`` 4.6 added; a reserve
+       of 35.5 CPU minutes to 180 (design notes, Benches).

@@ -29,7 +29,7 @@ The core (`gmc_core`: the four cells, both integrating capacitors and the clamps
 
 ## Results
 
-Every figure below comes from `signoff run signoff/alk_gmc_baseband.toml` of this revision, made by `.ci/run` on a clean clone with an empty HOME, which leaves its table in `build/signoff/alk_gmc_baseband/spec/table.md`, unless its row names a record. That run took 30 min 46 s on 8 cores and 158.1 CPU minutes (`/usr/bin/time -v`), against 35 minutes and 180 CPU minutes. For its first 12 minutes the last mismatch sample of `make tune` and two runs of the master's record ran beside it, on up to three of the eight cores. The CPU minutes a bench are in the design notes (Benches). In every run the filter core (`gmc_core`) is the netlist that Magic extracts from the drawn layout, with its wiring capacitance, and the regulators, ladders, bias, vcm replica, control and master are on the schematic with junction areas and 50 fF on each rail. signoff labels a row "met on the schematic" whenever any block of the run is a schematic, so its table says schematic for rows that ran with the extracted core. The digital top is cosimulated in d_cosim where the row says so, and is a netlist of the kit's cells in the power rows. Mismatch rows are the mean and 3 sigma of 10 fixed-seed samples at tt, each with its own search.
+Every figure below comes from `signoff run signoff/alk_gmc_baseband.toml` of this revision, made by `.ci/run` on a clean clone with an empty HOME, which leaves its table in `build/signoff/alk_gmc_baseband/spec/table.md`, unless its row names a record. That run took 28 min 36 s on 8 cores and 144.5 CPU minutes (`/usr/bin/time -v`), against 35 minutes and 180 CPU minutes. The two calibrations on transistors of `make tune` at ss_cold and ff_hot ran beside it throughout, on two of the eight cores. The CPU minutes a bench are in the design notes (Benches). In every run the filter core (`gmc_core`) is the netlist that Magic extracts from the drawn layout, with its wiring capacitance, and the regulators, ladders, bias, vcm replica, control and master are on the schematic with junction areas and 50 fF on each rail. signoff labels a row "met on the schematic" whenever any block of the run is a schematic, so its table says schematic for rows that ran with the extracted core. The digital top is cosimulated in d_cosim where the row says so, and is a netlist of the kit's cells in the power rows. Mismatch rows are the mean and 3 sigma of 10 fixed-seed samples at tt, each with its own search.
 
 Static mode, codes from the trim search at each corner:
 
@@ -75,9 +75,9 @@ Loop mode, the `tune` bench from the pins 38/37 with `fadj = qadj = 0` (rows of 
 | Calibration, `cal` to `ready`, RTL against the behavioural master (us) | 40 or less | 28.68 | 37.36 | 35.30 |
 | Master on transistors reaches the level at the threshold, and not one code below | yes, no | yes, no | yes, no | yes, no |
 | Count of one window, transistors and behavioural master | within 2 | 102, 102 | 103, 103 | 101, 101 |
-| CPU of the bench in this CI run (min) | 8 or less | 5.3 | 8.1 | 7.6 |
+| CPU of the bench in this CI run (min) | 8 or less | 5.3 | 8.5 | 7.7 |
 
-The master's comparators, the `master_cmp` bench (rows of the project's own; trip points on a slow ramp each way, the level on a 20 MHz burst of rising amplitude, at node common modes of 0.40 and 0.75 V):
+The master's comparators, the `master_cmp` bench of the same CI run (rows of the project's own; trip points on a slow ramp each way, the level on a 20 MHz burst of rising amplitude, at node common modes of 0.40 and 0.75 V):
 
 | Figure (mV) | Limit | tt | ss_cold | ff_hot | tt, 10 samples, mean - 3 sigma to mean + 3 sigma |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The master's comparators, the `master_cmp` bench (rows of the project's own; tri
 | B rising / falling trip | within 6.5 of zero | 1.98 / -0.51 | 1.66 / -0.65 | 2.86 / -0.25 | -0.58 to 4.41 / -2.61 to 1.37 |
 | Level on the burst, lower / higher common-mode end | 23 to 50 | 38.28 / 38.29 | 43.87 / 43.87 | 36.42 / 36.43 | 36.14 to 41.55 |
 
-Outside CI the `tune` and `master_cmp` benches ran once at the six crossings (`bash scripts/loop_crossings.sh`, `doc/records/loop_crossings.txt`). From the pins 38/37 the loop ends with cutoffs of 19.32 MHz (ss, 1.71 V, 0 C) to 20.57 MHz (ff, 1.89 V, 0 C), gains of 0.10 to 0.30 dB and calibrations of 28.4 to 39.0 us (ss, 85 C), every level check agreeing and every count within one of the model's; the comparators' trip points lie between -0.66 and +2.85 mV and the level between 32.7 and 45.7 mV. The bench's CPU time grows with the load of the machine: in `make tune`, beside about eight other simulations, it took 5.4, 8.7 and 7.9 CPU minutes (`doc/records/tune.txt`). The miss at ss_cold stands in `signoff/pending`. The master's counted frequency lies within 0.13 % of the filter's w0 at the same codes at every corner, and its held swing tops out at 52.0 mV against a bound of 70 mV (`doc/records/master_ratio.txt`, `bash scripts/master_ratio.sh`). The whole calibration on transistors at tt, with the digital top in d_cosim, ended on 38/37 from the pins 38/37 after 14 probes and 28.67 us, and on 38/37 from the pins 0/0 after 29.27 us, where the upper-edge probe at 0/6 stayed silent and the search moved to 32; the cutoff there is 20.11 MHz, and each run took about 32.5 CPU minutes. The calibrations on transistors at ss_cold and ff_hot were not run on this revision. Over 10 fixed-seed mismatch samples at tt, each trimmed at 27 C with `fadj` and `qadj` from its own search, the loop at 0 and 85 C kept every sample between 19.43 and 20.49 MHz with a gain of -0.25 to +0.38 dB, and every count on transistors lay within one of the behavioural master's at the same codes (`make tune`, `doc/records/tune.txt`).
+Outside CI the `tune` and `master_cmp` benches ran once at the six crossings (`bash scripts/loop_crossings.sh`, `doc/records/loop_crossings.txt`). From the pins 38/37 the loop ends with cutoffs of 19.32 MHz (ss, 1.71 V, 0 C) to 20.57 MHz (ff, 1.89 V, 0 C), gains of 0.10 to 0.30 dB and calibrations of 28.4 to 39.0 us (ss, 85 C), every level check agreeing and every count within one of the model's; the comparators' trip points lie between -0.66 and +2.85 mV and the level between 32.7 and 45.7 mV. The bench's CPU time grows with the load of the machine: in `make tune`, beside about eight other simulations, it took 5.4, 8.7 and 7.9 CPU minutes (`doc/records/tune.txt`). The miss at ss_cold stands in `signoff/pending`. The master's counted frequency lies within 0.13 % of the filter's w0 at the same codes at every corner, and its held swing tops out at 52.0 mV against a bound of 70 mV (`doc/records/master_ratio.txt`, `bash scripts/master_ratio.sh`). The whole calibration on transistors at tt, with the digital top in d_cosim, ended on 38/37 from the pins 38/37 after 14 probes and 28.67 us, and on 38/37 from the pins 0/0 after 29.27 us, where the upper-edge probe at 0/6 stayed silent and the search moved to 32; the cutoff there is 20.11 MHz, and each run took about 32.5 CPU minutes. At ss_cold and ff_hot the whole calibration on transistors from 38/37 ended on 53/52 (20.06 MHz, 37.27 us) and 19/18 (19.89 MHz, 35.55 us), the tune bench's own codes, in 35.0 and 36.9 CPU minutes; those two ran after the rest of `make tune`, with the commands that `scripts/tune.sh` gives them where `TUNE_CORNERS` names them. Over 10 fixed-seed mismatch samples at tt, each trimmed at 27 C with `fadj` and `qadj` from its own search, the loop at 0 and 85 C kept every sample between 19.43 and 20.49 MHz with a gain of -0.25 to +0.38 dB, and every count on transistors lay within one of the behavioural master's at the same codes (`make tune`, `doc/records/tune.txt`).
 
 `signoff run signoff/gmc_core.toml` ends in SIGNOFF PASS: zero DRC errors from Magic and the kit's KLayout deck, an LVS match, the capacitance extraction, the core's own row and the planted layout fault caught by LVS. Both configurations end in SIGNOFF PASS. The four planted faults of the macro are caught: the regulator's Miller capacitor at a tenth of its size fails the phase margin row, a trim ladder piece joined to the wrong node fails the regulator's code 63 row, a sequencer that skips the regulator step and a tuner that shares one window synchroniser among its four counters both fail the logic bench.
 

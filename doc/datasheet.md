@@ -115,10 +115,10 @@ The `tune` bench of the sign-off checks the loop at each corner. Short releases 
 | First threshold at 38, threshold at the answer | | -1, -1 | 0, -1 | -2, -1 | make tune |
 | Count of one window, transistors and behavioural master | within 2 | 102, 102 | 103, 103 | 101, 101 | make tune |
 | Level reached at the threshold on transistors (us) | within 1.96 | 0.56 | 0.64 | 0.72 | make tune |
-| Whole calibration on transistors from 38/37, digital top in d_cosim: codes, cal (us), cutoff (MHz) | | 38 / 37, 28.67, 20.11 | not run | not run | make tune |
-| The same from pins 0/0 | | 38 / 37, 29.27, 20.11 | not run | not run | make tune |
+| Whole calibration on transistors from 38/37, digital top in d_cosim: codes, cal (us), cutoff (MHz) | | 38 / 37, 28.67, 20.11 | 53 / 52, 37.27, 20.06 | 19 / 18, 35.55, 19.89 | make tune |
+| The same from pins 0/0 | | 38 / 37, 29.27, 20.11 | | | make tune |
 
-A calibration changes the codes in steps of one probe, so the cutoff after it follows the code grid: one `ftrim` code moves the cutoff by about 4 % near 20 MHz, and the loop chooses the code whose count lies nearest 20 MHz. The pins start every corner at 38/37, the nominal part's codes at tt, which asks the loop at ss_cold and ff_hot to move 15 and 19 codes, about what 85 K asks of a part. Any code at the pins works as the start: from every `ftrim` pin 0 to 63 and from 0/0 and 63/63, the tuner against the laws of each corner ends within one step of the codes it reaches from 38/37, and the longest calibration is 38.82 us (the sign-off's `logic` bench). The whole calibrations on transistors at ss_cold and ff_hot were not run on this revision; on the revision before they took 30.7 and 35.2 CPU minutes.
+A calibration changes the codes in steps of one probe, so the cutoff after it follows the code grid: one `ftrim` code moves the cutoff by about 4 % near 20 MHz, and the loop chooses the code whose count lies nearest 20 MHz. The pins start every corner at 38/37, the nominal part's codes at tt, which asks the loop at ss_cold and ff_hot to move 15 and 19 codes, about what 85 K asks of a part. Any code at the pins works as the start: from every `ftrim` pin 0 to 63 and from 0/0 and 63/63, the tuner against the laws of each corner ends within one step of the codes it reaches from 38/37, and the longest calibration is 38.82 us (the sign-off's `logic` bench). The whole calibrations on transistors end on the same codes as the `tune` bench at all three corners.
 
 `make tune` also trims 10 fixed-seed mismatch samples at tt at 27 C (the search's codes give `qadj` and `fadj`) and then calibrates each at 0 and 85 C. Every sample gave figures: the cutoffs lie between 19.43 and 20.49 MHz, the gains between -0.25 and +0.38 dB, and each count on transistors lies within one of the behavioural master's at the same codes (`doc/records/tune.txt`).
 

@@ -182,29 +182,29 @@ The drawn core is 6204 um2 and its extraction carries 763 fF of wiring capacitan
 
   The dropout moves by up to 0.012 mV, because an op converges only to within reltol and the value at 1.89 V that sets the 1 % level moves with the path. The `.nodeset` values belong to the present amplifier, which converges more often, so on the present design `ldo` takes 13.5, 32.2 and 11.6 s a run at tt, ss_cold and ff_hot, 22.8 s a mismatch sample at tt, and `ldo_loop` 9.8, 24.4 and 14.6 s. The guess lets most ops converge directly at tt and ff_hot, but at ss_cold every op and on most mismatch samples about three ops in four still gmin-step, which is why those runs cost more. The values need updating when the amplifier's sizes change. A node that no longer exists only draws a warning.
 
-- **CI within its budget.** With the fixes above and this revision's new rows (10 samples of `ldo`, `master_cmp` at three corners and over 10 samples, the tuner's starts from every pin code) `.ci/run` on a clean clone with an empty HOME took 30 min 46 s on 8 cores and 158.1 CPU minutes (`/usr/bin/time -v`: 9275.5 s user and 211.9 s system), against 35 minutes and 180 CPU minutes, and ended in SIGNOFF PASS for both configurations. For its first 12 minutes the last mismatch sample of `make tune` and two runs of `scripts/master_ratio.sh` ran beside it, on up to three of the eight cores. At the same CPU time a machine with 2 cores needs at least 80 minutes. The CPU minutes a bench, from the sampler of `.ci/run` over each run's folder (154.2 of the 158.1 minutes; the rest is the build, which runs before the sampler starts, and processes shorter than its one-second period):
+- **CI within its budget.** With the fixes above and this revision's new rows (10 samples of `ldo`, `master_cmp` at three corners and over 10 samples, the tuner's starts from every pin code) `.ci/run` on a clean clone with an empty HOME took 28 min 36 s on 8 cores and 144.5 CPU minutes (`/usr/bin/time -v`: 8460.3 s user and 209.1 s system), against 35 minutes and 180 CPU minutes, and ended in SIGNOFF PASS for both configurations. The two calibrations on transistors of `make tune` at ss_cold and ff_hot ran beside it throughout, on two of the eight cores. The run before, on the same design, took 30 min 46 s and 158.1 CPU minutes with up to three other simulations beside it for its first 12 minutes. At the same CPU time a machine with 2 cores needs at least 73 minutes. The CPU minutes a bench, from the sampler of `.ci/run` over each run's folder (140.8 of the 144.5 minutes; the rest is the build, which runs before the sampler starts, and processes shorter than its one-second period):
 
   | Bench | Runs | CPU (min) | Last run before the fixes (min) |
   |---|---|---|---|
-  | twotone | 3 corners, 10 samples, ff at 0 C | 24.7 | 65 over 14 runs |
-  | tune | 3 | 20.5 | |
-  | ac | 3 corners, 10 samples | 19.5 | 27 over 13 |
-  | model | 3 | 17.5 | 19.4 |
-  | wakeup | 3 | 10.7 | 20.5 |
-  | ldo | 3 corners, 10 samples | 10.4 | 18 over 6, without the samples |
-  | function | 3 and the typical row | 9.3 | |
-  | pdcurrent | 3 | 8.3 | 18 |
-  | outside any run folder (signoff itself, the tests and the rest of what ran in the clone's own folder) | | 7.1 | |
-  | power | 1 | 5.0 | |
+  | tune | 3 | 21.1 | |
+  | twotone | 3 corners, 10 samples, ff at 0 C | 20.2 | 65 over 14 runs |
+  | ac | 3 corners, 10 samples | 16.7 | 27 over 13 |
+  | model | 3 | 16.0 | 19.4 |
+  | wakeup | 3 | 10.4 | 20.5 |
+  | ldo | 3 corners, 10 samples | 9.3 | 18 over 6, without the samples |
+  | function | 3 and the typical row | 9.1 | |
+  | pdcurrent | 3 | 7.1 | 18 |
+  | outside any run folder (signoff itself, the tests and the rest of what ran in the clone's own folder) | | 6.2 | |
+  | power | 1 | 4.9 | |
   | master_cmp | 3 corners, 10 samples | 4.6 | new |
-  | noise | 3 | 3.8 | |
-  | five planted faults and their copies' builds | | 9.2 | |
-  | logic | 1 | 1.8 | |
-  | ldo_loop | 3 | 1.1 | |
-  | bias_startup | 3 | 0.8 | |
+  | noise | 3 | 3.2 | |
+  | five planted faults and their copies' builds | | 8.2 | |
+  | logic | 1 | 1.6 | |
+  | ldo_loop | 3 | 1.2 | |
+  | bias_startup | 3 | 0.9 | |
   | gmc_core (DRC, LVS, extraction, core_ac, its fault) | | under 0.1 | |
 
-  The reserve is 21.9 CPU minutes to 180, and 41.9 to the 200 allowed once the regulators, ladders and master are drawn. Their extracted netlists enter every run of the whole macro: the trim ladders' 530 small MOSFETs already take about three quarters of a release's time in `tune` (Tuning loop), so the drawn ladders need a reduced extraction or a lumped view in the benches that only load them.
+  The reserve is 35.5 CPU minutes to 180, and 55.5 to the 200 allowed once the regulators, ladders and master are drawn. Their extracted netlists enter every run of the whole macro: the trim ladders' 530 small MOSFETs already take about three quarters of a release's time in `tune` (Tuning loop), so the drawn ladders need a reduced extraction or a lumped view in the benches that only load them.
 
 ## Master oscillator
 
